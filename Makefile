@@ -1,0 +1,76 @@
+# muster-edge: build and check.
+#   make          build everything the benches use (netlists, sequencer, stimulus, venv)
+#   make frame    the main job: decode the standard frame at typical, print symbols and widths,
+#                 plot rf envelope, env, avg and data (build/frame/frame.png)
+#   make test     the measurement's own tests
+#   make check    everything CI runs: build, tests, then `signoff run` on each configuration
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR := /tmp
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS := me_envdet me_lpf me_comp me_ref me_clamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all netlist rtl stim venv frame test check envdet clean
+all: netlist rtl stim venv
+
+netlist: $(NETLISTS)
+
+# xschem needs $HOME/.xschem, and an undo store in memory when several start at once.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -n 'FLOATING\|symbol not found' $@ || { echo "$@: unconnected pin or missing symbol"; rm -f $@; exit 1; }
+
+# The sequencer: the RTL for d_cosim, and the Yosys gate netlist on sky130_fd_sc_hd as SPICE.
+rtl: build/rtl/me_seq.vvp build/rtl/me_seq_gates.spice
+build/rtl/me_seq.vvp: rtl/me_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s me_seq -o $@ $<
+build/rtl/me_seq.json: rtl/me_seq.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top me_seq -flatten; \
+	  dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
+	  abc -liberty $(HD_LIB) -dont_use *lpflow* -dont_use *probe*; opt_clean -purge; \
+	  stat -liberty $(HD_LIB); write_json $@"
+build/rtl/me_seq_gates.spice: build/rtl/me_seq.json rtl/gates_to_spice.py
+	$(PY) rtl/gates_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# The frame bench's PIE envelope.
+stim: build/stim/frame.inc
+build/stim/frame.inc: muster_edge/pie.py | venv
+	@mkdir -p $(@D)
+	$(PY) -m muster_edge.pie frame $@
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PY) -m pytest -q tests
+
+# The main job: the frame at typical, on transistors.
+frame: all
+	signoff sim signoff/muster_edge.toml frame --corner tt
+	$(PY) -m muster_edge.post frame build/signoff/muster_edge.sim.frame/spec/frame/tt
+	@mkdir -p build/frame
+	$(PY) -m muster_edge.plot frame build/signoff/muster_edge.sim.frame/spec/frame/tt build/frame/frame.png
+
+# Review R1: the envelope detector's characterisation at the three corners (recorded in the README).
+envdet: all
+	for c in tt ss_cold ff_hot; do signoff sim signoff/muster_edge.toml envdet --corner $$c || exit 1; done
+
+check: all test
+	bash .ci/signoff.sh
+
+clean:
+	rm -rf build

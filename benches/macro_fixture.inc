@@ -1,0 +1,21 @@
+* The macro's bench fixture (hand-written), included by the frame, wake, power and ramp decks.
+* Each deck gives the envelope source vmod (node mod: 1 = full carrier), the supply node vdd
+* (source named vdd: the only one measured), pd's source pdsrc, a .param amp and the analysis.
+*
+* Carrier: a generator of peak amp at 860 MHz (the band's low edge: most ripple), keyed by the
+* envelope, through Rs = 50 ohm into the rectifier node's C_rf = 0.5 pF; the generator's peak is
+* raised by |1 + j w Rs C_rf| = 1.0067 so that rf's unloaded peak is amp.
+bcar gen 0 v = {amp*1.0067} * v(mod) * sin(2*3.14159265358979*860e6*time)
+rs   gen rf 50
+crf  rf 0 0.5p
+* The 2.5 MHz clock and pd through 1 kohm with 5 ns edges.
+vclk clksrc 0 pulse(0 {vdd} 0.2u 5n 5n 195n 400n)
+rclk clksrc clk 1k
+rpd  pdsrc pd 1k
+* The device.
+xdut vdd 0 rf pd clk data valid muster_edge
+* Loads: data and valid each drive the D pin of a sky130_fd_sc_hd__dfxtp_1 clocked by the bench
+* clock, on the bench cells' own supply (never the measured one).
+vcells vcells 0 {vdd}
+xffd clk data  0 0 vcells vcells qd sky130_fd_sc_hd__dfxtp_1
+xffv clk valid 0 0 vcells vcells qv sky130_fd_sc_hd__dfxtp_1

@@ -1,0 +1,22 @@
+power: supply current in power-down, while counting and after valid
+* The macro on transistors with the sequencer as kit-cell transistors (the Yosys gate netlist).
+* pd is high to 10 us with the clock running and no carrier; pd falls at 10 us and the sequencer
+* counts; the carrier comes on at 31 us for 5.5 us with one PIE low (80%, PW 2 us, 0.5 us edges).
+* Only the macro's supply source vdd is measured; the load flip-flops have their own. The post
+* prints pd_na (whole clock periods from 2 us to pd falling) and active_ua (the larger of the
+* counting window and the window after valid), both as positive draws.
+.param amp=0.4
+.include ../spice/muster_edge.spice
+.include $ROOT/build/rtl/me_seq_gates.spice
+.include ../benches/macro_fixture.inc
+vmod mod 0 pwl(0 0 31u 0 31.625u 1 32.6875u 1 33.3125u 0.2 34.6875u 0.2 35.3125u 1 36.5u 1)
+vdd  vdd 0 {vdd}
+vpd  pdsrc 0 pwl(0 {vdd} 9.9975u {vdd} 10.0025u 0)
+.tran 0.1n 36.5u 0 72.7p
+.save v(pd) v(valid) v(vdd) i(vdd)
+.control
+set num_threads=1
+run
+write power.raw v(pd) v(valid) v(vdd) i(vdd)
+.endc
+.end
