@@ -14,8 +14,9 @@ rclk clksrc clk 1k
 rpd  pdsrc pd 1k
 * The device.
 xdut vdd 0 rf pd clk data valid muster_edge
-* Loads: data and valid each drive the D pin of a sky130_fd_sc_hd__dfxtp_1 clocked by the bench
-* clock, on the bench cells' own supply (never the measured one).
+* Loads, on the bench cells' own supply (never the measured one): data drives the D pin of a
+* sky130_fd_sc_hd__dfxtp_1 clocked by the bench clock; valid drives the input of a
+* sky130_fd_sc_hd__inv_1 (a gate of the tag's logic, and 22 fewer transistors under the carrier).
 vcells vcells 0 {vdd}
-xffd clk data  0 0 vcells vcells qd sky130_fd_sc_hd__dfxtp_1
-xffv clk valid 0 0 vcells vcells qv sky130_fd_sc_hd__dfxtp_1
+xffd clk data 0 0 vcells vcells qd sky130_fd_sc_hd__dfxtp_1
+xinv valid 0 0 vcells vcells qv sky130_fd_sc_hd__inv_1
