@@ -3,13 +3,13 @@ envdet: me_envdet and me_lpf, env against carrier amplitude, the 80% env step, a
 * The carrier: a sine generator of peak v(am) at 860 MHz (the band's low edge: most ripple) through Rs = 50 ohm
 * into C_rf = 0.5 pF at rf, the rectifier node. The generator's peak is the table's amplitude; rf's own
 * peak is measured and printed (rf_peak_mv at 0.4 V, rf800_peak_mv at 0.8 V).
-* Loads: env and avg each carry 50 fF, the next stage's estimate of the comparator's PMOS input.
+* Loads: env and avg each carry 250 fF, the comparator's measured input (0.24 to 0.28 pF by AC at 1 MHz).
 *
 * Envelope record (ns):  0-1000 0.1 | -2000 0.2 | -3000 0.3 | -5000 0.4 | 5000-5625 linear fall to 0.08
 *   (0.5 us 10-90%, the 80% edge) | -7625 0.08 | 7625-8250 linear rise to 0.4 (0.5 us 10-90%) | -9250 0.4
 *   | -11250 0.6 | -14250 0.8 (abrupt: avg's time constant and ripple) | -17250 0.16 (80% of 0.8; env's decay)
 * Staircase changes take 20 ns, the two abrupt ones 2 ns. Levels are held 1 us (0.1 to 0.3 V, where env
-* moves by a few mV) to 3 us: avg lags env by 0.92 us and feeds R2's current back into env (R1/R2 = 8%),
+* moves by a few mV) to 3 us: avg lags env by 0.92 us and feeds R2's current back into env (R1/R2 = 10%),
 * so a level is read once avg has settled to within about 1 mV of its share.
 * Settled levels are means over the last 200 ns of each level, 172 whole carrier cycles.
 *
@@ -28,8 +28,8 @@ crf rf 0 0.5p
 x1 rf env 0 me_envdet
 x2 env avg 0 me_lpf
 * next stage's input (comparator, PMOS pair): estimate, on each side
-cinp env 0 50f
-cinn avg 0 50f
+cinp env 0 250f
+cinn avg 0 250f
 
 .control
 set num_threads=1

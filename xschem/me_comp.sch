@@ -6,7 +6,7 @@ S {}
 E {}
 T {me_comp: hysteretic comparator of muster-edge (hand-written xschem schematic).
 PMOS input pair (inp on the x1 side, inn on the x2 side) into NMOS diode loads (MD on x1, ME on x2) with
-cross-coupled NMOS (MF: x2 drives x1, MG: x1 drives x2) of ratio alpha = 10/7 by unit count; a current-mirror second
+cross-coupled NMOS (MF: x2 drives x1, MG: x1 drives x2) of ratio alpha = 10/7 by finger count; a current-mirror second
 stage (M7..M10) to out2; a starved inverter (MU1..MU4) to out. out is high when inp > inn.
 Trip relation: a side's latch node lets go when its pair current exceeds alpha times the other side's, so each trip
 point is (Id/gm) ln(alpha) from zero and the width is 2 (Id/gm) ln(alpha). At these nanoamp currents the lvt pair
@@ -29,10 +29,11 @@ C {devices/iopin.sym} -300 -780 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -300 -740 0 0 {name=p5 lab=vbias}
 C {devices/iopin.sym} -300 -700 0 0 {name=p6 lab=preset}
 C {devices/iopin.sym} -300 -660 0 0 {name=p7 lab=out}
-T {MT1..MT5: tail, five copies of the reference's unit pfet_01v8 W=1 L=8 (ratio by count: 5 x I_unit, 750 nA at tt).
+T {MT1: tail, five fingers of the reference's unit pfet_01v8 W=1 L=8 (W=5 nf=5: 5 x I_unit, 750 nA at tt; one device
+rather than five copies: the same area and mismatch, 4 fewer devices for every carrier step of the macro's benches).
 Five units buy decision speed (the latch nodes charge with the pair's current) inside the 1.2 uA budget;
 the unit's Vdsat (about 0.2 V) leaves the tail in saturation at 0.65 V input, 1.6 V, -20 C.} 100 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -860 0 0 {name=MT1 W=1 L=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -860 0 0 {name=MT1 W=5 L=8 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -41,49 +42,14 @@ C {devices/lab_pin.sym} 120 -890 0 1 {name=lMT1s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 -860 0 0 {name=lMT1g sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 120 -830 0 1 {name=lMT1d sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 120 -860 0 1 {name=lMT1b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -860 0 0 {name=MT2 W=1 L=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -890 0 1 {name=lMT2s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 -860 0 0 {name=lMT2g sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 320 -830 0 1 {name=lMT2d sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 320 -860 0 1 {name=lMT2b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -860 0 0 {name=MT3 W=1 L=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -890 0 1 {name=lMT3s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -860 0 0 {name=lMT3g sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 520 -830 0 1 {name=lMT3d sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 520 -860 0 1 {name=lMT3b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MT4 W=1 L=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -890 0 1 {name=lMT4s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 -860 0 0 {name=lMT4g sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 720 -830 0 1 {name=lMT4d sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 720 -860 0 1 {name=lMT4b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -860 0 0 {name=MT5 W=1 L=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -890 0 1 {name=lMT5s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 -860 0 0 {name=lMT5g sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 920 -830 0 1 {name=lMT5d sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 -860 0 1 {name=lMT5b sig_type=std_logic lab=VDD}
-T {MA1..MA4 (inp) and MB1..MB4 (inn): input pair, pfet_01v8_lvt W=10 L=4 nf=2, four units a side for a common centroid.
+T {MA1 (inp) and MB1 (inn): input pair, pfet_01v8_lvt W=40 L=4 nf=8 (four units of W=10 nf=2 a side as fingers, for a
+common centroid when drawn; one device a side in the netlist, the same area and mismatch draw as the units' average).
 lvt because a 1.8 V pfet needs 1.03 V of Vsg at ss_cold and 0.65 V input leaves it 0.95 V; the lvt needs 0.65 V.
 Body at VDD: the body effect raises Vsg at low input (0.65 V at 0 V input, tt) so the pair's drains stay above the
 loads' Vgs down to 0.1 V input at ff_hot. Area 160 um2 a side: Avt 10.9 mV um gives 1.2 mV of offset sigma; W/L = 10
 a side for gm/Id near 20 /V at 375 nA; two fingers halve the drain junction on the latch nodes.
 Cost: about 0.25 pF on each input (measured by AC at 1 MHz).} 100 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -560 0 0 {name=MA1 W=10 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -560 0 0 {name=MA1 W=40 L=4 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -92,34 +58,7 @@ C {devices/lab_pin.sym} 120 -590 0 1 {name=lMA1s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 -560 0 0 {name=lMA1g sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=lMA1d sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 120 -560 0 1 {name=lMA1b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -560 0 0 {name=MA2 W=10 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -590 0 1 {name=lMA2s sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 -560 0 0 {name=lMA2g sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 320 -530 0 1 {name=lMA2d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 320 -560 0 1 {name=lMA2b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -560 0 0 {name=MA3 W=10 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 -590 0 1 {name=lMA3s sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 480 -560 0 0 {name=lMA3g sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 520 -530 0 1 {name=lMA3d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 520 -560 0 1 {name=lMA3b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -560 0 0 {name=MA4 W=10 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -590 0 1 {name=lMA4s sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 680 -560 0 0 {name=lMA4g sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 720 -530 0 1 {name=lMA4d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 720 -560 0 1 {name=lMA4b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -560 0 0 {name=MB1 W=10 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -560 0 0 {name=MB1 W=40 L=4 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -128,38 +67,11 @@ C {devices/lab_pin.sym} 920 -590 0 1 {name=lMB1s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 -560 0 0 {name=lMB1g sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 920 -530 0 1 {name=lMB1d sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 920 -560 0 1 {name=lMB1b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -560 0 0 {name=MB2 W=10 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -590 0 1 {name=lMB2s sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1080 -560 0 0 {name=lMB2g sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1120 -530 0 1 {name=lMB2d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1120 -560 0 1 {name=lMB2b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -560 0 0 {name=MB3 W=10 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -590 0 1 {name=lMB3s sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1280 -560 0 0 {name=lMB3g sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1320 -530 0 1 {name=lMB3d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1320 -560 0 1 {name=lMB3b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -560 0 0 {name=MB4 W=10 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -590 0 1 {name=lMB4s sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1480 -560 0 0 {name=lMB4g sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1520 -530 0 1 {name=lMB4d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1520 -560 0 1 {name=lMB4b sig_type=std_logic lab=VDD}
-T {MD1..MD7 (x1) and ME1..ME7 (x2): diode loads, seven nfet_01v8 units W=2 L=1.5 a side. Regular Vt (Avt 3.4 mV um
+T {MD1 (x1) and ME1 (x2): diode loads, nfet_01v8 W=14 L=1.5 nf=7 (seven fingers of the W=2 unit) a side. Regular Vt (Avt 3.4 mV um
 against 5.5 for lvt) for matching; 21 um2 of diode and 30 um2 of cross-coupled gate a side keep the loads' share of
 offset sigma near 0.9 mV (1 um2 units gave 2.4 mV in all over 30 samples) while that same gate area on each latch node
 sets the decision time. Vgs about 0.5 V at tt, below the pair's source by more than 0.15 V at 0.1 V input, ff_hot.} 100 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MD1 W=2 L=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MD1 W=14 L=1.5 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -168,61 +80,7 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=lMD1d sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=lMD1g sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=lMD1s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=lMD1b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MD2 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=lMD2d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=lMD2g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=lMD2s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=lMD2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD3 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -330 0 1 {name=lMD3d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=lMD3g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=lMD3s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=lMD3b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD4 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -330 0 1 {name=lMD4d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=lMD4g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=lMD4s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -300 0 1 {name=lMD4b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD5 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=lMD5d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=lMD5g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=lMD5s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=lMD5b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD6 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=lMD6d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMD6g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1120 -270 0 1 {name=lMD6s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMD6b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MD7 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=lMD7d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=lMD7g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=lMD7s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=lMD7b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=ME1 W=2 L=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=ME1 W=14 L=1.5 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -231,64 +89,10 @@ C {devices/lab_pin.sym} 1520 -330 0 1 {name=lME1d sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=lME1g sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=lME1s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=lME1b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=ME2 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=lME2d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=lME2g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=lME2s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=lME2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=ME3 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=lME3d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=lME3g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=lME3s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=lME3b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -300 0 0 {name=ME4 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -330 0 1 {name=lME4d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=lME4g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2120 -270 0 1 {name=lME4s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 -300 0 1 {name=lME4b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=ME5 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -330 0 1 {name=lME5d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2280 -300 0 0 {name=lME5g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2320 -270 0 1 {name=lME5s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 -300 0 1 {name=lME5b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=ME6 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -330 0 1 {name=lME6d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2480 -300 0 0 {name=lME6g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2520 -270 0 1 {name=lME6s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 -300 0 1 {name=lME6b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=ME7 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=lME7d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2680 -300 0 0 {name=lME7g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2720 -270 0 1 {name=lME7s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 -300 0 1 {name=lME7b sig_type=std_logic lab=VSS}
-T {MF1..MF10 (drain x1, gate x2) and MG1..MG10 (drain x2, gate x1): cross-coupled, ten units each of the same
-nfet_01v8 W=2 L=1.5 as the diodes, so alpha = 10/7 by count (hysteresis 32 mV at tt). Same unit as the diodes so
+T {MF1 (drain x1, gate x2) and MG1 (drain x2, gate x1): cross-coupled, nfet_01v8 W=20 L=1.5 nf=10, ten fingers of the
+same W=2 L=1.5 unit as the diodes, so alpha = 10/7 by finger count (hysteresis 32 mV at tt). Same unit as the diodes so
 the ratio holds at any inversion level and each side's diodes and cross devices can be interdigitated.} 100 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=MF1 W=2 L=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=MF1 W=20 L=1.5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -297,88 +101,7 @@ C {devices/lab_pin.sym} 120 -90 0 1 {name=lMF1d sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=lMF1g sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=lMF1s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -60 0 1 {name=lMF1b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MF2 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=lMF2d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 280 -60 0 0 {name=lMF2g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=lMF2s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -60 0 1 {name=lMF2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MF3 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -90 0 1 {name=lMF3d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 480 -60 0 0 {name=lMF3g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=lMF3s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -60 0 1 {name=lMF3b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MF4 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -90 0 1 {name=lMF4d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 680 -60 0 0 {name=lMF4g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=lMF4s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -60 0 1 {name=lMF4b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=MF5 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -90 0 1 {name=lMF5d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 880 -60 0 0 {name=lMF5g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=lMF5s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -60 0 1 {name=lMF5b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=MF6 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -90 0 1 {name=lMF6d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1080 -60 0 0 {name=lMF6g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=lMF6s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -60 0 1 {name=lMF6b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MF7 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -90 0 1 {name=lMF7d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1280 -60 0 0 {name=lMF7g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=lMF7s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 -60 0 1 {name=lMF7b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -60 0 0 {name=MF8 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -90 0 1 {name=lMF8d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1480 -60 0 0 {name=lMF8g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=lMF8s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 -60 0 1 {name=lMF8b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=MF9 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -90 0 1 {name=lMF9d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1680 -60 0 0 {name=lMF9g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=lMF9s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -60 0 1 {name=lMF9b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -60 0 0 {name=MF10 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -90 0 1 {name=lMF10d sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1880 -60 0 0 {name=lMF10g sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=lMF10s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 -60 0 1 {name=lMF10b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -60 0 0 {name=MG1 W=2 L=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -60 0 0 {name=MG1 W=20 L=1.5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -387,87 +110,6 @@ C {devices/lab_pin.sym} 2120 -90 0 1 {name=lMG1d sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 2080 -60 0 0 {name=lMG1g sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=lMG1s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 -60 0 1 {name=lMG1b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -60 0 0 {name=MG2 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -90 0 1 {name=lMG2d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2280 -60 0 0 {name=lMG2g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2320 -30 0 1 {name=lMG2s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 -60 0 1 {name=lMG2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -60 0 0 {name=MG3 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -90 0 1 {name=lMG3d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2480 -60 0 0 {name=lMG3g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2520 -30 0 1 {name=lMG3s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 -60 0 1 {name=lMG3b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -60 0 0 {name=MG4 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -90 0 1 {name=lMG4d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2680 -60 0 0 {name=lMG4g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=lMG4s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 -60 0 1 {name=lMG4b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -60 0 0 {name=MG5 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -90 0 1 {name=lMG5d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2880 -60 0 0 {name=lMG5g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2920 -30 0 1 {name=lMG5s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 -60 0 1 {name=lMG5b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -60 0 0 {name=MG6 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -90 0 1 {name=lMG6d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 3080 -60 0 0 {name=lMG6g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 3120 -30 0 1 {name=lMG6s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3120 -60 0 1 {name=lMG6b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -60 0 0 {name=MG7 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -90 0 1 {name=lMG7d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 3280 -60 0 0 {name=lMG7g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 3320 -30 0 1 {name=lMG7s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3320 -60 0 1 {name=lMG7b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -60 0 0 {name=MG8 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 -90 0 1 {name=lMG8d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 3480 -60 0 0 {name=lMG8g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 3520 -30 0 1 {name=lMG8s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3520 -60 0 1 {name=lMG8b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -60 0 0 {name=MG9 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -90 0 1 {name=lMG9d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 3680 -60 0 0 {name=lMG9g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 3720 -30 0 1 {name=lMG9s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3720 -60 0 1 {name=lMG9b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -60 0 0 {name=MG10 W=2 L=1.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3920 -90 0 1 {name=lMG10d sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 3880 -60 0 0 {name=lMG10g sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 3920 -30 0 1 {name=lMG10s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3920 -60 0 1 {name=lMG10b sig_type=std_logic lab=VSS}
 T {M7, M8: second stage, nfet_01v8 W=4 L=1 on the latch nodes: W/L 4 against the diodes' 9.3, so about 0.4 of the
 load current (about 200 nA at tt, and only in the out-low state: in the out-high state x1 is low and M7 is off).
 Small gate area (4 um2) beside the 51 um2 of the loads. M8's drain is out2.} 100 80 0 0 0.2 0.2 {}

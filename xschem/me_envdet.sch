@@ -6,8 +6,8 @@ S {}
 E {}
 T {me_envdet: envelope detector of muster-edge (hand-written xschem schematic).
 Diode-connected nfet_01v8_lvt from rf to env, body at VSS; R1 (res_high_po) || C1 (cap_mim_m3_1) from env to VSS.
-env's time constant R1 x C_env is 75 ns at tt (bench envdet), where C_env = C1 + M1 + R2's near end + wire
-+ the comparator's ~50 fF input (that load is in the bench, not here).
+env's time constant R1 x C_env is 75.5 ns at tt (bench envdet), where C_env = C1 + M1 + R2's near end + wire
++ the comparator's input, 0.24 to 0.28 pF (that load is in the bench, not here).
 What sets the detected level: M1's Cgs couples the carrier onto env by the share f = Cgs/C_env, so the
 diode is driven by A(1-f) while it must supply env x C_env/tau. With W ~ f and R1 ~ 1/C_env at fixed tau,
 env(A) depends on f alone, best near f = n Ut/A (about 0.1 at 400 mV): W and the R1/C1 split sit there.
@@ -39,20 +39,20 @@ C {devices/lab_pin.sym} 320 -370 0 1 {name=l3 lab=env}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 520 -400 0 0 {name=R1
 W=0.35
-L=240
+L=183
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {R1: 0.35u x 240u, 240 kohm at tt, minimum width for the least
-poly capacitance. C_env about 312 fF then makes the 75 ns; 150k to 500k
-tried, 220k-300k is the flat optimum; R2 must stay above ten times R1.} 560 -330 0 0 0.2 0.2 {}
+T {R1: 0.35u x 183u, 183 kohm at tt, minimum width for the least
+poly capacitance. C_env about 410 fF then makes the 75 ns; 150k to 500k
+tried, 150k-300k within 0.6 mV of the optimum; R2 must stay above ten times R1.} 560 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -430 0 0 {name=l5 lab=env}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -400 0 0 {name=C1 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
-T {C1: 9.3u x 9.3u, 179 fF: the rest of C_env after the comparator's
-50 fF, M1 (~40 fF), R1 and R2's poly-to-substrate share and the wire;
-trimmed on the bench's measured tau_env (69 ns with 150 fF).} 760 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -400 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {C1: 7u x 7u, about 100 fF: the rest of C_env after the comparator's
+0.25 pF, M1 (~40 fF), R1 and R2's poly-to-substrate share and the wire;
+with R1 trimmed on the bench's measured tau_env (71.6 ns with 173 kohm).} 760 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -430 0 0 {name=l8 lab=env}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l9 lab=VSS}
 C {devices/capa.sym} 900 -400 0 0 {name=Cw1
