@@ -9,9 +9,10 @@ pdb = NOT pd (MP1/MN1); cmpb = NOT cmp (MP2/MN2)
 preset = NAND(pdb, bg) = pd OR NOT bg (MP3a/b, MN3a/b): the comparator's latch runs free once bg is high
 data = NAND(cmpb, pdb, rel) = cmp OR pd OR NOT rel (MP4a-c, MN4a-c): high in power-down and until rel
 valid = NOT NAND(rel, bg, pdb) = rel AND bg AND NOT pd (MP5a-c, MN5a-c, then MP6/MN6)
-gclk = NOT NAND(clk, pdb) = clk AND NOT pd (MP7a/b, MN7a/b, then MP8/MN8): clk meets first this gate, whose
-output pd holds high; its pdb nfet sits at the output end of the stack, so in power-down the running clock moves
-only the stack's inner node (to VSS) and the gate's own charge, nothing from VDD.
+gclk = NOT NAND(clk, pdb, bg) = clk AND NOT pd AND bg (MP7a-c, MN7a-c, then MP8/MN8): clk meets first this gate,
+whose output pd (or a low bg) holds high; its pdb nfet sits at the output end of the stack, so in power-down the
+running clock moves only the stack's inner nodes (to VSS) and the gate's own charge, nothing from VDD. With bg in
+the gate the sequencer sees no clock while it is held in reset (no clock power before bias-good).
 rel isolation: rel enters only gates with pdb in the nfet stack and a pdb pfet in parallel, so a floating rel
 (the logic's supply switched off in power-down) cannot pass current or move data and valid.
 Sizes: every nfet nfet_01v8 W=0.42 L=0.15 and every pfet pfet_01v8_hvt W=0.42 L=0.15, the minimum: the loads are
@@ -231,8 +232,9 @@ C {devices/lab_pin.sym} 2520 -410 0 1 {name=lMN6d sig_type=std_logic lab=valid}
 C {devices/lab_pin.sym} 2480 -380 0 0 {name=lMN6g sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 2520 -350 0 1 {name=lMN6s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 -380 0 1 {name=lMN6b sig_type=std_logic lab=VSS}
-T {MP7a/b, MN7a/b: clock gate NAND2 (clk, pdb), minimum; MN7a (pdb) at the output end of the stack, MN7b (clk)
-at VSS. MP8, MN8: its inverter to gclk, minimum (the sequencer's clock tree input and 50 um of wire).} 2800 -640 0 0 0.2 0.2 {}
+T {MP7a-c, MN7a-c: clock gate NAND3 (clk, pdb, bg), minimum; MN7a (pdb) at the output end of the stack, MN7c (bg)
+next, MN7b (clk) at VSS: in power-down and until bias-good no clock edge passes, so the sequencer's flip-flops
+are not clocked while held in reset (no clock power before bg, and a reset released together with the clock's start). MP8, MN8: its inverter to gclk, minimum (the sequencer's clock tree input and 50 um of wire).} 2800 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -500 0 0 {name=MP7a W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -265,10 +267,28 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -290 0 1 {name=lMN7bd sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2820 -290 0 1 {name=lMN7bd sig_type=std_logic lab=n7b}
 C {devices/lab_pin.sym} 2780 -260 0 0 {name=lMN7bg sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 2820 -230 0 1 {name=lMN7bs sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 -260 0 1 {name=lMN7bb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 -620 0 0 {name=MP7c W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -650 0 1 {name=lMP7cs sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 -620 0 0 {name=lMP7cg sig_type=std_logic lab=bg}
+C {devices/lab_pin.sym} 3020 -590 0 1 {name=lMP7cd sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 3020 -620 0 1 {name=lMP7cb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -260 0 0 {name=MN7c W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -290 0 1 {name=lMN7cd sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2980 -260 0 0 {name=lMN7cg sig_type=std_logic lab=bg}
+C {devices/lab_pin.sym} 3020 -230 0 1 {name=lMN7cs sig_type=std_logic lab=n7b}
+C {devices/lab_pin.sym} 3020 -260 0 1 {name=lMN7cb sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 -500 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -350,7 +350,7 @@ C {devices/lab_pin.sym} 1680 -350 0 0 {name=lMSU2g lab=pdb}
 C {devices/lab_pin.sym} 1720 -320 0 1 {name=lMSU2s lab=VSS}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=lMSU2b lab=VSS}
 T {MSU2: opens the injector in power-down (g is high there)} 1640 -290 0 0 0.15 0.15 {}
-T {---- supply good: z high while VDD > about 1.5 V ----} 0 -150 0 0 0.4 0.4 {}
+T {---- supply good: z high while VDD > about 1.47 V ----} 0 -150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MD1
 W=0.42
 L=20
@@ -369,8 +369,8 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=lMD1d lab=md1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lMD1g lab=VSS}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lMD1s lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lMD1b lab=VDD}
-T {MD1..MD4: hvt stack from VDD, gate at VSS, W/L = 0.42/80 in all. It passes MF's current (about 0.3 I) at VSG of about 1.5 V,
-where this device is nearly free of temperature and process (1.49 to 1.51 V over the corners): the supply-good level,
+T {MD1..MD4: hvt stack from VDD, gate at VSS, W/L = 0.42/80 in all. It passes MF's current (about 0.25 I) at VSG of about 1.47 V,
+where this device is nearly free of temperature and process (1.45 to 1.48 V over the corners): the supply-good level,
 above the comparator's lowest supply and below 1.55 V. With the core off (MF off) z rises and the injector fires} 340 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 0 0 0 {name=MD2
 W=0.42
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=lMD4g lab=VSS}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=lMD4s lab=md3}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=lMD4b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MF
-W=1.2
+W=1
 L=2
 nf=1
 mult=1
@@ -444,7 +444,7 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMFd lab=z}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lMFg lab=n1}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=lMFs lab=VSS}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=lMFb lab=VSS}
-T {MF: copy of M1 at 0.3 of its width (about 0.3 I): the current the stack must exceed; W=1.2 puts the level at 1.5 V} 1540 60 0 0 0.15 0.15 {}
+T {MF: copy of M1 at a quarter width (about 0.25 I): the current the stack must exceed; W=1 puts the level near 1.47 V} 1540 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MZPU
 W=0.42
 L=0.5
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 2180 0 0 0 {name=lMZLKg lab=VSS}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=lMZLKs lab=VSS}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=lMZLKb lab=VSS}
 T {MZLK: off-state leaker (pA to 1 nA): z low at a supply too low for any device to act} 2140 60 0 0 0.15 0.15 {}
-T {---- current good: gd high while V(vr) > n UT ln 2, 0.52 to 0.59 of its design value ----} 0 250 0 0 0.4 0.4 {}
+T {---- current good: gd high while V(vr) > about n UT ln 2, about 0.6 of its design value ----} 0 250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MCT1
 W=0.42
 L=8
