@@ -8,8 +8,9 @@
 bcar gen 0 v = {amp*1.0067} * v(mod) * sin(2*3.14159265358979*860e6*time)
 rs   gen rf 50
 crf  rf 0 0.5p
-* The 2.5 MHz clock and pd through 1 kohm with 5 ns edges.
-vclk clksrc 0 pulse(0 {vdd} 0.2u 5n 5n 195n 400n)
+* The 2.5 MHz clock (edges at 0.15 us + k 0.2 us, never on a corner of an envelope record, whose
+* corners lie on a 62.5 ns grid) and pd through 1 kohm with 5 ns edges.
+vclk clksrc 0 pulse(0 {vdd} 0.15u 5n 5n 195n 400n)
 rclk clksrc clk 1k
 rpd  pdsrc pd 1k
 * The device.

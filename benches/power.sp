@@ -12,7 +12,8 @@ power: supply current in power-down, while counting and after valid
 vmod mod 0 pwl(0 0 31u 0 31.625u 1 32.6875u 1 33.3125u 0.2 34.6875u 0.2 35.3125u 1 36.5u 1)
 vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 9.9975u {vdd} 10.0025u 0)
-.tran 0.1n 36.5u 0 72.7p
+* Time step: truncation-error control, capped at 20 ns for the logic's edges (see frame.sp).
+.tran 0.1n 36.5u 0 20n
 .save v(pd) v(valid) v(vdd) i(vdd)
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ ramp: a 1 ms supply ramp with pd low (review R4)
 vmod mod 0 dc 0
 vdd  vdd 0 pwl(0 0 1m {vdd})
 vpd  pdsrc 0 dc 0
+* Time step: truncation-error control, capped at 20 ns for the logic's edges (see frame.sp).
 .tran 1n 1.06m 0 20n
 .save v(vdd) v(data) v(valid)
 .control

@@ -10,7 +10,8 @@ wake: power-down released with the carrier on at 400 mV
 vmod mod 0 pwl(0 0 0.1u 0 0.725u 1)
 vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 0.9975u {vdd} 1.0025u 0)
-.tran 0.1n 27u 0 72.7p
+* Time step: truncation-error control, capped at 20 ns for the logic's edges (see frame.sp).
+.tran 0.1n 27u 0 20n
 .save v(pd) v(data) v(valid) v(vdd)
 .control
 set num_threads=1

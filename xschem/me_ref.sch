@@ -72,9 +72,9 @@ C {devices/lab_pin.sym} 720 -670 0 1 {name=lM1s lab=VSS}
 C {devices/lab_pin.sym} 720 -700 0 1 {name=lM1b lab=VSS}
 T {M1: W/L=2 holds 150 nA in weak inversion, so V(vr) = n UT ln 8 (about 69 mV at tt)} 640 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=M2A
-W=4
+W=32
 L=2
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,133 +89,7 @@ C {devices/lab_pin.sym} 1020 -730 0 1 {name=lM2Ad lab=vbias}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=lM2Ag lab=n1}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=lM2As lab=vr}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=lM2Ab lab=VSS}
-T {M2A..M2H: eight repeated copies of M1 (K = 8, own mismatch draws); weak inversion gives loop gain 1/(1+n ln K), about -9.5 dB} 940 -640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -700 0 0 {name=M2B
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 -730 0 1 {name=lM2Bd lab=vbias}
-C {devices/lab_pin.sym} 1280 -700 0 0 {name=lM2Bg lab=n1}
-C {devices/lab_pin.sym} 1320 -670 0 1 {name=lM2Bs lab=vr}
-C {devices/lab_pin.sym} 1320 -700 0 1 {name=lM2Bb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=M2C
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -730 0 1 {name=lM2Cd lab=vbias}
-C {devices/lab_pin.sym} 1580 -700 0 0 {name=lM2Cg lab=n1}
-C {devices/lab_pin.sym} 1620 -670 0 1 {name=lM2Cs lab=vr}
-C {devices/lab_pin.sym} 1620 -700 0 1 {name=lM2Cb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -700 0 0 {name=M2D
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 -730 0 1 {name=lM2Dd lab=vbias}
-C {devices/lab_pin.sym} 1880 -700 0 0 {name=lM2Dg lab=n1}
-C {devices/lab_pin.sym} 1920 -670 0 1 {name=lM2Ds lab=vr}
-C {devices/lab_pin.sym} 1920 -700 0 1 {name=lM2Db lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -700 0 0 {name=M2E
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 -730 0 1 {name=lM2Ed lab=vbias}
-C {devices/lab_pin.sym} 2180 -700 0 0 {name=lM2Eg lab=n1}
-C {devices/lab_pin.sym} 2220 -670 0 1 {name=lM2Es lab=vr}
-C {devices/lab_pin.sym} 2220 -700 0 1 {name=lM2Eb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -700 0 0 {name=M2F
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 -730 0 1 {name=lM2Fd lab=vbias}
-C {devices/lab_pin.sym} 2480 -700 0 0 {name=lM2Fg lab=n1}
-C {devices/lab_pin.sym} 2520 -670 0 1 {name=lM2Fs lab=vr}
-C {devices/lab_pin.sym} 2520 -700 0 1 {name=lM2Fb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -700 0 0 {name=M2G
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2820 -730 0 1 {name=lM2Gd lab=vbias}
-C {devices/lab_pin.sym} 2780 -700 0 0 {name=lM2Gg lab=n1}
-C {devices/lab_pin.sym} 2820 -670 0 1 {name=lM2Gs lab=vr}
-C {devices/lab_pin.sym} 2820 -700 0 1 {name=lM2Gb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -700 0 0 {name=M2H
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3120 -730 0 1 {name=lM2Hd lab=vbias}
-C {devices/lab_pin.sym} 3080 -700 0 0 {name=lM2Hg lab=n1}
-C {devices/lab_pin.sym} 3120 -670 0 1 {name=lM2Hs lab=vr}
-C {devices/lab_pin.sym} 3120 -700 0 1 {name=lM2Hb lab=VSS}
+T {M2A: K = 8: eight fingers of M1's W=4 L=2 (W=32 nf=8, one device: the same area and mismatch as eight copies, seven fewer\ndevices under the macro's carrier); weak inversion gives loop gain 1/(1+n ln K), about -9.5 dB} 940 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3400 -700 0 0 {name=R1
 W=0.35
 L=235
@@ -522,9 +396,9 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=lMCT2g lab=vbias}
 C {devices/lab_pin.sym} 420 370 0 1 {name=lMCT2s lab=ct1}
 C {devices/lab_pin.sym} 420 400 0 1 {name=lMCT2b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MPA1
-W=4
+W=8
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -539,25 +413,7 @@ C {devices/lab_pin.sym} 720 430 0 1 {name=lMPA1d lab=yb}
 C {devices/lab_pin.sym} 680 400 0 0 {name=lMPA1g lab=vr}
 C {devices/lab_pin.sym} 720 370 0 1 {name=lMPA1s lab=s}
 C {devices/lab_pin.sym} 720 400 0 1 {name=lMPA1b lab=VDD}
-T {MPA1, MPA2 (gate vr) against MPB (gate VSS): 2 : 1 in weak inversion; 16 um2 each for matching} 640 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPA2
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=lMPA2d lab=yb}
-C {devices/lab_pin.sym} 980 400 0 0 {name=lMPA2g lab=vr}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=lMPA2s lab=s}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=lMPA2b lab=VDD}
+T {MPA1 (W=8 nf=2, two fingers of the 4/4 unit; gate vr) against MPB (gate VSS): 2 : 1 in weak inversion; 16 um2 a finger for matching} 640 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPB
 W=4
 L=4
@@ -1011,7 +867,7 @@ T {vbias: wire estimate, 14 gates in this cell and the run out to the comparator
 C {devices/capa.sym} 400 2000 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 1970 0 1 {name=lCw2p lab=n1}
 C {devices/lab_pin.sym} 400 2030 0 1 {name=lCw2m lab=VSS}
-T {n1: wire estimate across M1, M2A..M2H and MF} 340 2060 0 0 0.15 0.15 {}
+T {n1: wire estimate across M1, M2A and MF} 340 2060 0 0 0.15 0.15 {}
 C {devices/capa.sym} 700 2000 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 700 1970 0 1 {name=lCw3p lab=vr}
 C {devices/lab_pin.sym} 700 2030 0 1 {name=lCw3m lab=VSS}
