@@ -58,12 +58,16 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PY) -m pytest -q tests
 
-# The main job: the frame at typical, on transistors.
+# The main job: the frame at typical, on transistors, at 400 mV and 0.8 V peak (two runs at once).
+FRAME_RUNS := build/signoff/muster_edge.sim.frame/spec/frame
 frame: all
-	signoff sim signoff/muster_edge.toml frame --corner tt
-	$(PY) -m muster_edge.post frame build/signoff/muster_edge.sim.frame/spec/frame/tt
+	signoff sim signoff/muster_edge.toml frame --corner tt --at amp=0.4,0.8 -j 2
 	@mkdir -p build/frame
-	$(PY) -m muster_edge.plot frame build/signoff/muster_edge.sim.frame/spec/frame/tt build/frame/frame.png
+	for amp in 0.4 0.8; do \
+	  echo "== frame at tt, $$amp V peak"; \
+	  $(PY) -m muster_edge.post frame $(FRAME_RUNS)/tt_amp_$$amp || exit 1; \
+	  $(PY) -m muster_edge.plot frame $(FRAME_RUNS)/tt_amp_$$amp build/frame/frame_$$amp.png $$amp || exit 1; \
+	done
 
 # Review R1: the envelope detector's characterisation at the three corners (recorded in the README).
 envdet: all

@@ -12,6 +12,13 @@ crf  rf 0 0.5p
 * corners lie on a 62.5 ns grid) and pd through 1 kohm with 5 ns edges.
 vclk clksrc 0 pulse(0 {vdd} 0.15u 5n 5n 195n 400n)
 rclk clksrc clk 1k
+* Timing mark: a source on a node of its own (1 Mohm to ground, nothing else) whose only effect
+* is a breakpoint 1.5 to 2.1 ns into every 5 ns clock edge, so that ngspice takes short steps where
+* the kit flip-flops switch. Without it, steps of about 2 ns across a clock edge let the
+* gate-level counter latch on both clock edges at ff_hot (the same netlist counts correctly with
+* 0.1 ns clock edges, with 20 ps steps, and in Icarus with the kit's functional models).
+vmark mark 0 pulse(0 1 0.1515u 0.2n 0.2n 0.2n 0.2u)
+rmark mark 0 1meg
 rpd  pdsrc pd 1k
 * The device.
 xdut vdd 0 rf pd clk data valid muster_edge

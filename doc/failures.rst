@@ -26,7 +26,11 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        Attempt 2: the body tied to rf in an isolated p-well (deep n-well at env, its junctions
        modelled with the kit's pw2dn and ps2dn diodes): 12.7 mV at tt, 63 mV at ff_hot (a deck
        outside the project, kit models, ngspice 45). The step reaches 150 mV at tt only near 0.65 to
-       0.7 V peak. Open: decode and pulse width at 400 mV stay pending.
+       0.7 V peak. Attempt 3: the body tied to the source (env) in an isolated p-well: -3.1 mV at
+       400 mV, tt (the drain-to-body junction conducts on the carrier's negative half-cycles).
+       The whole macro at tt, 400 mV (``signoff run``, frame): 7 symbol errors, data never falls:
+       env - avg swings about 11 mV, under half the comparator's 31 mV hysteresis (the limit
+       asks at least 20 mV). Open: decode and pulse width at 400 mV stay pending.
    * - me_envdet exploration: rf's peak read 368 mV and rf carried about 0.9 pF.
      - The exploration deck's own parameters ``w`` and ``nf`` appeared in the instance's ``ad``
        expression and took the kit subcircuit's values: 20 times the junction area.
@@ -46,3 +50,84 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - Steps of up to 0.44 us across the flip-flops' internal transitions.
      - Every deck with kit logic sets a largest step (5 to 50 ns counted correctly; the macro decks
        use the carrier's 72.7 ps).
+   * - me_comp: a 1.8 V pfet input pair had no headroom at 0.65 V input, 1.6 V, -20 C.
+     - It needs Vsg = 1.03 V there, and 0.95 V is left.
+     - pfet_01v8_lvt pair with its body at VDD (its body effect also keeps low inputs working).
+   * - me_comp: 78 mV of hysteresis at 3 mV/us, trip points that moved with the ramp rate.
+     - Loads of 8 x W=8 L=4 put about 2 pF on each latch node.
+     - Small loads (W=2 L=1.5 units).
+   * - me_comp: 2.4 mV offset sigma over 30 samples.
+     - 1 um2 load units; the kit scales narrow devices' mismatch up by about 1.35.
+     - W=2 L=1.5 units: 1.43 mV (1.53 mV once the units became fingers of one device).
+   * - comp bench: trip points moved with the ramp's slope, as its square root.
+     - The comparator's decision time at small overdrive.
+     - 0.03 mV/us where a trip can lie, 1 mV/us elsewhere (a trip point moves 0.18 mV at half
+       that slope).
+   * - me_comp: alpha = 7/5 gave 30 mV at tt against the 32 mV budget.
+     - The pair is in moderate inversion (gm/Id about 20 /V), where neither trip relation holds
+       exactly.
+     - alpha = 10/7, set by simulation.
+   * - me_comp: decision in 1.2 us at 10 mV overdrive (tt; 1.5 us ss_cold), against 150 ns.
+     - About 0.2 pF of matched gate area on each latch node, swinging 0.45 V on a few hundred nA.
+     - None yet: smaller loads raise the offset past its budget, more tail current breaks the
+       current budget. Open (pulse width at ss_cold, 0.8 V: 0.404 us against 0.4 us).
+   * - comp development: a DC sweep of the latch jumped between branches and gave false trip points.
+     - A bistable circuit under .dc.
+     - Trip points from a transient only.
+   * - me_envdet and me_lpf: time constants 50% long once the comparator was connected.
+     - The comparator's input is 0.25 pF, not the 50 fF the detector was sized for.
+     - R1 183 kohm and C1 100 fF; R2 1.82 Mohm (75.5 ns and 0.92 us at tt, with 250 fF loads).
+   * - me_ref: a supply sense through the core's own drop-out was too soft: the current fell from 90
+       to 50% over about 0.2 V, so a half-current flag tripped near 1.25 V.
+     - The core corrects itself as it drops out.
+     - A separate supply detector: an hvt PMOS stack, gate at VSS, against a quarter-width copy of M1.
+   * - me_ref: diode-stack supply detectors spread about +-0.2 V over temperature.
+     - A long narrow pfet needs 1.14 V of Vsg at 150 nA; a PMOS and NMOS diode stack drifts.
+     - An hvt stack (4 x 0.42/20) at a quarter of the branch current, near its zero-temperature
+       point: bg rises at 1.45 to 1.47 V over the three corners.
+   * - me_ref: the start-up latch powered up "off" on the slow ramp; a later version stuck "on" for
+       milliseconds at cold.
+     - Leakage races at low supply; a leaker that passes only pA at cold.
+     - No stored state: the injector runs whenever the core is weak for the present supply
+       (g = z AND NOT gd); it also restarts the core after a brown-out.
+   * - me_ref: bg glitched high at 0.6 to 1.4 V of supply during the ramp.
+     - A starved current comparator read "good".
+     - The mirror's diode on the reference side (a starved pair reads "low"), a rail-to-rail gd
+       stage, and an lvt MG.
+   * - me_ref: injector variants settled slowly at cold, locked with vbias at 0 V, or let bg glitch
+       after pd fell.
+     - Injection into n1, injection both ways, weak injectors that lost the race against gd.
+     - One strong injector from vbias to VSS (W=0.42 L=1).
+   * - me_ref: bg 2.22 us after pd fell at ss_cold with the comparator's real 0.35 pF on vbias.
+     - z recovers slowly after the start-up overshoot when the supply is only 0.1 V above its level.
+     - MF's width from 1.2 to 1 um (level from 1.51 to 1.47 V): 1.79 us (a development deck).
+   * - me_ref: its bg output pfet leaked 49 nA in power-down at ff_hot.
+     - W=1 L=0.15.
+     - L=0.5 for all of its logic.
+   * - me_ref: 580 nA from the supply at ff_hot.
+     - One W=0.42 L=8 tail copy carries 0.64 I (narrow-width effect).
+     - Two in series: about 0.3 I.
+   * - startup bench: a false 5.5 us settling tail and a sawtooth supply current.
+     - Trapezoidal integration rings point to point on the stiff 1 ohm supply node.
+     - ``.option method=gear`` in the startup deck.
+   * - frame bench: "Timestep too small" at 97 us (0.8 V, tt).
+     - A clock edge and a corner of the envelope's PWL fell on the same instant.
+     - The bench clock's edges moved to 0.15 us + k 0.2 us, off the record's 62.5 ns grid.
+   * - Carrier benches over their CPU budget: a frame run of 21 to 31 minutes on a loaded machine,
+       wake 7.5 minutes, ramp 14 minutes.
+     - About 120 kit MOSFETs (the reference's 44, the glue's 30, the load flip-flop's 24) are
+       evaluated at some 15,000 time points a microsecond of carrier; device evaluation dominates
+       (the reference alone took 45% of a wake run before its units became fingers).
+     - Matched units as fingers (me_comp 58 to 18 devices, me_ref 53 to 44); valid's bench load an
+       inverter; time steps from truncation-error control with a 20 ns cap instead of a fixed T/16
+       cap (the carrier-off wake costs little). Device bypass was tried and refused: it moved env
+       by 3.5 mV at 400 mV. Open: the frame stays over its 15-minute budget.
+   * - power bench at ff_hot: valid never rose; the gate-level counter latched on both clock edges
+       (``signoff run``, power at ff_hot: "valid rising: never").
+     - Numerical: ngspice took steps of about 2 ns across the 5 ns clock edges, through the kit
+       flip-flops' fast internal transitions. The same netlist counts correctly with 0.1 ns clock
+       edges, with 20 ps steps, and in Icarus; tighter tolerances (trtol=1, reltol=1e-4) and gear
+       integration made it worse, not better.
+     - A timing mark in the bench fixture: a source on a node of its own that sets breakpoints in
+       the middle of every clock edge. The isolated counter at ff, 85 C then counts correctly with
+       step caps of 2, 10 and 20 ns.
