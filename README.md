@@ -61,7 +61,27 @@ the pending list: the design is not signed off.
 
 ## The envelope detector (review R1)
 
-ENVDET_TABLE
+env (mean over whole carrier cycles) against the carrier's peak at rf, and the env step of a 400 mV,
+80% edge (0.4 to 0.08 V peak), with 250 fF on env and avg for the comparator's inputs. Schematic;
+`make envdet` (`signoff sim signoff/muster_edge.toml envdet --corner C`; printed, not judged).
+
+| figure | tt | ss_cold | ff_hot | plan's target |
+|---|---|---|---|---|
+| env at 0.1 / 0.2 / 0.3 V peak, mV | -0.2 / 0.1 / 2.2 | -0.1 / -0.1 / -0.1 | 0.7 / 7.0 / 28.0 | |
+| env at 0.4 V peak, mV | 15.2 | 0.71 | 68.1 | |
+| env at 0.6 V peak, mV | 103.4 | 44.4 | 180.9 | |
+| env at 0.8 V peak, mV | 233.4 | 164.8 | 312.7 | at most 650 |
+| **env step, 400 mV, 80%**, mV | **15.3** | **0.83** | **67.4** | at least 150 |
+| env step, 0.8 V, 80%, mV | 232.0 | 163.4 | 308.2 | |
+| env time constant, ns | 75.5 | 85.4 | 64.6 | near 76 |
+| avg time constant, ns | 921 | 1065 | 782 | 920 +-25% |
+| ripple on avg at 0.8 V, mV | 0.014 | 0.017 | 0.009 | at most 1 |
+
+The 150 mV step is out of reach with a diode-connected nfet_01v8_lvt at a 76 ns time constant: at
+400 mV peak the device is in weak inversion at the carrier's crest, its body effect costs about a
+factor 100 of current per 150 mV of env (tt), and its gate-source capacitance couples a share of the
+carrier onto env, so that more width buys nothing (analysis and three attempts in
+`doc/failures.rst`). Decoding works from about 0.6 V peak at tt; at 400 mV it works at ff_hot only.
 
 ## CPU time
 
