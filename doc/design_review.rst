@@ -3,7 +3,7 @@ Design review
 
 The plan's review (faults R1 to R12, found by reading the specification, the plan and the limits
 before any circuit) and the later cases (S1 to S3, from a second reading of the plan, nothing
-simulated) with the design changes made since (D1 to D4). Each row gives the failing case, its
+simulated) and the design changes made since (D1 to D5). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Covered" stands only
 where that test or run exists and passes in CI; otherwise the row says what is open.
 
@@ -53,7 +53,9 @@ schematic: no block is drawn yet.
      - bg also needs the supply good (me_ref's hvt-stack detector: bg rises at 1.45 to 1.47 V over
        the three corners, above the comparator's lowest working supply at 0.65 V input,
        1.22 to 1.38 V).
-     - ramp bench (project rows ``ramp_valid_supply``, ``ramp_output_high``), every corner.
+     - ramp bench (project rows ``ramp_valid_supply``, ``ramp_output_high``), every corner: valid
+       rises at 1.479 / 1.498 / 1.636 V (tt / ss_cold / ff_hot), data at least 0.9946 of the supply
+       before it. Covered.
    * - R5
      - Figures that pass on a dead circuit: ready_us against the run's own final value, a loop
        gain at the zero-current point, a window past the run's end.
@@ -74,25 +76,27 @@ schematic: no block is drawn yet.
      - Power-down: latch nodes sink, the second stage floats mid-rail, the buffer draws uA.
      - risks pd_current
      - preset ties the latch and the second stage (me_comp MS1, MS3).
-     - power bench ``pd_current`` at tt.
+     - power bench ``pd_current`` at tt: 0.59 nA. Covered.
    * - R8
      - CPU: about 85 MOSFETs under an 860 MHz carrier, a frame run of 14 to 20 minutes, nine of them.
      - risks CI time
      - Carrier off during wake, on 8 us before the delimiter; time step from truncation-error
        control with a 20 ns cap (the carrier-off stretch costs little); matched units drawn as
        fingers of one device in me_comp (58 to 18 devices); valid's bench load an inverter.
-     - CI prints each bench run's wall time (.ci/signoff.sh); README records them.
+     - CI prints each bench run's wall time (.ci/signoff.sh); README records them: frame 19 to 29
+       minutes a run against 15, ramp 19 against 5, wake 7 against 5. Open.
    * - R9
      - Budgets did not add up; a clocked flip-flop costs about 65 nA.
      - minor
      - Re-budgeted; the glue also holds the sequencer's clock until bg (D1).
-     - power bench ``active_current``.
+     - power bench ``active_current``: 1.71 uA at tt while counting. Covered.
    * - R10
      - Stretch power-down at ff_hot: the flip-flops leak about 9 nA each at 85 C.
      - stretch only
      - Plan: the logic's supply switched off by an hvt header, rel isolated. The header is not built;
        rel is isolated by pd and bg in the glue already (S3).
-     - stretch row ``pd_current_fast_hot``, printed.
+     - stretch row ``pd_current_fast_hot``, printed: 4.70 nA at ff_hot without the header (the
+       sequencer's 11 flip-flops leak less than the review's estimate in ngspice).
    * - R11
      - Ripple budget on env unreachable and harmless.
      - minor
@@ -155,5 +159,12 @@ schematic: no block is drawn yet.
    * - D4
      - Design change: me_comp's tail is five fingers of the unit (0.35 pF on vbias, not 100 fF).
      - change
-     - startup bench loads vbias with 350 fF; bg rises within 1.8 us of pd falling at ss_cold.
+     - startup bench loads vbias with 350 fF; bg rises 1.79 us after pd falls at ss_cold with
+       360 fF (a development deck, not in CI; the wake bench's 18.36 us at ss_cold includes it).
      - startup bench.
+   * - D5
+     - Design change (bench): ngspice let the kit flip-flops latch on both clock edges at ff_hot
+       (steps of about 2 ns across a 5 ns clock edge), so the gate-level counter never released.
+     - change
+     - A timing mark in the bench fixture sets breakpoints in the middle of each clock edge.
+     - power and ramp at ff_hot (valid rises; 4.70 nA, 1.636 V).

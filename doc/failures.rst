@@ -113,8 +113,9 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
    * - frame bench: "Timestep too small" at 97 us (0.8 V, tt).
      - A clock edge and a corner of the envelope's PWL fell on the same instant.
      - The bench clock's edges moved to 0.15 us + k 0.2 us, off the record's 62.5 ns grid.
-   * - Carrier benches over their CPU budget: a frame run of 21 to 31 minutes on a loaded machine,
-       wake 7.5 minutes, ramp 14 minutes.
+   * - Benches over their CPU budget (CI run, 8 runs at once on 8 cores): a frame run 19 to 29
+       minutes against 15, wake 7 against 5, ramp 19 against 5 (the ramp's cost is the gate-level
+       sequencer and the load flip-flop clocked for 1 ms of supply ramp).
      - About 120 kit MOSFETs (the reference's 44, the glue's 30, the load flip-flop's 24) are
        evaluated at some 15,000 time points a microsecond of carrier; device evaluation dominates
        (the reference alone took 45% of a wake run before its units became fingers).
