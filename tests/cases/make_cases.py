@@ -1,4 +1,5 @@
-"""Writes the synthetic records of the measurement tests (ngspice ASCII raw files) into this folder.
+"""Writes the synthetic records of the measurement tests (ngspice ASCII raw files) into this folder;
+tests/conftest.py runs it when the tests start.
 
     python3 tests/cases/make_cases.py
 
