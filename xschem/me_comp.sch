@@ -15,10 +15,10 @@ moderate inversion, n*Ut of about 37 mV with n near 1.45 at its deepest), so the
 and the weak-inversion one with n*Ut underestimates; with Id/gm read off the pair it gives 2 * 50 mV * ln(10/7) = 36 mV
 against 32 mV simulated at tt (the pair's Id/gm falls toward the trip, where one side carries 10/17 of the tail).
 alpha = 10/7 was set by simulation for 32 mV at tt (7/5 gave 30 mV, 5/3 gave 45 mV). The width follows Id/gm of the
-pair: PTAT in weak inversion, flatter here (29 to 35 mV over tt, ss_cold, ff_hot with a 150 nA stand-in unit current).
+pair: PTAT in weak inversion, flatter here (29.2 to 35.5 mV over tt, ss_cold, ff_hot with me_ref, comp bench in CI).
 preset high: MS1 holds x1 low (the out-high state of the latch) and MS3 holds out2 low (out high), so no node
 floats in power-down; with vbias at VDD the tail is off and no branch conducts.
-Decision time (schematic, with me_ref, build/dev/comp_char_ref.sp): 1.2 us at tt (1.5 us ss_cold, 0.95 us ff_hot) from a
+Decision time (schematic, with me_ref, a development deck not kept in the repository): 1.2 us at tt (1.5 us ss_cold, 0.95 us ff_hot) from a
 step to 10 mV past a trip point, 0.41 us at 50 mV: the plan's 150 ns at 10 mV is missed. The latch nodes carry about
 0.2 pF (the loads' matched gate area and the pair's drains) and must swing about 0.45 V on a few hundred nA; cutting
 the load area raises the offset (1 um2 units: 2.4 mV sigma), and more tail current breaks the 1.2 uA budget.} -300 -1560 0 0 0.3 0.3 {}
