@@ -12,8 +12,8 @@ vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 0.9975u {vdd} 1.0025u 0)
 * Time step: ngspice's truncation-error control, which takes about 1/18 of a carrier period while
 * the carrier runs (on the envdet bench it agrees with steps capped at T/20 and T/40 within
-* 0.4 mV of env); capped at 20 ns for the logic's edges (a larger cap let the gate-level
-* counter miscount).
+* 0.4 mV of env); capped at 20 ns for the logic's edges (ngspice's default cap, a fiftieth of the
+* run, let the gate-level counter miscount; the fixture's timing mark resolves the clock edges).
 .tran 0.1n 104u 0 20n
 .save v(mod) v(data) v(valid) v(vdd) v(rf) v(xdut.env) v(xdut.avg)
 .control

@@ -13,7 +13,7 @@ and prints:
   loop_gain_db                   20 log10 |v(brk_ret) / v(brk_inj)| at 1 Hz, only when branch_na
                                  lies in the design window 100 to 250 nA,
   loop_phase_deg                 its phase (near 0: the loop's feedback is positive).
-Both copies carry the startup bench's load on vbias: one unit PMOS and 100 fF.
+Both copies carry the startup bench's load on vbias: one unit PMOS and 350 fF.
 M3 is found by its connections, not its name: the PMOS whose gate is vbias (the fourth port) and
 whose drain is an NMOS diode's drain (M1). Standard library only; exits non-zero on any failure.
 """
@@ -103,13 +103,13 @@ xu vdd 0 pd vbu bgu brk_srcu me_ref_unbroken
 vmu vdd brk_srcu 0
 xlu dlu vbu vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 vlu dlu 0 0.6
-clu vbu 0 100f
+clu vbu 0 350f
 * broken copy, M3's current through vmb; L closes the loop for DC, C injects
 xb vdd 0 pd vbb bgb brk_srcb ret inj me_ref_broken
 vmb vdd brk_srcb 0
 xlb dlb vbb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 vlb dlb 0 0.6
-clb vbb 0 100f
+clb vbb 0 350f
 lbrk ret inj 1e12
 cbrk inj src 1
 vac src 0 dc 0 ac 1
