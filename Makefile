@@ -40,12 +40,12 @@ build/rtl/me_seq.json: rtl/me_seq.sv
 	  dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
 	  abc -liberty $(HD_LIB) -dont_use *lpflow* -dont_use *probe*; opt_clean -purge; \
 	  stat -liberty $(HD_LIB); write_json $@"
-build/rtl/me_seq_gates.spice: build/rtl/me_seq.json rtl/gates_to_spice.py
+build/rtl/me_seq_gates.spice: build/rtl/me_seq.json rtl/gates_to_spice.py $(VENV)/.done
 	$(PY) rtl/gates_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 # The frame bench's PIE envelope.
 stim: build/stim/frame.inc
-build/stim/frame.inc: muster_edge/pie.py | venv
+build/stim/frame.inc: muster_edge/pie.py $(VENV)/.done
 	@mkdir -p $(@D)
 	$(PY) -m muster_edge.pie frame $@
 
