@@ -4,13 +4,13 @@
 
 NETLIST.json is Yosys's write_json of me_seq mapped to sky130_fd_sc_hd; KIT_CELLS.spice is the
 kit's SPICE of those cells, read only for each cell's port order. The subcircuit's ports are
-`gclk pd bg cmp rel VDD VSS`, as me_seq_cosim.spice has them. The output is generated: it says so.
+`gclk pd bg cmp arm rel VDD VSS`, as me_seq_cosim.spice has them. The output is generated: it says so.
 """
 import json
 import re
 import sys
 
-PORTS = ["gclk", "pd", "bg", "cmp", "rel"]
+PORTS = ["gclk", "pd", "bg", "cmp", "arm", "rel"]
 SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 
 

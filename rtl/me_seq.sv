@@ -3,22 +3,28 @@
 // After power-down (pd high) or a loss of bias-good (bg low) the sequencer is held in reset
 // asynchronously. The reset is released through a two-flop synchroniser on gclk, then the
 // sequencer counts COUNT gclk cycles (40 cycles of the 2.5 MHz bench clock: 16.0 us, time for
-// the comparator's delayed average to settle after wake). rel then rises at the first gclk edge
-// at which the synchronised comparator output is high, so a release never cuts into a PIE low.
-// Once rel is set the sequencer stops its own clock: only leakage is left.
+// the comparator's delayed average to settle after wake). arm rises at count ARM (24, 9.6 us after
+// the synchronised bg): until then the glue holds the comparator's latch preset, so that the
+// detector's bias and the low-pass settle (about 5 us) before the latch runs free over the last 16
+// counts. rel then rises at the first gclk edge at which the synchronised comparator output is
+// high, so a release never cuts into a PIE low. Once rel is set the sequencer stops its own clock:
+// only leakage is left.
 //
 // Ports: gclk (pd-gated clock from me_clamp), pd (power-down, active high), bg (bias-good),
-// cmp (comparator output, asynchronous), rel (release of the data clamp, registered).
+// cmp (comparator output, asynchronous), arm (the latch may run, registered), rel (release of
+// the data clamp, registered).
 `timescale 1ns / 1ps
 `default_nettype none
 
 module me_seq #(
-    parameter int unsigned COUNT = 40
+    parameter int unsigned COUNT = 40,
+    parameter int unsigned ARM   = 24
 ) (
     input  wire logic gclk,
     input  wire logic pd,
     input  wire logic bg,
     input  wire logic cmp,
+    output logic      arm,
     output logic      rel
 );
   localparam int unsigned W = $clog2(COUNT + 1);
@@ -54,6 +60,11 @@ module me_seq #(
   always_ff @(posedge clk_run or negedge arst_n)
     if (!arst_n) cnt <= '0;
     else if (run && !done) cnt <= cnt + 1'b1;
+
+  // Arm: set by the edge at which the count reaches ARM, held until reset.
+  always_ff @(posedge clk_run or negedge arst_n)
+    if (!arst_n) arm <= 1'b0;
+    else if (run && cnt == W'(ARM - 1)) arm <= 1'b1;
 
   // Release: at the first edge after the count at which the synchronised cmp is high.
   always_ff @(posedge clk_run or negedge arst_n)

@@ -6,15 +6,16 @@ S {}
 E {}
 T {me_clamp: always-on CMOS glue of muster-edge (hand-written xschem schematic), drawn as gates.
 pdb = NOT pd (MP1/MN1); cmpb = NOT cmp (MP2/MN2)
-preset = NAND(pdb, bg) = pd OR NOT bg (MP3a/b, MN3a/b): the comparator's latch runs free once bg is high
+preset = NAND(pdb, bg, arm) = pd OR NOT bg OR NOT arm (MP3a-c, MN3a-c): the comparator's latch runs free once the
+sequencer sets arm (count 24, once the detector's bias and the low-pass have settled) and stays preset before
 data = NAND(cmpb, pdb, rel) = cmp OR pd OR NOT rel (MP4a-c, MN4a-c): high in power-down and until rel
 valid = NOT NAND(rel, bg, pdb) = rel AND bg AND NOT pd (MP5a-c, MN5a-c, then MP6/MN6)
 gclk = NOT NAND(clk, pdb, bg) = clk AND NOT pd AND bg (MP7a-c, MN7a-c, then MP8/MN8): clk meets first this gate,
 whose output pd (or a low bg) holds high; its pdb nfet sits at the output end of the stack, so in power-down the
 running clock moves only the stack's inner nodes (to VSS) and the gate's own charge, nothing from VDD. With bg in
 the gate the sequencer sees no clock while it is held in reset (no clock power before bias-good).
-rel isolation: rel enters only gates with pdb in the nfet stack and a pdb pfet in parallel, so a floating rel
-(the logic's supply switched off in power-down) cannot pass current or move data and valid.
+rel isolation: rel enters only gates with pdb in the nfet stack and a pdb pfet in parallel, so rel (and arm) from a
+sequencer still in reset, or a glitch on them in power-down, cannot pass current or move data and valid.
 Sizes: every nfet nfet_01v8 W=0.42 L=0.15 and every pfet pfet_01v8_hvt W=0.42 L=0.15, the minimum: the loads are
 a flip-flop's D pin and a few gates (a few fF, ns edges), and the high-Vt pfets are the off devices in power-down
 (pd, cmp, vb, gb high: the four inverters' pfets are the only single off devices), so leakage stays at pA.} -300 -1000 0 0 0.3 0.3 {}
@@ -23,6 +24,7 @@ C {devices/iopin.sym} -300 -520 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -480 0 0 {name=p3 lab=cmp}
 C {devices/iopin.sym} -300 -440 0 0 {name=p4 lab=pd}
 C {devices/iopin.sym} -300 -400 0 0 {name=p5 lab=bg}
+C {devices/iopin.sym} -300 -380 0 0 {name=p12 lab=arm}
 C {devices/iopin.sym} -300 -360 0 0 {name=p6 lab=rel}
 C {devices/iopin.sym} -300 -320 0 0 {name=p7 lab=clk}
 C {devices/iopin.sym} -300 -280 0 0 {name=p8 lab=preset}
@@ -67,7 +69,7 @@ C {devices/lab_pin.sym} 420 -410 0 1 {name=lMN2d sig_type=std_logic lab=cmpb}
 C {devices/lab_pin.sym} 380 -380 0 0 {name=lMN2g sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=lMN2s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=lMN2b sig_type=std_logic lab=VSS}
-T {MP3a/b, MN3a/b: preset NAND2, minimum (drives the comparator's MS1, MS3 and about 50 um of wire).} 700 -640 0 0 0.2 0.2 {}
+T {MP3a-c, MN3a-c: preset NAND3 (pdb, bg, arm), minimum (drives the comparator's MS1, MS3 and about 50 um of wire).\nMN3c (arm) sits between MN3a (bg) and MN3b (pdb).} 700 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -500 0 0 {name=MP3a W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,10 +102,28 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -290 0 1 {name=lMN3bd sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 720 -290 0 1 {name=lMN3bd sig_type=std_logic lab=n3c}
 C {devices/lab_pin.sym} 680 -260 0 0 {name=lMN3bg sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=lMN3bs sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -260 0 1 {name=lMN3bb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -500 0 0 {name=MP3c W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -530 0 1 {name=lMP3cs sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=lMP3cg sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 1020 -470 0 1 {name=lMP3cd sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1020 -500 0 1 {name=lMP3cb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=MN3c W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=lMN3cd sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 880 -320 0 0 {name=lMN3cg sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 920 -290 0 1 {name=lMN3cs sig_type=std_logic lab=n3c}
+C {devices/lab_pin.sym} 920 -320 0 1 {name=lMN3cb sig_type=std_logic lab=VSS}
 T {MP4a-c, MN4a-c: data NAND3, minimum (a flip-flop's D pin and the macro's port wire, about 5 fF: ns edges).} 1200 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -500 0 0 {name=MP4a W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
