@@ -1,8 +1,10 @@
 # muster-edge: build and check.
-#   make          build everything the benches use (netlists, sequencer, stimulus, venv)
+#   make          build everything the benches use (netlists, the drawn core, sequencer, stimulus, venv)
 #   make frame    the main job: decode the standard frame at typical, print symbols and widths,
 #                 plot rf envelope, env, avg and data (build/frame/frame.png)
 #   make test     the measurement's own tests
+#   make layout   the drawn core me_core (Magic): build/layout/me_core.gds and .mag
+#   make plot     doc/me_core_layout.png from that GDS
 #   make check    everything CI runs: build, tests, then `signoff run` on each configuration
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -17,10 +19,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist rtl stim venv frame test check envdet clean
-all: netlist rtl stim venv
+.PHONY: all netlist rtl stim venv frame test check envdet layout plot clean
+all: netlist layout rtl stim venv
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/me_core.spice
 
 # xschem needs $HOME/.xschem, and an undo store in memory when several start at once.
 build/xschem/%.spice: xschem/%.sch
@@ -28,6 +30,25 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -n 'FLOATING\|symbol not found' $@ || { echo "$@: unconnected pin or missing symbol"; rm -f $@; exit 1; }
+
+# The drawn core's schematic: the leaves' xschem netlists, then the hand-written me_core, in one file
+# (xschem's own .end lines dropped, so that nothing after them is lost).
+build/xschem/me_core.spice: build/xschem/me_comp.spice build/xschem/me_ref.spice spice/me_core.spice
+	cat $^ | grep -v '^\.end$$' > $@
+
+# The drawn core: one Magic script with the kit's device generators (log in build/layout/me_core.log).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/me_core.gds
+build/layout/me_core.gds: layout/me_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@ build/layout/me_core.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/me_core.log 2>&1
+	@grep -q '^SCRIPT DONE' build/layout/me_core.log && test -s $@ || { grep -i error build/layout/me_core.log; echo "layout/me_core.tcl failed: see build/layout/me_core.log"; rm -f $@; exit 1; }
+
+# The layout's picture for the documentation ($$PYTHON_EXE has the klayout module).
+plot: doc/me_core_layout.png
+doc/me_core_layout.png: build/layout/me_core.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $< $@
 
 # The sequencer: the RTL for d_cosim, and the Yosys gate netlist on sky130_fd_sc_hd as SPICE.
 rtl: build/rtl/me_seq.vvp build/rtl/me_seq_gates.spice

@@ -220,36 +220,5 @@ C {devices/lab_pin.sym} 1320 410 0 1 {name=lMU4d sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=lMU4g sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 470 0 1 {name=lMU4s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 440 0 1 {name=lMU4b sig_type=std_logic lab=VSS}
-T {Cw1..Cw10: wire estimates (about 0.1 fF/um of metal 1-2): x1 and x2 run along the load rows (50 um, 5 fF each),
-tail along the pair (50 um), inp and inn to the common-centroid pair (30 um), vbias along the tail units (20 um),
-o1, out2 and out short local nets, preset to MS1 and MS3 (30 um).} 1500 320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 600 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1500 570 0 1 {name=lCw1p sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1500 630 0 1 {name=lCw1m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1640 600 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1640 570 0 1 {name=lCw2p sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1640 630 0 1 {name=lCw2m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1780 600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1780 570 0 1 {name=lCw3p sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1780 630 0 1 {name=lCw3m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1920 600 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1920 570 0 1 {name=lCw4p sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1920 630 0 1 {name=lCw4m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2060 600 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2060 570 0 1 {name=lCw5p sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 2060 630 0 1 {name=lCw5m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 600 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2200 570 0 1 {name=lCw6p sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 2200 630 0 1 {name=lCw6m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2340 600 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2340 570 0 1 {name=lCw7p sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2340 630 0 1 {name=lCw7m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2480 600 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2480 570 0 1 {name=lCw8p sig_type=std_logic lab=out2}
-C {devices/lab_pin.sym} 2480 630 0 1 {name=lCw8m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2620 600 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2620 570 0 1 {name=lCw9p sig_type=std_logic lab=preset}
-C {devices/lab_pin.sym} 2620 630 0 1 {name=lCw9m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2760 600 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2760 570 0 1 {name=lCw10p sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2760 630 0 1 {name=lCw10m sig_type=std_logic lab=VSS}
+T {No wire estimates: this cell is drawn in me_core (layout/me_core.tcl), whose extraction gives its wires' capacitance;
+the ideal capacitors Cw1..Cw10 that stood here for them were removed, since LVS refuses ideal elements.} 1500 320 0 0 0.2 0.2 {}

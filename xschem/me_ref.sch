@@ -859,60 +859,5 @@ C {devices/lab_pin.sym} 2220 1630 0 1 {name=lMOPd lab=bg}
 C {devices/lab_pin.sym} 2180 1600 0 0 {name=lMOPg lab=nb}
 C {devices/lab_pin.sym} 2220 1570 0 1 {name=lMOPs lab=VDD}
 C {devices/lab_pin.sym} 2220 1600 0 1 {name=lMOPb lab=VDD}
-T {---- wire loads: estimates of the routing of each longer net (1 to 10 fF), not extracted ----} 0 1850 0 0 0.4 0.4 {}
-C {devices/capa.sym} 100 2000 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 1970 0 1 {name=lCw1p lab=vbias}
-C {devices/lab_pin.sym} 100 2030 0 1 {name=lCw1m lab=VSS}
-T {vbias: wire estimate, 14 gates in this cell and the run out to the comparator} 40 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 400 2000 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1970 0 1 {name=lCw2p lab=n1}
-C {devices/lab_pin.sym} 400 2030 0 1 {name=lCw2m lab=VSS}
-T {n1: wire estimate across M1, M2A and MF} 340 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 2000 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 1970 0 1 {name=lCw3p lab=vr}
-C {devices/lab_pin.sym} 700 2030 0 1 {name=lCw3m lab=VSS}
-T {vr: wire estimate, M2 sources to R1 and the pair} 640 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 2000 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 1970 0 1 {name=lCw4p lab=z}
-C {devices/lab_pin.sym} 1000 2030 0 1 {name=lCw4m lab=VSS}
-T {z: wire estimate} 940 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 2000 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 1970 0 1 {name=lCw5p lab=gd}
-C {devices/lab_pin.sym} 1300 2030 0 1 {name=lCw5m lab=VSS}
-T {gd: wire estimate} 1240 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1600 2000 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 1970 0 1 {name=lCw6p lab=yb}
-C {devices/lab_pin.sym} 1600 2030 0 1 {name=lCw6m lab=VSS}
-T {yb: wire estimate} 1540 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1900 2000 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 1970 0 1 {name=lCw7p lab=s}
-C {devices/lab_pin.sym} 1900 2030 0 1 {name=lCw7m lab=VSS}
-T {s: wire estimate} 1840 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2200 2000 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 1970 0 1 {name=lCw8p lab=a}
-C {devices/lab_pin.sym} 2200 2030 0 1 {name=lCw8m lab=VSS}
-T {a: wire estimate} 2140 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 2000 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2500 1970 0 1 {name=lCw9p lab=g}
-C {devices/lab_pin.sym} 2500 2030 0 1 {name=lCw9m lab=VSS}
-T {g: wire estimate} 2440 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2800 2000 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 1970 0 1 {name=lCw10p lab=pdb}
-C {devices/lab_pin.sym} 2800 2030 0 1 {name=lCw10m lab=VSS}
-T {pdb: wire estimate, seven gates across the cell} 2740 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3100 2000 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3100 1970 0 1 {name=lCw11p lab=pd}
-C {devices/lab_pin.sym} 3100 2030 0 1 {name=lCw11m lab=VSS}
-T {pd (port): wire estimate inside the cell} 3040 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3400 2000 0 0 {name=Cw12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3400 1970 0 1 {name=lCw12p lab=bg}
-C {devices/lab_pin.sym} 3400 2030 0 1 {name=lCw12m lab=VSS}
-T {bg (port): wire estimate inside the cell} 3340 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3700 2000 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3700 1970 0 1 {name=lCw13p lab=zb}
-C {devices/lab_pin.sym} 3700 2030 0 1 {name=lCw13m lab=VSS}
-T {zb: wire estimate} 3640 2060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 4000 2000 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4000 1970 0 1 {name=lCw14p lab=nb}
-C {devices/lab_pin.sym} 4000 2030 0 1 {name=lCw14m lab=VSS}
-T {nb: wire estimate} 3940 2060 0 0 0.15 0.15 {}
+T {---- no wire loads: this cell is drawn in me_core (layout/me_core.tcl), whose extraction gives its wires' capacitance;
+the ideal capacitors Cw1..Cw14 that stood here for them were removed, since LVS refuses ideal elements ----} 0 1850 0 0 0.4 0.4 {}

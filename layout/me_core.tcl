@@ -1,0 +1,475 @@
+# me_core: the analog core of muster-edge (me_comp and me_ref), drawn in Magic on sky130A.
+#
+# Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/me_core.tcl
+# It writes build/layout/me_core.mag (with its device cells beside it) and build/layout/me_core.gds.
+#
+# Devices come from Magic's own sky130 generators (magic::gencell_makecell, the sky130::*_draw
+# procedures of sky130A.tcl), one cell a device or a row of fingers, without guard rings; this script
+# places them, paints the taps, the wells and every wire, and labels the ports on metal.
+#
+# Wiring scheme: a transistor row has its gate contacts on one side (ori t: top, b: bottom) and its
+# source/drain columns on the other. Each terminal runs straight in metal 1 to the horizontal metal-2
+# line of its net (written below as a y for each net of each row), or into the metal-1 supply rail over
+# the row's tap. Rows and blocks join through vertical metal-3 lines at the x written for each net.
+# A metal-2 line is drawn from its leftmost to its rightmost connection.
+#
+# Matching: the comparator's input pair is two rows of four units of two fingers each (A on inp, B on
+# inn), ABBA above BAAB (common centroid), with a dummy finger at each row end; the diode and
+# cross-coupled loads are one row of equal W=2 L=1.5 fingers, drains alternating x1/x2, the two
+# sides mirror images of each other; the reference's mirror units sit in one row with dummies, its
+# K = 8 pair is M2A's fingers on both sides of M1, and its resistor is one row of equal segments.
+
+# ---------------------------------------------------------------- sizes (um)
+# me_comp
+set W_PAIR 5;    set L_PAIR 4                        ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
+set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units: W=40 nf=8 a side
+set W_LD 2;      set L_LD 1.5                        ;# load unit (MD1, ME1, MF1, MG1)
+set NF_MD 7                                          ;# MD1, ME1: diode fingers a side
+set NF_MF 10                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
+set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 5      ;# MT1: fingers of the reference's unit
+set W_M78 4;     set L_M78 1                         ;# M7, M8
+set W_M910 1;    set L_M910 1                        ;# M9, M10
+set W_MS 0.42;   set L_MS 0.5                        ;# MS1, MS2, MS3
+set W_MU 0.42;   set L_MU 0.15;   set L_MUS 8        ;# MU1, MU2; MU3, MU4 (starving)
+# me_ref
+set W_UNIT 1;    set L_UNIT 8                        ;# M3, M4: the unit PMOS
+set W_CT 0.42;   set L_CT 8                          ;# MCT1, MCT2, MGD1, MGD2
+set W_NM 4;      set L_NM 2;      set K_NM 8         ;# M1 and M2A (K fingers)
+set W_MF 1;      set L_MF 2                          ;# MF (a quarter of M1's width)
+set W_PA 4;      set L_PA 4                          ;# MPA1 (2 fingers), MPB (1)
+set W_NA 1;      set L_NA 4                          ;# MNA, MNB
+set W_MD 0.42;   set L_MD 20;     set NF_MD_STACK 4  ;# MD1..MD4 (supply-good stack, hvt)
+set W_RES 0.35;  set L_RES 235;   set SEG_RES 10     ;# R1, R2: each SEG_RES segments in series
+set W_S 0.42;    set L_S 0.5                         ;# the reference's logic, pull-ups and switches
+set W_NS 1                                           ;# MNS (L_S)
+set W_MG 1                                           ;# MG, lvt (L_S)
+set L_SU 1                                           ;# MSU, MSU2 (W_S)
+set W_ZLK 1;     set L_LK 0.15                       ;# MZLK (MGDLK: W_S, L_LK)
+set W_ON 0.84                                        ;# MON, MOP (L_S)
+
+# ---------------------------------------------------------------- drawing helpers
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+proc cbox {x y w h} {
+    box values [q [expr {$x - $w / 2.0}]]um [q [expr {$y - $h / 2.0}]]um [q [expr {$x + $w / 2.0}]]um [q [expr {$y + $h / 2.0}]]um
+}
+proc via1 {x y} { cbox $x $y 0.26 0.26; sky130::via1_draw }
+proc via2 {x y} { cbox $x $y 0.28 0.28; sky130::via2_draw }
+
+# Metal-2 lines: lines(net,y) holds the x of every connection; drawn at the end.
+array set lines {}
+proc pin2 {net x y} { global lines; lappend lines($net,[q $y]) $x }
+
+# Supply rails: a tap strip (psd or nsd) under a metal-1 bar, 0.5 um tall, centred on y.
+array set rails {}
+proc rail {net kind x1 x2 y} {
+    global rails
+    set d [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $d $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $c [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.1}] [expr {$y - 0.17}] [expr {$x2 - 0.1}] [expr {$y + 0.17}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    lappend rails($net) [q $y]
+}
+proc israil {net y} {
+    global rails
+    return [expr {[info exists rails($net)] && [lsearch $rails($net) [q $y]] >= 0}]
+}
+
+# A device: one generated cell (nf fingers), placed with its diffusion centred on xc and its
+# diffusion's bottom edge at yb. Records its columns' x, fingers' x, band and gate-contact y.
+array set made {}
+array set geo {}
+proc mos {name model w l nf xc yb ori} {
+    global made geo
+    set key "$model $w $l $nf $ori"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
+            guard 0 topc [expr {$ori eq "t"}] botc [expr {$ori eq "b"}]]
+    }
+    set cell $made($key)
+    load $cell
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area [expr {[string index $model 0] eq "n" ? "ndiff" : "pdiff"}]
+    lassign [select bbox] dx1 dy1 dx2 dy2
+    select clear
+    select area polycont
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    load me_core
+    set s 0.005
+    set ox [q [expr {$xc - ($dx1 + $dx2) * $s / 2.0}]]
+    set oy [q [expr {$yb - $dy1 * $s}]]
+    box values ${ox}um ${oy}um ${ox}um ${oy}um
+    getcell $cell child 0 0
+    set x1 [expr {$ox + $dx1 * $s}]
+    set x2 [expr {$ox + $dx2 * $s}]
+    set p [expr {($x2 - $x1 - 0.29) / $nf}]
+    set cols {}
+    for {set c 0} {$c <= $nf} {incr c} { lappend cols [expr {$x1 + 0.145 + $c * $p}] }
+    set fings {}
+    for {set f 0} {$f < $nf} {incr f} { lappend fings [expr {$x1 + 0.145 + ($f + 0.5) * $p}] }
+    set geo($name) [list $cols $fings [expr {$oy + $dy1 * $s}] [expr {$oy + $dy2 * $s}] \
+        [expr {$oy + ($py1 + $py2) * $s / 2.0}] $ori]
+}
+
+# Connect a device: colnets lists the net of each source/drain column ("-" for none), gatenets the net
+# of each finger's gate; sd and g are dicts net -> y of that net's metal-2 line (or supply rail) for
+# the columns and for the gates.
+proc wire {name colnets gatenets sd g} {
+    global geo
+    lassign $geo($name) cols fings yb yt yg ori
+    foreach x $cols net $colnets {
+        if {$net eq "-"} continue
+        set y [dict get $sd $net]
+        if {$y > $yb + 0.2 && $y < $yt - 0.2} {
+            via1 $x $y                               ;# inside the band: straight onto the column
+        } else {
+            set from [expr {$ori eq "t" ? $yb + 0.1 : $yt - 0.1}]
+            set to [expr {$ori eq "t" ? $y - 0.13 : $y + 0.13}]
+            rect m1 [expr {$x - 0.115}] [expr {min($from, $to)}] [expr {$x + 0.115}] [expr {max($from, $to)}]
+            if {![israil $net $y]} { via1 $x $y }
+        }
+        if {![israil $net $y]} { pin2 $net $x $y }
+    }
+    foreach x $fings net $gatenets {
+        set y [dict get $g $net]
+        set to [expr {$ori eq "t" ? $y + 0.13 : $y - 0.13}]
+        rect m1 [expr {$x - 0.1}] [expr {min($yg, $to)}] [expr {$x + 0.1}] [expr {max($yg, $to)}]
+        via1 $x $y
+        pin2 $net $x $y
+    }
+}
+
+# A vertical metal-3 line of net at x, with a via to each y listed (a metal-2 line, or a rail).
+proc spine {net x ys} {
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$x - 0.19}] [expr {$lo - 0.165}] [expr {$x + 0.19}] [expr {$hi + 0.165}]
+    foreach y $ys {
+        via2 $x $y
+        if {[israil $net $y]} { via1 $x $y } else { pin2 $net $x $y }
+    }
+}
+
+# Draw every metal-2 line; refuse two nets on one line where they overlap.
+proc draw_lines {} {
+    global lines
+    set spans {}
+    foreach key [array names lines] {
+        lassign [split $key ,] net y
+        set xs $lines($key)
+        set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.14}]
+        set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.14}]
+        foreach other $spans {
+            lassign $other n2 y2 l2 h2
+            if {$n2 ne $net && abs($y2 - $y) < 0.55 && $lo < $h2 + 0.2 && $l2 < $hi + 0.2} {
+                error "metal-2 lines of $net and $n2 collide near y=$y"
+            }
+        }
+        lappend spans [list $net $y $lo $hi]
+        rect m2 $lo [expr {$y - 0.13}] $hi [expr {$y + 0.13}]
+    }
+}
+
+proc port {name layer x y} {
+    cbox $x $y 0.1 0.1
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------- the cell
+file mkdir build/layout
+cd build/layout
+cellname create me_core
+load me_core
+snap internal
+
+# ---- supply rails (tap strips under metal 1) and n-wells, first, so that vertical lines find them
+rail VSS p 0.5 [expr {121.5 + 2 * $SEG_RES * 0.83 + 0.6}] -5.3 ;# below everything
+rail VSS p 0.5 119 11.8       ;# between the NMOS rows
+rail VDD n 0.5 67.5 17.1      ;# under the input pair
+rail VDD n 0.5 119 33.8       ;# between the PMOS rows
+rect nwell 0 16.4 68 39.4     ;# the comparator's PMOS
+rect nwell 68 24.0 119.5 42.1 ;# the reference's PMOS
+
+# ---- row RE, across the top: the reference's supply-good stack MD1..MD4 (hvt), one row of fingers
+# in series from VDD (left) to z (right), gates on VSS below; its own n-well and VDD rail above it,
+# sized from the stack, so that a change of W_MD, L_MD or NF_MD_STACK needs no other edit.
+set wMD [expr {$NF_MD_STACK * ($L_MD + 0.29) + 0.29}]
+mos MD pfet_01v8_hvt $W_MD $L_MD $NF_MD_STACK [expr {1.2 + $wMD / 2.0}] 47.7 b
+set mdTop [lindex $geo(MD) 3]
+set yMDz [q [expr {$mdTop + 0.7}]]           ;# z's line
+set yMDv [q [expr {$yMDz + 0.8}]]            ;# the VDD rail
+set xMDr [expr {1.2 + $wMD}]
+rail VDD n 0.5 [expr {$xMDr + 0.3}] $yMDv
+rect nwell 0 47.0 [expr {$xMDr + 0.8}] [expr {$yMDv + 0.7}]
+wire MD [list VDD {*}[lrepeat [expr {$NF_MD_STACK - 1}] -] z] [lrepeat $NF_MD_STACK VSS] \
+    [dict create VDD $yMDv z $yMDz] [dict create VSS 46.8]
+
+
+# ================================================================ the comparator (me_comp), x 0..68
+set XC 34.0   ;# its axis: x1, inp on the left, x2, inn on the right
+
+# ---- row CA: NMOS, gates below: preset switches, second stage's inputs, buffer's pull-down side
+set yA 8.4    ;# top of the row's diffusion
+set caS [dict create x1 9.1 x2 9.1 o1 9.7 out2 10.3 bn 10.3 out 10.9 VSS 11.8]
+set caG [dict create x1 3.5 x2 3.5 preset 2.9 VSS 2.3 VDD 1.7 out2 1.1]
+foreach {name w l x cols gate} [list \
+        MU4 $W_MU  $L_MUS [expr {$XC - 16.5}] {VSS bn}   VDD \
+        MU2 $W_MU  $L_MU  [expr {$XC - 11}]   {bn out}   out2 \
+        MS3 $W_MS  $L_MS  [expr {$XC - 9}]    {VSS out2} preset \
+        MS1 $W_MS  $L_MS  [expr {$XC - 6.5}]  {VSS x1}   preset \
+        M7  $W_M78 $L_M78 [expr {$XC - 4}]    {VSS o1}   x1 \
+        M8  $W_M78 $L_M78 [expr {$XC + 4}]    {out2 VSS} x2 \
+        MS2 $W_MS  $L_MS  [expr {$XC + 6.5}]  {x2 VSS}   VSS ] {
+    mos $name nfet_01v8 $w $l 1 $x [expr {$yA - $w}] b
+    wire $name $cols [list $gate] $caS $caG
+}
+
+# ---- row CB: the loads, one row of 2n equal fingers (n = NF_MD + NF_MF a side), sources on VSS.
+# Drain columns alternate x1, x2; with n odd the row ends in a drain at each end (x1 left, x2 right),
+# with n even in a source. The x2 side is the mirror image of the x1 side. Among each side's fingers,
+# taken from the left, the diodes are spread evenly; a diode's gate is its own side's node, a
+# cross-coupled finger's the other side's.
+set n [expr {$NF_MD + $NF_MF}]
+set nf [expr {2 * $n}]
+set dodd [expr {$n % 2}]
+set cols {}
+for {set c 0} {$c <= $nf} {incr c} {
+    if {($c % 2 == 0) == $dodd} {
+        set j [expr {$dodd ? $c / 2 : ($c - 1) / 2}]
+        lappend cols [expr {$j % 2 == 0 ? "x1" : "x2"}]
+    } else {
+        lappend cols VSS
+    }
+}
+set side {}
+for {set f 0} {$f < $nf} {incr f} {
+    set a [lindex $cols $f]
+    lappend side [expr {$a eq "VSS" ? [lindex $cols [expr {$f + 1}]] : $a}]
+}
+set role [lrepeat $nf F]
+set k 0
+for {set f 0} {$f < $nf} {incr f} {
+    if {[lindex $side $f] ne "x1"} continue
+    if {($k + 1) * $NF_MD / $n > $k * $NF_MD / $n} {
+        lset role $f D
+        lset role [expr {$nf - 1 - $f}] D
+    }
+    incr k
+}
+set gates {}
+foreach s $side r $role {
+    lappend gates [expr {$r eq "D" ? $s : ($s eq "x1" ? "x2" : "x1")}]
+}
+puts "loads: drains $cols"
+puts "loads: roles  $role"
+set yB 12.9
+mos LOADS nfet_01v8 $W_LD $L_LD $nf $XC $yB t
+wire LOADS $cols $gates [dict create x1 [expr {$yB + 0.55}] x2 [expr {$yB + 1.45}] VSS 11.8] \
+    [dict create x1 15.9 x2 16.5]
+
+# ---- rows CC, CD: the input pair in an n-well with a VDD tap on each side
+# One row: a dummy, then units of two fingers round a drain (A: inp to x1, B: inn to x2), sources
+# (tail) between units, a dummy; the dummies' gates and both their columns are on tail.
+proc pairrow {pattern} {
+    set cols {tail}
+    set gates {tail}
+    foreach u [split $pattern ""] {
+        lappend cols tail [expr {$u eq "A" ? "x1" : "x2"}]
+        lappend gates {*}[lrepeat 2 [expr {$u eq "A" ? "inp" : "inn"}]]
+    }
+    lappend cols tail tail
+    lappend gates tail
+    return [list $cols $gates]
+}
+set nfp [expr {2 * [string length $ROW1] + 2}]
+lassign [pairrow $ROW1] cols gates
+mos P1 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC 20.0 b
+wire P1 $cols $gates [dict create tail 20.8 x1 22.3 x2 23.8] [dict create inp 17.9 inn 18.5 tail 19.1]
+lassign [pairrow $ROW2] cols gates
+mos P2 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC 25.7 t
+wire P2 $cols $gates [dict create x2 26.9 x1 28.4 tail 29.9] [dict create tail 31.7 inn 32.3 inp 32.9]
+
+# ---- row CE: the tail (fingers of the reference's unit), the second stage's mirror, buffer's top
+set yE 37.8
+set ceS [dict create VDD 33.8 tail 34.7 o1 35.3 out2 35.9 bp 36.5 out 37.1]
+set ceG [dict create vbias 39.8 o1 40.4 VSS 40.4 out2 41.0]
+set cols {}
+for {set c 0} {$c <= $NF_TAIL} {incr c} { lappend cols [expr {$c % 2 ? "VDD" : "tail"}] }
+mos MT1 pfet_01v8 $W_TAIL $L_TAIL $NF_TAIL $XC $yE t
+wire MT1 $cols [lrepeat $NF_TAIL vbias] $ceS $ceG
+foreach {name w l x cols gate} [list \
+        MU3 $W_MU   $L_MUS  [expr {$XC - 27.5}] {VDD bp}   VSS \
+        MU1 $W_MU   $L_MU   [expr {$XC - 22.5}] {bp out}   out2 \
+        M9  $W_M910 $L_M910 [expr {$XC + 23}]   {o1 VDD}   o1 \
+        M10 $W_M910 $L_M910 [expr {$XC + 25}]   {VDD out2} o1 ] {
+    mos $name pfet_01v8 $w $l 1 $x $yE t
+    wire $name $cols [list $gate] $ceS $ceG
+}
+
+# ---- the comparator's vertical lines
+spine x1   [expr {$XC - 2}]    {3.5 9.1 13.45 15.9 22.3 28.4}
+spine x2   [expr {$XC + 2}]    {3.5 9.1 14.35 16.5 23.8 26.9}
+spine inp  [expr {$XC - 1}]    {17.9 32.9}
+spine inn  [expr {$XC + 1}]    {18.5 32.3}
+spine tail $XC                 {19.1 20.8 29.9 31.7 34.7}
+spine o1   [expr {$XC + 21.5}] {9.7 35.3 40.4}
+spine out2 [expr {$XC + 20.5}] {1.1 10.3 35.9 41.0}
+spine out  [expr {$XC - 10}]   {10.9 37.1}
+spine VSS  [expr {$XC - 31}]   {-5.3 2.3 11.8 40.4 46.8}
+spine VDD  [expr {$XC + 30}]   [list 1.7 17.1 33.8 $yMDv]
+pin2 preset 1.0 2.9
+spine vbias 67.0               {36.5 39.8}
+
+
+# ================================================================ the reference (me_ref), x 70..135
+set XR 70.0
+
+# ---- row RB: NMOS above the VSS rail: the K pair (M2A's fingers on both sides of M1), in-band lines
+# One half of M2A: a dummy, units of two fingers round a drain (vbias) with sources on vr, a dummy.
+proc halfK {k} {
+    set cols {vr}
+    for {set u 0} {$u < $k / 4} {incr u} { lappend cols vr vbias }
+    lappend cols vr vr
+    return [list $cols [list vr {*}[lrepeat [expr {$k / 2}] n1] vr]]
+}
+set rbS [dict create vr 13.6 vbias 14.8 n1 16.0 VSS 11.8]
+set rbG [dict create n1 17.9 vr 18.5 VSS 19.1]
+set nfk [expr {$K_NM / 2 + 2}]
+lassign [halfK $K_NM] cols gates
+mos M2AL nfet_01v8 $W_NM $L_NM $nfk [expr {$XR + 7.1}] 12.9 t
+wire M2AL $cols $gates $rbS $rbG
+mos M1 nfet_01v8 $W_NM $L_NM 3 [expr {$XR + 18.2}] 12.9 t
+wire M1 {VSS VSS n1 n1} {VSS n1 n1} $rbS $rbG
+mos M2AR nfet_01v8 $W_NM $L_NM $nfk [expr {$XR + 29.3}] 12.9 t
+wire M2AR $cols $gates $rbS $rbG
+
+# ---- row RA: NMOS below the VSS rail, gates below: the current comparator's mirror, the supply-
+# and current-good logic, start-up, the bg driver. Tops of the diffusions at 3.6.
+set raS [dict create a 10.9 ns 10.3 yb 9.7 pdb 9.1 n1 8.5 gd 7.9 zb 7.3 bg 6.7 z 6.1 vbias 5.5 nb 4.9 g 4.3 \
+    VSS 11.8]
+set raG [dict create a 1.6 yb 1.0 pdb 0.4 pd -0.2 z -0.8 nb -1.4 VSS -2.0 g -2.6 gd -3.2 zb -3.8 n1 -4.4]
+set yRA 3.6
+mos MNAB nfet_01v8 $W_NA $L_NA 4 [expr {$XR + 9}] [expr {$yRA - $W_NA}] b
+wire MNAB {a a ns yb yb} {a a a yb} $raS $raG
+foreach {name model w l nf x cols gates} [list \
+        MNS   nfet_01v8     $W_NS $L_S  1 [expr {$XR + 19}]   {ns VSS}      pdb \
+        MIN   nfet_01v8     $W_S  $L_S  1 [expr {$XR + 20.5}] {pdb VSS}     pd \
+        MPDN  nfet_01v8     $W_S  $L_S  1 [expr {$XR + 22}]   {n1 VSS}      pd \
+        MGDPD nfet_01v8     $W_S  $L_S  1 [expr {$XR + 23.5}] {gd VSS}      pd \
+        MG    nfet_01v8_lvt $W_MG $L_S  1 [expr {$XR + 25}]   {gd VSS}      yb \
+        MGDLK nfet_01v8     $W_S  $L_LK 1 [expr {$XR + 26.5}] {gd VSS}      VSS \
+        MZLK  nfet_01v8     $W_ZLK $L_LK 1 [expr {$XR + 28}]   {z VSS}       VSS \
+        MZBN  nfet_01v8     $W_S  $L_S  1 [expr {$XR + 29.5}] {zb VSS}      z \
+        MGN   nfet_01v8     $W_S  $L_S  2 [expr {$XR + 31.5}] {g VSS g}     {zb gd} \
+        MSU   nfet_01v8     $W_S  $L_SU 2 [expr {$XR + 34.3}] {VSS - vbias} {pdb g} \
+        MN    nfet_01v8     $W_S  $L_S  3 [expr {$XR + 37.5}] {VSS - - nb}  {z gd pdb} \
+        MON   nfet_01v8     $W_ON $L_S  1 [expr {$XR + 40}]   {bg VSS}      nb \
+        MF    nfet_01v8     $W_MF $L_MF 1 [expr {$XR + 42.3}] {z VSS}       n1 ] {
+    mos $name $model $w $l $nf $x [expr {$yRA - $w}] b
+    wire $name $cols $gates $raS $raG
+}
+
+# ---- rows RC, RD: PMOS on both sides of the VDD rail at 33.8, in one n-well
+# RC, gates below: the mirror units (M4 the diode, M3 its copy) with a dummy at each end; the
+# current comparator's input pair (MPB, MPA1's two fingers) with in-band lines.
+set rcS [dict create vbias 32.9 n1 32.3 a 28.4 s 29.6 yb 30.8 VDD 33.8]
+set rcG [dict create vbias 26.6 n1 26.0 VSS 25.4 vr 24.8]
+mos PMIR pfet_01v8 $W_UNIT $L_UNIT 4 [expr {$XR + 16.9}] [expr {31.6 - $W_UNIT}] b
+wire PMIR {vbias vbias VDD n1 n1} {vbias vbias vbias n1} $rcS $rcG
+mos PA pfet_01v8 $W_PA $L_PA 3 [expr {$XR + 41.5}] [expr {31.6 - $W_PA}] b
+wire PA {a s yb s} {VSS vr vr} $rcS $rcG
+# RD, gates above: the current comparator's tail and bias-good's pull-up (MCT2, MCT1 | MGD1, MGD2),
+# the power-down pull-ups, the logic's PMOS, the bg driver.
+set yRD 40.8
+set rdS [dict create s 34.7 gd 35.3 pdb 35.9 vbias 36.5 z 37.1 yb 37.7 zb 38.3 bg 38.9 g 39.5 nb 40.1 \
+    VDD 33.8]
+set rdG [dict create vbias 42.6 pd 43.2 pdb 43.8 z 44.4 nb 45.0 zb 45.6 gd 46.2]
+mos CT pfet_01v8 $W_CT $L_CT 4 [expr {$XR + 16.9}] $yRD t
+wire CT {s - VDD - gd} [lrepeat 4 vbias] $rdS $rdG
+foreach {name w nf x cols gates} [list \
+        MIP   $W_S 1 [expr {$XR + 35}]   {pdb VDD}       pd \
+        MPDP  $W_S 1 [expr {$XR + 36.5}] {vbias VDD}     pdb \
+        MZPU  $W_S 1 [expr {$XR + 38}]   {z VDD}         pdb \
+        MYBPU $W_S 1 [expr {$XR + 39.5}] {yb VDD}        pdb \
+        MZBP  $W_S 1 [expr {$XR + 41}]   {zb VDD}        z \
+        MOP   $W_ON 1 [expr {$XR + 42.5}] {bg VDD}        nb \
+        MGP   $W_S 2 [expr {$XR + 44.5}] {VDD - g}       {zb gd} \
+        MP    $W_S 3 [expr {$XR + 47.2}] {nb VDD nb VDD} {z gd pdb} ] {
+    mos $name pfet_01v8 $w $L_S $nf $x $yRD t
+    wire $name $cols $gates $rdS $rdG
+}
+
+# ---- the resistor: 2 x SEG_RES equal res_high_po segments side by side, in series (vr at the first
+# segment's bottom, VSS at the last one's), joined at alternate ends; R1 is the first half.
+set nseg [expr {2 * $SEG_RES}]
+set lseg [expr {double($L_RES) / $SEG_RES}]
+set rc [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $W_RES l $lseg nx $nseg guard 0]
+set hb [expr {$lseg / 2.0 - 0.08}]   ;# the body's half length; a head runs 2.16 um beyond it
+set xr0 121.5                        ;# the first segment's x; segments 0.83 apart
+set pr 0.83
+set yr [q [expr {-4.4 + 2.16 + $hb}]] ;# bottom heads 0.9 um over the bottom VSS rail
+box values [q [expr {$xr0 + ($nseg - 1) * $pr / 2.0}]]um ${yr}um [q [expr {$xr0 + ($nseg - 1) * $pr / 2.0}]]um ${yr}um
+getcell $rc child 0 0
+for {set i 0} {$i < $nseg - 1} {incr i} {
+    set x [expr {$xr0 + $i * $pr}]
+    if {$i % 2 == 0} {
+        rect m1 [expr {$x - 0.125}] [expr {$yr + $hb + 1.7}] [expr {$x + $pr + 0.125}] [expr {$yr + $hb + 2.1}]
+    } else {
+        rect m1 [expr {$x - 0.125}] [expr {$yr - $hb - 2.1}] [expr {$x + $pr + 0.125}] [expr {$yr - $hb - 1.7}]
+    }
+}
+set yhead [q [expr {$yr - $hb - 1.08}]]
+lappend rails(vr) $yhead
+set xlast [expr {$xr0 + ($nseg - 1) * $pr}]
+rect m1 [expr {$xlast - 0.125}] -5.3 [expr {$xlast + 0.125}] [expr {$yr - $hb - 1.0}]
+
+# ---- the reference's vertical lines
+set k 0
+foreach {net ys} [list \
+        vbias {5.5 14.8 26.6 32.9 36.5 42.6} \
+        n1    {-4.4 8.5 16.0 17.9 26.0 32.3} \
+        VSS   {-5.3 -2.0 11.8 19.1 25.4} \
+        pd    {-0.2 43.2} \
+        pdb   {0.4 9.1 35.9 43.8} \
+        z     [list -0.8 6.1 37.1 44.4 $yMDz] \
+        gd    {-3.2 7.9 35.3 46.2} \
+        zb    {-3.8 7.3 38.3 45.6} \
+        g     {-2.6 4.3 39.5} \
+        nb    {-1.4 4.9 40.1 45.0} \
+        bg    {6.7 38.9} \
+        yb    {1.0 9.7 30.8 37.7} \
+        a     {1.6 10.9 28.4} \
+        s     {29.6 34.7} ] {
+    set xs($net) [expr {$XR + 0.8 + 0.8 * $k}]
+    spine $net $xs($net) $ys
+    incr k
+}
+spine vr $xr0 [list $yhead 13.6 18.5 24.8]
+
+# ================================================================ finish
+draw_lines
+port VDD m1 1.0 33.8
+port VSS m1 1.0 11.8
+port inp m3 [expr {$XC - 1}] 21.0
+port inn m3 [expr {$XC + 1}] 29.0
+port out m3 [expr {$XC - 10}] 20.0
+port preset m2 1.0 2.9
+port vbias m3 67.0 38.0
+port pd m3 $xs(pd) 20.0
+port bg m3 $xs(bg) 20.0
+select top cell
+puts "me_core: [join [box values] { }] (internal units of 5 nm)"
+save me_core
+writeall force
+gds write me_core.gds
+puts "SCRIPT DONE"
+quit -noprompt
