@@ -4,8 +4,9 @@
 *
 * Carrier: a generator of peak amp at 860 MHz (the band's low edge: most ripple), keyed by the
 * envelope, through Rs = 50 ohm into the rectifier node's C_rf = 0.5 pF; the generator's peak is
-* raised by |1 + j w Rs C_rf| = 1.0067 so that rf's unloaded peak is amp.
-bcar gen 0 v = {amp*1.0067} * v(mod) * sin(2*3.14159265358979*860e6*time)
+* raised by |1 + j w Rs C_rf| = 1.0091 at 860 MHz so that rf's peak, without the detector's load, is amp
+* (the frame deck prints the loaded peak, rf_peak_mv).
+bcar gen 0 v = {amp*1.0091} * v(mod) * sin(2*3.14159265358979*860e6*time)
 rs   gen rf 50
 crf  rf 0 0.5p
 * The 2.5 MHz clock (edges at 0.15 us + k 0.2 us, never on a corner of an envelope record, whose

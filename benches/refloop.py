@@ -1,10 +1,12 @@
-"""refloop: loop gain of me_ref's beta-multiplier loop at its operating point.
+"""refloop: loop gain of me_ref's beta-multiplier loop at its operating point, in the drawn core.
 
-The loop (M3 -> M1 -> M2 -> M4 -> vbias -> M3) is broken at a gate: M3's gate, a high-impedance
-node. The script copies the subcircuit me_ref from $SIGNOFF_NETLIST twice:
-  me_ref_unbroken  as it is, with M3's source brought out to a port (brk_src) for a 0 V meter;
-  me_ref_broken    the same, and M3's gate cut from vbias and brought out to brk_inj, with vbias
-                   brought out as brk_ret (the loop's return side).
+me_ref is drawn inside me_core (with the comparator), so the script works on the cell me_core of
+$SIGNOFF_NETLIST: its extracted netlist, or its schematic with --schematic. The loop (M3 -> M1 ->
+M2 -> M4 -> vbias -> M3) is broken at a gate: M3's gate, a high-impedance node. The script copies
+the subcircuit me_core twice:
+  me_core_unbroken  as it is, with M3's source brought out to a port (brk_src) for a 0 V meter;
+  me_core_broken    the same, and M3's gate cut from vbias and brought out to brk_inj, with vbias
+                    brought out as brk_ret (the loop's return side).
 The deck closes the broken loop for DC with a 1e12 H inductor from brk_ret to brk_inj and drives
 brk_inj through a 1 F capacitor from a 1 V AC source (an L-C break; at a gate, which takes no
 current, the voltage ratio is the whole loop gain at low frequency). It runs .op and .ac at 1 Hz,
@@ -13,9 +15,11 @@ and prints:
   loop_gain_db                   20 log10 |v(brk_ret) / v(brk_inj)| at 1 Hz, only when branch_na
                                  lies in the design window 100 to 250 nA,
   loop_phase_deg                 its phase (near 0: the loop's feedback is positive).
-Both copies carry the startup bench's load on vbias: one unit PMOS and 350 fF.
-M3 is found by its connections, not its name: the PMOS whose gate is vbias (the fourth port) and
-whose drain is an NMOS diode's drain (M1). Standard library only; exits non-zero on any failure.
+vbias carries, besides the comparator's tail inside the core, the detector's one-unit tap (a unit
+PMOS, drain held at 0.6 V) and the macro's wire estimate (8 fF); the comparator's inputs sit at
+0.1 V, its preset and pd are low. M3 is found by its connections, not its name: the PMOS whose gate
+is the port vbias and whose drain is an NMOS diode's drain (M1); the comparator's tail, also gated
+by vbias, drives no diode. Standard library only; exits non-zero on any failure.
 """
 
 import math
@@ -66,18 +70,21 @@ def find_m3(cards, vbias):
     return found[0]
 
 
+PORTS = "VDD VSS inp inn pd preset out vbias bg".split()
+
+
 def copies(cards):
     head = cards[0].split()
     ports = head[2:]
-    if len(ports) < 5:
-        fail("me_ref has fewer than five ports")
-    vbias = ports[3]
+    if [p.lower() for p in ports] != [p.lower() for p in PORTS]:
+        fail(f"me_core has ports {ports}, not {PORTS}")
+    vbias = ports[PORTS.index("vbias")]
     k = find_m3(cards, vbias)
     words = cards[k].split()
     d, g, s, b = words[1:5]
     body = cards[1:-1]
-    unbroken = [f".subckt me_ref_unbroken {' '.join(ports)} brk_src"]
-    broken = [f".subckt me_ref_broken {' '.join(ports)} brk_src brk_ret brk_inj"]
+    unbroken = [f".subckt me_core_unbroken {' '.join(ports)} brk_src"]
+    broken = [f".subckt me_core_broken {' '.join(ports)} brk_src brk_ret brk_inj"]
     for j, card in enumerate(body, start=1):
         if j == k:
             rest = " ".join(words[5:])
@@ -87,29 +94,31 @@ def copies(cards):
             unbroken.append(card)
             broken.append(card)
     broken.append(f"vbrk_ret {vbias} brk_ret 0")
-    unbroken.append(".ends me_ref_unbroken")
-    broken.append(".ends me_ref_broken")
+    unbroken.append(".ends me_core_unbroken")
+    broken.append(".ends me_core_broken")
     return "\n".join(unbroken + [""] + broken) + "\n"
 
 
-DECK = """refloop: me_ref loop gain, L-C break at M3's gate
+DECK = """refloop: me_ref loop gain in me_core, L-C break at M3's gate
 .include "{header}"
 .include "{netlist}"
 .include "{copies}"
 vsup vdd 0 {{vdd}}
 vpd pd 0 0
+vpre pre 0 0
+vin in 0 0.1
 * unbroken copy, M3's current through vmu
-xu vdd 0 pd vbu bgu brk_srcu me_ref_unbroken
+xu vdd 0 in in pd pre outu vbu bgu brk_srcu me_core_unbroken
 vmu vdd brk_srcu 0
 xlu dlu vbu vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 vlu dlu 0 0.6
-clu vbu 0 350f
+clu vbu 0 8f
 * broken copy, M3's current through vmb; L closes the loop for DC, C injects
-xb vdd 0 pd vbb bgb brk_srcb ret inj me_ref_broken
+xb vdd 0 in in pd pre outb vbb bgb brk_srcb ret inj me_core_broken
 vmb vdd brk_srcb 0
 xlb dlb vbb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 vlb dlb 0 0.6
-clb vbb 0 350f
+clb vbb 0 8f
 lbrk ret inj 1e12
 cbrk inj src 1
 vac src 0 dc 0 ac 1
@@ -136,7 +145,7 @@ def main():
     header = os.environ.get("SIGNOFF_HEADER") or fail("SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST") or fail("SIGNOFF_NETLIST is not set")
     work.mkdir(parents=True, exist_ok=True)
-    cards = subcircuit(Path(netlist).read_text(), "me_ref")
+    cards = subcircuit(Path(netlist).read_text(), "me_core")
     (work / "refloop_cells.spice").write_text(copies(cards))
     deck = work / "refloop.sp"
     deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),

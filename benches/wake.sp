@@ -1,8 +1,10 @@
-wake: power-down released with the carrier on at 400 mV
-* The macro on transistors with the RTL sequencer through d_cosim. The carrier runs from the
-* start; pd falls at 1 us; the run lasts 26 us after. The post prints valid_us (pd falling to
-* valid rising, at half the supply) and data_min_frac (data's lowest level over the supply from pd
-* falling to 2 us after valid).
+wake: power-down released with a flat carrier (amp = 0.4 V by default; 0.8 V, or 0 for no carrier)
+* The macro on transistors (the core extracted) with the RTL sequencer through d_cosim. The carrier
+* runs from the start at a flat peak amp (amp = 0: no carrier); pd falls at 1 us; the run lasts 26 us
+* after. The post prints valid_us (pd falling to valid rising, at half the supply), data_min_frac
+* (data's lowest level over the supply from pd falling to 2 us after valid), and, for review T1,
+* arm_us (pd falling to the sequencer's arm, when the glue lets the latch go), arm_env_avg_mv (env -
+* avg at that moment) and cmp_count40_frac (cmp over the supply at count 40, 16 clocks after arm).
 .param amp=0.4
 .include ../spice/muster_edge.spice
 .include ../spice/me_seq_cosim.spice
@@ -10,12 +12,13 @@ wake: power-down released with the carrier on at 400 mV
 vmod mod 0 pwl(0 0 0.1u 0 0.725u 1)
 vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 0.9975u {vdd} 1.0025u 0)
-* Time step: truncation-error control, capped at 20 ns for the logic's edges (see frame.sp).
+* Time step: truncation-error control (see frame.sp for xtrtol), capped at 20 ns for the logic's edges.
+.option xtrtol=7
 .tran 0.1n 27u 0 20n
-.save v(pd) v(data) v(valid) v(vdd)
+.save v(pd) v(data) v(valid) v(vdd) v(xdut.env) v(xdut.avg) v(xdut.arm) v(xdut.cmp)
 .control
 set num_threads=1
 run
-write wake.raw v(pd) v(data) v(valid) v(vdd)
+write wake.raw v(pd) v(data) v(valid) v(vdd) v(xdut.env) v(xdut.avg) v(xdut.arm) v(xdut.cmp)
 .endc
 .end

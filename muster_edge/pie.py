@@ -40,6 +40,9 @@ class Pie:
         need(low - 1e-9 <= self.pw <= 0.525 * self.tari + 1e-9,
              f"PW {self.pw} us is outside max(0.265 Tari, 2 us) = {low:g} to 0.525 Tari = {0.525 * self.tari:g} us")
         need(0 < self.edge <= 0.33 * self.tari, f"edge {self.edge} us is outside 0 to 0.33 Tari = {0.33 * self.tari:g} us")
+        need(self.edge / 0.8 < self.pw,
+             f"edge {self.edge} us (0-100% {self.edge / 0.8:g} us) is not shorter than PW {self.pw} us: the low never "
+             "reaches its level")
         need(1.5 <= self.data1 <= 2.0, f"data-1 of {self.data1} Tari is outside 1.5 to 2.0 Tari")
         need(abs(self.rtcal - (1.0 + self.data1)) < 1e-9,
              f"RTcal of {self.rtcal} Tari is not data-0 + data-1 = {1.0 + self.data1} Tari")
@@ -97,6 +100,8 @@ class Record:
         for a, b in self.lows:
             points += [(a - half, 1.0), (a + half, low), (b - half, low), (b + half, 1.0)]
         points.append((self.end, 1.0))
+        if any(b[0] <= a[0] for a, b in zip(points[1:], points[2:])):
+            raise ValueError("illegal PIE record: its envelope's corners are not in time order")
         return points
 
     def pwl(self, node="mod"):
@@ -109,8 +114,9 @@ def frame(pie: Pie, bits: str, start: float, lead: float = 8.0, tail: float = 4.
     """Delimiter, data-0, RTcal, TRcal if the link has one, then the data bits."""
     if not bits or set(bits) - {"0", "1"}:
         raise ValueError(f"illegal PIE record: data bits {bits!r} are not a string of 0 and 1")
-    if start < 0 or lead < pie.full_edge or tail < pie.full_edge:
-        raise ValueError("illegal PIE record: the carrier must be on for a whole edge before and after the frame")
+    if start < 0 or lead < 1.5 * pie.full_edge or tail < pie.full_edge:
+        raise ValueError("illegal PIE record: the carrier's rise must end before the delimiter's fall begins, and the "
+                         "carrier must stay on for a whole edge after the frame")
     head = ("delimiter", "data-0", "RTcal") + (("TRcal",) if pie.trcal else ())
     return Record(pie, head + tuple(bits), start, lead, tail)
 

@@ -18,6 +18,7 @@ from . import MeasureError, measure, pie
 from .raw import Run
 
 CLOCK_PERIOD = 0.4e-6  # the benches' 2.5 MHz clock
+ARM, COUNT = 24, 40  # the sequencer's counts at which arm and the release come (rtl/me_seq.sv)
 REF_WINDOW = (100e-9, 250e-9)  # the reference's design window for a branch current
 WAKE_MIN_RUN = 25e-6  # the wake run lasts at least this long after pd falls
 AFTER_VALID = 2e-6  # data is watched this long after valid rises
@@ -82,7 +83,9 @@ def frame(run, record=pie.FRAME):
 
 
 def wake(run):
-    """valid_us from pd falling, and data's lowest level over vdd from pd falling to 2 us after valid."""
+    """valid_us from pd falling, and data's lowest level over vdd from pd falling to 2 us after valid;
+    also, where the sequencer's arm rises (the latch is let go, count 24), env - avg at that moment
+    (arm_env_avg_mv) and cmp over vdd at count 40, 16 clock periods later (cmp_count40_frac)."""
     t_pd = _fall_of(run, "pd")
     if run.end < t_pd + WAKE_MIN_RUN:
         raise MeasureError(f"the run ends {(run.end - t_pd) * 1e6:.2f} us after pd falls; it must last {WAKE_MIN_RUN * 1e6:g} us")
@@ -98,6 +101,17 @@ def wake(run):
     if t_valid is not None:
         print(f"valid_us = {(t_valid - t_pd) * 1e6:.4f}")
     print(f"data_min_frac = {float(np.min(frac[inside])):.4f}")
+    try:
+        t_arm = _rise_of(run, "xdut.arm", after=t_pd)
+    except MeasureError:
+        print("arm never rose after pd fell: no arm_env_avg_mv, no cmp_count40_frac")
+        return
+    t_40 = t_arm + (COUNT - ARM) * CLOCK_PERIOD
+    measure.check_window(run.time, t_arm, t_40, "arm to count 40")
+    diff = run["v(xdut.env)"] - run["v(xdut.avg)"]
+    print(f"arm_us = {(t_arm - t_pd) * 1e6:.4f}")
+    print(f"arm_env_avg_mv = {float(np.interp(t_arm, run.time, diff)) * 1e3:.3f}")
+    print(f"cmp_count40_frac = {float(np.interp(t_40, run.time, run['v(xdut.cmp)'] / _supply(run))):.4f}")
 
 
 def power(run):
@@ -117,8 +131,15 @@ def power(run):
 
 def startup(run):
     """ready_us: from the end of the supply ramp to the time after which the load current stays
-    within 10% of its final value and bg stays high to the end of the run."""
+    within 10% of its final value and bg stays high to the end of the run; bg_vdd: the supply at
+    which bg last rises (from then on it stays high)."""
     vdd = _supply(run)
+    bg_high = run["v(bg)"] > vdd / 2
+    t_bg = measure.settled_time(run.time, bg_high, run.time[0])
+    if t_bg is None or not bg_high[-1]:
+        print("bg is low at the end of the run: no bg_vdd")
+    else:
+        print(f"bg_vdd = {float(np.interp(t_bg, run.time, vdd)):.4f}")
     t_ramp = _first(run.time[vdd >= vdd.max() - 1e-3], "end of the supply ramp")
     current = run["i(vload)"]
     final = measure.mean(run.time, current, run.end - 10e-6, run.end, "final current")

@@ -10,6 +10,10 @@
 * Ports: VDD VSS (VSS is the substrate), rf (rectifier node), pd (power-down, high), clk (2.5 MHz
 * sequencer clock), data (demodulated PIE, high until valid), valid.
 *
+* me_comp and me_ref are drawn as one core, me_core (layout/me_core.tcl), whose extracted netlist the
+* benches simulate; its inner wires come from the extraction, so only the nets between blocks carry
+* estimates here.
+*
 * me_seq has two definitions of the same subcircuit; the deck includes one of them:
 * spice/me_seq_cosim.spice (the RTL through d_cosim) or build/rtl/me_seq_gates.spice (the Yosys
 * gate netlist on sky130_fd_sc_hd, built by make).
@@ -19,8 +23,7 @@
 .subckt muster_edge VDD VSS rf pd clk data valid
 xenv  VDD VSS rf vbias bg env me_envdet
 xlpf  env avg VSS me_lpf
-xcomp VDD VSS env avg vbias preset cmp me_comp
-xref  VDD VSS pd vbias bg me_ref
+xcore VDD VSS env avg pd preset cmp vbias bg me_core
 xclmp VDD VSS cmp pd bg arm rel clk preset data valid gclk me_clamp
 xseq  gclk pd bg cmp arm rel VDD VSS me_seq
 * env and avg: detector to low-pass and comparator inputs, about 60 um each

@@ -33,10 +33,22 @@ def test_frame_lows_are_the_standard_frame():
     ({"tari": 5.0}, "Tari"), ({"tari": 30.0}, "Tari"), ({"depth": 0.7}, "depth"), ({"depth": 1.1}, "depth"),
     ({"pw": 1.5}, "PW"), ({"pw": 3.4}, "PW"), ({"edge": 2.1}, "edge"), ({"edge": 0.0}, "edge"),
     ({"data1": 2.2, "rtcal": 3.2}, "data-1"), ({"rtcal": 2.9}, "RTcal"), ({"trcal": 0.5}, "TRcal"),
+    ({"edge": 2.0, "pw": 2.0}, "not shorter than PW"), ({"edge": 1.6, "pw": 2.0}, "not shorter than PW"),
 ])
 def test_illegal_pie_is_refused(kwargs, words):
     with pytest.raises(ValueError, match=words):
         pie.Pie(**kwargs)
+
+
+def test_longest_legal_edge_writes_corners_in_time_order():
+    record = pie.frame(pie.Pie(edge=1.55, pw=2.0), "0110", start=1.0, lead=3.0, tail=2.0)
+    t = [p[0] for p in record.envelope()]
+    assert all(b > a for a, b in zip(t[1:], t[2:]))
+
+
+def test_carrier_rise_overlapping_the_delimiter_is_refused():
+    with pytest.raises(ValueError, match="delimiter"):
+        pie.frame(pie.Pie(edge=1.55, pw=2.0), "0110", start=1.0, lead=2.0, tail=2.0)
 
 
 def test_illegal_bits_are_refused():
@@ -149,6 +161,22 @@ def test_wake_known_answer(capsys):
     assert got["data_min_frac"] == pytest.approx(1.2 / 1.8, abs=1e-3)
 
 
+def test_wake_latch_let_go_known_answer(capsys):
+    got, _ = figures(capsys, "wake", "wake_dip.raw")
+    assert got["arm_us"] == pytest.approx(10.0, abs=1e-3)
+    assert got["arm_env_avg_mv"] == pytest.approx(3.98, abs=0.01)  # 4 mV at the kink, 3.98 on the record's 5 ns sampling
+    assert got["cmp_count40_frac"] == pytest.approx(1.0, abs=1e-3)
+    got, _ = figures(capsys, "wake", "wake_cmp_low.raw")
+    assert got["cmp_count40_frac"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wake_without_arm_prints_no_latch_figures(capsys):
+    got, out = figures(capsys, "wake", "wake_no_arm.raw")
+    assert "arm_env_avg_mv" not in got and "cmp_count40_frac" not in got
+    assert "arm never rose" in out
+    assert got["valid_us"] == pytest.approx(18.3, abs=1e-3)
+
+
 def test_wake_run_too_short_fails():
     with pytest.raises(MeasureError, match="must last"):
         post.wake(Run(os.path.join(CASES, "wake_short.raw")))
@@ -166,6 +194,19 @@ def test_dead_reference_prints_no_ready_time(capsys, case):
     got, out = figures(capsys, "startup", case)
     assert "ready_us" not in got
     assert "outside the design window" in out
+
+
+def test_startup_bg_vdd_is_the_supply_at_the_last_rise(capsys):
+    got, _ = figures(capsys, "startup", "startup_creep.raw")
+    assert got["bg_vdd"] == pytest.approx(1.782, abs=1e-3)
+    got, _ = figures(capsys, "startup", "startup_bg_glitch.raw")
+    assert got["bg_vdd"] == pytest.approx(1.44, abs=1e-3)
+
+
+def test_startup_bg_never_high_prints_no_level(capsys):
+    got, out = figures(capsys, "startup", "startup_dead.raw")
+    assert "bg_vdd" not in got
+    assert "no bg_vdd" in out
 
 
 def test_settled_time_in_both_orders():

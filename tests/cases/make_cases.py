@@ -102,13 +102,27 @@ def main():
                      "v(vdd)": [VDD] * len(grid), "i(vdd)": list(np.interp(grid, t, i))})
 
     # Wake: pd falls at 1 us, valid at 19.3 us; data dips to 1.2 V at 5 us (1.2/1.8 = 0.6667).
+    # arm rises at 11 us, where env - avg is +4 mV (env 104 mV against avg 100 mV; env - avg is -6 mV
+    # 1 us before, so a wrong sample time shows); count 40 is 6.4 us later, at 17.4 us, where cmp is
+    # high in wake_dip (1.0) and low from 17 to 18 us in wake_cmp_low (0.0). wake_no_arm: arm never rises.
     import numpy as np
-    for name, end in (("wake_dip.raw", 30 * US), ("wake_short.raw", 20 * US)):
-        grid = [0, 1 * US - 2.5e-9, 1 * US + 2.5e-9, 5 * US - 10e-9, 5 * US, 5 * US + 10e-9, 19.3 * US - 2.5e-9, 19.3 * US + 2.5e-9, end]
+    cases = (("wake_dip.raw", 30 * US, True, False), ("wake_short.raw", 20 * US, True, False),
+             ("wake_cmp_low.raw", 30 * US, True, True), ("wake_no_arm.raw", 30 * US, False, False))
+    for name, end, armed, cmp_low in cases:
+        grid = [0, 1 * US - 2.5e-9, 1 * US + 2.5e-9, 5 * US - 10e-9, 5 * US, 5 * US + 10e-9, 10 * US, 11 * US - 2.5e-9,
+                11 * US + 2.5e-9, 12 * US, 17 * US - 2.5e-9, 17 * US + 2.5e-9, 18 * US - 2.5e-9, 18 * US + 2.5e-9,
+                19.3 * US - 2.5e-9, 19.3 * US + 2.5e-9, end]
+        grid = [t for t in grid if t <= end]
         pd = np.interp(grid, [0, 1 * US - 2.5e-9, 1 * US + 2.5e-9, end], [VDD, VDD, 0, 0])
         valid = np.interp(grid, [0, 19.3 * US - 2.5e-9, 19.3 * US + 2.5e-9, end], [0, 0, VDD, VDD])
         data = np.interp(grid, [0, 5 * US - 10e-9, 5 * US, 5 * US + 10e-9, end], [VDD, VDD, 1.2, VDD, VDD])
-        write(name, {"time": grid, "v(pd)": list(pd), "v(valid)": list(valid), "v(data)": list(data), "v(vdd)": [VDD] * len(grid)})
+        arm = np.interp(grid, [0, 11 * US - 2.5e-9, 11 * US + 2.5e-9, end], [0, 0, VDD if armed else 0, VDD if armed else 0])
+        env = np.interp(grid, [0, 10 * US, 11 * US, 12 * US, end], [0.05, 0.094, 0.104, 0.100, 0.100])
+        avg = np.full(len(grid), 0.100)
+        cmp_t = [0, 17 * US - 2.5e-9, 17 * US + 2.5e-9, 18 * US - 2.5e-9, 18 * US + 2.5e-9, end]
+        cmp = np.interp(grid, cmp_t, [VDD, VDD, 0, 0, VDD, VDD] if cmp_low else [VDD] * 6)
+        write(name, {"time": grid, "v(pd)": list(pd), "v(valid)": list(valid), "v(data)": list(data), "v(vdd)": [VDD] * len(grid),
+                     "v(xdut.arm)": list(arm), "v(xdut.env)": list(env), "v(xdut.avg)": list(avg), "v(xdut.cmp)": list(cmp)})
 
     # Start-up: a 1 ms ramp, run to 1.2 ms. 'creep': 55% of 150 nA at the ramp's end with bg high,
     # within 10% of final only 60 us later (ready_us = 60). 'dead': stuck at zero, bg low.
@@ -119,12 +133,17 @@ def main():
         "startup_creep.raw": ([0, 1000 * US, 1060 * US, 1200 * US], [0, 0.55 * 150e-9, 0.9 * 150e-9, 150e-9]),
         "startup_dead.raw": ([0, 1200 * US], [0.0, 0.0]),
         "startup_collapse.raw": ([0, 1000 * US, 1005 * US, 1020 * US, 1200 * US], [0, 150e-9, 150e-9, 0.0, 0.0]),
+        "startup_bg_glitch.raw": ([0, 800 * US, 1200 * US], [0, 150e-9, 150e-9]),
     }
     for name, (ct, cv) in cases.items():
         grid = sorted(set(ramp_t) | set(ct) | {t * US for t in range(0, 1201, 5)})
         vdd = np.interp(grid, ramp_t, ramp_v)
         current = np.interp(grid, ct, cv)
         bg = np.where(np.asarray(grid) >= 990 * US, vdd, 0.0) if name != "startup_dead.raw" else np.zeros(len(grid))
+        if name == "startup_bg_glitch.raw":
+            # bg high from 500 to 520 us (a glitch at 0.9 V of supply), then from 800 us (1.44 V) on
+            g = np.asarray(grid)
+            bg = np.where(((g >= 500 * US) & (g < 520 * US)) | (g >= 800 * US), vdd, 0.0)
         # The creep bends: linear from 55% at 1000 us to 90% at 1060 us, then on to 100%.
         write(name, {"time": grid, "v(vdd)": list(vdd), "v(bg)": list(bg), "i(vload)": list(current)})
 
