@@ -19,7 +19,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist rtl stim venv frame test check envdet layout plot clean
+.PHONY: all netlist rtl stim venv frame test check envdet layout plot crossings release_in_low clean
 all: netlist layout rtl stim venv
 
 netlist: $(NETLISTS) build/xschem/me_core.spice
@@ -65,10 +65,10 @@ build/rtl/me_seq_gates.spice: build/rtl/me_seq.json rtl/gates_to_spice.py $(VENV
 	$(PY) rtl/gates_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 # The frame bench's PIE envelope.
-stim: build/stim/frame.inc
-build/stim/frame.inc: muster_edge/pie.py $(VENV)/.done
+stim: build/stim/frame.inc build/stim/release.inc
+build/stim/%.inc: muster_edge/pie.py $(VENV)/.done
 	@mkdir -p $(@D)
-	$(PY) -m muster_edge.pie frame $@
+	$(PY) -m muster_edge.pie $* $@
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -93,6 +93,29 @@ frame: all
 # Review R1: the envelope detector's characterisation at the three corners (recorded in the README).
 envdet: all
 	for c in tt ss_cold ff_hot; do signoff sim signoff/muster_edge.toml envdet --corner $$c || exit 1; done
+
+# Review R6, recorded (doc/design_review.rst): pd released inside a PIE low, whole macro at tt.
+release_in_low: all
+	signoff sim signoff/muster_edge.toml release --corner tt
+
+# The crossings (outside CI, run once before the corners count as closed): each block's shortest
+# bench at the combinations that the ranges allow, and at the three corners for comparison; wake with
+# the carrier off, at 400 mV and at 0.8 V; the frame at 400 mV where a block's figure moves toward
+# its limit. The figures go to doc/crossings.rst (generated, with these commands).
+CORNERS := tt,ss_cold,ff_hot
+CROSS := ff_hot_1v6,ss_hot_1v6,sf_cold_1v6,sf_cold_1v95,sf_hot_1v6,sf_hot_1v95,fs_cold_1v6,fs_cold_1v95,fs_hot_1v6,fs_hot_1v95,tt_pass_high,tt_pass_low,ss_pass_low,ff_pass_high
+FRAME_CROSS := fs_hot_1v6,ss_pass_low
+X_BLOCKS := signoff sim crossings/macro.toml envdet comp startup refloop --corner $(CORNERS),$(CROSS) --samples 0 -j 8 --out build/crossings/blocks
+X_CORE := signoff sim crossings/core.toml core --corner $(CORNERS),$(CROSS) -j 8 --out build/crossings/core
+X_WAKE := signoff sim crossings/macro.toml wake --corner $(CROSS) --at amp=0,0.4,0.8 -j 8 --out build/crossings/wake
+X_FRAME := signoff sim crossings/macro.toml frame --corner $(FRAME_CROSS) --at amp=0.4 -j 8 --out build/crossings/frame
+crossings: all
+	-$(X_BLOCKS)
+	-$(X_CORE)
+	-$(X_WAKE)
+	-$(X_FRAME)
+	$(PY) -m muster_edge.crossings doc/crossings.rst $(CORNERS),$(CROSS) "build/crossings/blocks=$(X_BLOCKS)" \
+	  "build/crossings/core=$(X_CORE)" "build/crossings/wake=$(X_WAKE)" "build/crossings/frame=$(X_FRAME)"
 
 check: all test
 	bash .ci/signoff.sh

@@ -125,11 +125,14 @@ def frame(pie: Pie, bits: str, start: float, lead: float = 8.0, tail: float = 4.
 # on at 21 us and sends the delimiter 8 us later.
 PD_FALL_US = 1.0
 FRAME = frame(Pie(), "0110", start=21.0)
+# The release bench (review R6): a frame already under way when pd falls inside the low of data-0
+# (25.25 to 27.25 us); the count then ends near RTcal's low (42.44 to 44.44 us).
+RELEASE = frame(Pie(), "000", start=0.5)
 
 
 def main(argv):
-    """python3 -m muster_edge.pie frame FILE: write the frame bench's envelope source."""
-    records = {"frame": FRAME}
+    """python3 -m muster_edge.pie frame|release FILE: write a bench's envelope source."""
+    records = {"frame": FRAME, "release": RELEASE}
     if len(argv) != 2 or argv[0] not in records:
         print(f"usage: python3 -m muster_edge.pie {{{'|'.join(records)}}} FILE", file=sys.stderr)
         return 2

@@ -114,6 +114,57 @@ def wake(run):
     print(f"cmp_count40_frac = {float(np.interp(t_40, run.time, run['v(xdut.cmp)'] / _supply(run))):.4f}")
 
 
+def release(run, record=pie.RELEASE):
+    """Review R6, pd released inside a PIE low: where the count ends (count 40, 16 clocks after arm)
+    against the record's lows, valid's rise against them, and data's lows after valid.
+
+    Prints count40_us and valid_us (from pd falling), count40_in_low and valid_in_low (1 where the
+    record's envelope is below its 50% level at that moment), first_low_us and first_sent_us (the
+    first data low after valid and the record's low it overlaps), runt_lows (data lows after valid
+    narrower than the record's narrowest low less 0.4 us) and pw_error_us, as the frame's, over
+    the lows after valid.
+    """
+    us = 1e6
+    t_pd = _fall_of(run, "pd")
+    mod = run["v(mod)"]
+    mid = (1.0 + record.pie.low_level) / 2
+    if record.end * 1e-6 > run.end + 1e-9:
+        raise MeasureError(f"the run ends at {run.end * us:.3f} us, before the record's end at {record.end:.3f} us")
+    sent_all = [(a * us, b * us) for a, b in measure.lows(run.time, mod, mid)]
+    if any(abs(a - c) > 1e-3 or abs(b - d) > 1e-3 for (a, b), (c, d) in zip(sent_all, record.lows)) or len(sent_all) != len(record.lows):
+        raise MeasureError("the bench's envelope does not have the record's lows")
+
+    def in_low(t):
+        return int(float(np.interp(t, run.time, mod)) < mid)
+
+    t_arm = _rise_of(run, "xdut.arm", after=t_pd)
+    t_40 = t_arm + (COUNT - ARM) * CLOCK_PERIOD
+    measure.check_window(run.time, t_pd, t_40, "pd falling to count 40")
+    print(f"count40_us = {(t_40 - t_pd) * us:.4f}")
+    print(f"count40_in_low = {in_low(t_40)}")
+    t_valid = _rise_of(run, "valid", after=t_pd)
+    print(f"valid_us = {(t_valid - t_pd) * us:.4f}")
+    print(f"valid_in_low = {in_low(t_valid)}")
+    data = run["v(data)"] - _supply(run) / 2
+    # A release inside a low drops data together with valid's rise: lows from 0.1 us before it count.
+    got = [(a * us, None if b is None else b * us) for a, b in measure.lows(run.time, data, 0.0, after=t_valid - 0.1e-6)]
+    sent = [(a, b) for a, b in sent_all if b > t_valid * us]
+    if not got:
+        raise MeasureError("data never fell after valid")
+    first = got[0]
+    if first[1] is None:
+        raise MeasureError("data's first low after valid runs to the end of the run")
+    overlapping = [(a, b) for a, b in sent if min(b, first[1]) > max(a, first[0])]
+    print(f"first_low_us = {first[1] - first[0]:.4f}")
+    if overlapping:
+        print(f"first_sent_us = {overlapping[0][1] - overlapping[0][0]:.4f}")
+    else:
+        print("data's first low after valid overlaps no low of the record: no first_sent_us")
+    narrowest = min(b - a for a, b in record.lows)
+    print(f"runt_lows = {sum(1 for a, b in got if b is not None and b - a < narrowest - 0.4)}")
+    print(f"pw_error_us = {measure.width_error(sent, got):.4f}")
+
+
 def power(run):
     """pd_na over the power-down window, active_ua as the larger of counting and after-valid windows."""
     i_vdd = run["i(vdd)"]
@@ -174,7 +225,7 @@ def ramp(run):
     print(f"data_min_frac = {float(np.min(run['v(data)'][inside] / vdd[inside])):.4f}")
 
 
-POSTS = {"frame": frame, "wake": wake, "power": power, "startup": startup, "ramp": ramp}
+POSTS = {"frame": frame, "wake": wake, "power": power, "startup": startup, "ramp": ramp, "release": release}
 
 
 def main(argv):

@@ -182,6 +182,26 @@ def test_wake_run_too_short_fails():
         post.wake(Run(os.path.join(CASES, "wake_short.raw")))
 
 
+# ---- release inside a PIE low (review R6)
+
+def test_release_held_until_the_low_ends(capsys):
+    got, _ = figures(capsys, "release", "release_held.raw")
+    assert got["count40_us"] == pytest.approx(17.6, abs=1e-3)
+    assert got["count40_in_low"] == 1 and got["valid_in_low"] == 0
+    assert got["valid_us"] == pytest.approx(18.6, abs=1e-3)
+    assert got["first_low_us"] == pytest.approx(2.1, abs=1e-3) and got["first_sent_us"] == pytest.approx(2.0, abs=1e-3)
+    assert got["runt_lows"] == 0
+    assert got["pw_error_us"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_release_inside_a_low_shows_the_runt(capsys):
+    got, _ = figures(capsys, "release", "release_runt.raw")
+    assert got["valid_in_low"] == 1
+    assert got["first_low_us"] == pytest.approx(0.8375, abs=2e-3)
+    assert got["runt_lows"] == 1
+    assert got["pw_error_us"] == pytest.approx(2.0 - 0.8375, abs=2e-3)
+
+
 # ---- startup: ready_us against the final current and bg
 
 def test_startup_creep_counts_the_settling(capsys):

@@ -63,6 +63,42 @@ def frame_case(name, lows, valid_at=20 * US, cut=0):
     write(name, {"time": grid, "v(mod)": list(mod), "v(data)": list(data), "v(valid)": list(valid), "v(vdd)": [VDD] * len(grid)}, cut)
 
 
+def release_case(name, lows, valid_at, arm_at, pd_at=26 * US):
+    """A release record (review R6): mod is the bench's envelope of pie.RELEASE, pd falls at pd_at,
+    arm rises at arm_at, valid at valid_at, data goes low over `lows` (in us)."""
+    record = pie.RELEASE
+    end = (record.end + 1) * US
+    env = record.envelope()
+    data_t, data_v = steps(sorted([(a * US, 0.0) for a, _ in lows] + [(b * US, VDD) for _, b in lows]), VDD, end)
+    pd_t, pd_v = steps([(pd_at, 0.0)], VDD, end)
+    arm_t, arm_v = steps([(arm_at, VDD)], 0.0, end)
+    va_t, va_v = steps([(valid_at, VDD)], 0.0, end)
+    import numpy as np
+    grid = sorted({round(t * US, 15) for t, _ in env} | {end} | set(data_t) | set(pd_t) | set(arm_t) | set(va_t))
+    mod = np.interp(grid, [t * US for t, _ in env] + [end], [v for _, v in env] + [1.0])
+    write(name, {"time": grid, "v(mod)": list(mod), "v(data)": list(np.interp(grid, data_t, data_v)),
+                 "v(valid)": list(np.interp(grid, va_t, va_v)), "v(pd)": list(np.interp(grid, pd_t, pd_v)),
+                 "v(xdut.arm)": list(np.interp(grid, arm_t, arm_v)), "v(vdd)": [VDD] * len(grid)})
+
+
+def crossing_runs():
+    """A `signoff sim --out` folder of two benches for muster_edge/crossings.py (tests/cases/crossings/):
+    comp at tt (three hyst_mv values, one margin) and at fs_hot_1v6 (a void run: no figure, an error
+    line), startup at tt (figures in post.log); and an empty bench folder elsewhere (no run)."""
+    root = os.path.join(HERE, "crossings")
+    runs = {
+        "good/spec/comp/tt/run.log": "vm1                 =  -1.5e-02\nhyst_mv = 3.1e+01\nhyst_mv = 3.3e+01\nhyst_mv = 3.0e+01\nmargin_mv = 1.5e+01\n",
+        "good/spec/comp/fs_hot_1v6/run.log": "Error: measure vm1 failed\n",
+        "good/spec/startup/tt/post.log": "iref_final_na = 142.3\nbg_vdd = 1.4541\nready_us = 0\n",
+        "empty/spec/comp/.keep": "",
+    }
+    for path, text in runs.items():
+        full = os.path.join(root, path)
+        os.makedirs(os.path.dirname(full), exist_ok=True)
+        with open(full, "w") as out:
+            out.write(text)
+
+
 def main():
     lows = pie.FRAME.lows  # delimiter at 29 us, then the lows of data-0, RTcal, 0 1 1 0
     # Known answer: every fall 0.10 us late and every rise 0.25 us late: lows 0.15 us wider,
@@ -86,6 +122,18 @@ def main():
     frame_case("frame_worst_last.raw", [(a, b + 0.05) for a, b in lows[:-1]] + [(lows[-1][0], lows[-1][1] + 0.30)])
     # Cut: the same record as frame_shifted with its last 40 points missing.
     frame_case("frame_cut.raw", [(a + 0.10, b + 0.25) for a, b in lows], cut=40)
+
+    # Release (review R6): pd falls at 26 us, inside data-0's low; arm at 37.2 us, so count 40 comes
+    # 6.4 us later at 43.6 us, inside RTcal's low (42.44 to 44.44 us). 'held': valid waits for the
+    # low's end and rises at 44.6 us; data then follows the three data-0 lows, each 0.1 us wide of
+    # the record (pw_error 0.1). 'runt': valid rises at 43.6 us inside the low and data shows the
+    # rest of it, a runt low of 0.84 us, before the three data-0 lows.
+    rel = pie.RELEASE.lows
+    later = [(a - 0.05, b + 0.05) for a, b in rel[3:]]
+    release_case("release_held.raw", later, valid_at=44.6 * US, arm_at=37.2 * US)
+    release_case("release_runt.raw", [(43.6, rel[2][1])] + later, valid_at=43.6 * US, arm_at=37.2 * US)
+
+    crossing_runs()
 
     # Power: pd high to 10 us, valid at 30 us, run to 40 us; the supply source delivers 5 nA in
     # power-down, then 2.0 uA while counting and 1.0 uA after valid (so counting is the worst),
