@@ -132,3 +132,37 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - A timing mark in the bench fixture: a source on a node of its own that sets breakpoints in
        the middle of every clock edge. The isolated counter at ff, 85 C then counts correctly with
        step caps of 2, 10 and 20 ns.
+   * - me_comp at the crossings, extracted core (``signoff sim crossings/macro.toml comp --corner
+       ... --samples 0``): hysteresis at 0.1 / 0.65 / 0.05 V common mode fell to 5.2..36.3 mV at
+       fs, 85 C, 1.6 V; 8.0..35.8 at fs, 85 C, 1.95 V; 14.0..30.6 at fs, -20 C, 1.6 V; 24.0..35.6 at
+       ff, 85 C, 1.6 V (schematic: 3.4 mV at fs, 85 C, 1.6 V, 0.05 V), against 20 to 50 mV.
+     - The input pair left saturation at low input. Its source sits at the input plus its Vsg, its
+       drains at the loads' Vgs; at fs the kit moves pfet_01v8_lvt's vth0 by +0.155 V (``|Vth|``
+       smaller) and nfet_01v8's by +0.027 V, so with W=40 L=4 and nfet_01v8 loads only 0.052 V
+       was left between them at fs, 85 C, 1.6 V, 0.05 V input (tail 0.480 V, x 0.428 V; .op of the
+       schematic, inputs equal, preset low), against 0.24 V at tt.
+     - Loads MD1, ME1, MF1, MG1 in nfet_01v8_lvt (same W=2 L=1.5 unit, alpha 10/7), M7 and M8 in
+       nfet_01v8_lvt W=3.5 L=1, and the pair at W=26.8 L=6 (W/L 4.5, the same 161 um2 a side): 0.171
+       V left at fs, 85 C, 1.6 V. Extracted, every corner and crossing: 28.3 to 38.3 mV at the three
+       common modes, margin 14.1 mV or more; core_hysteresis 28.7 to 37.3 mV (``signoff run
+       signoff/me_core.toml``: DRC clean, LVS match). Decision at 10 mV overdrive 0.96 us at tt on
+       the schematic, 1.51 us extracted (1.14 and 1.75 us before; a development deck).
+   * - me_comp, first mends tried for the same fault (schematic, comp bench and .op at 0.05 V,
+       fs, 85 C, 1.6 V): lvt loads alone left 0.129 V and 23.3 mV of hysteresis, 1.3 mV over the
+       plan's 22; the pair at W=20 L=8 alone 0.115 V; load units twice as wide 0.078 V; load units
+       at L=0.5 0.054 V.
+     - Each step buys tens of millivolts against the 0.155 V that the lvt pfet moves at fs;
+       at L=0.5 the nfet_01v8's Vgs at this current came out no lower than at L=1.5 (.op).
+     - The lvt loads and the pair at a higher current density together (as above).
+   * - me_comp: lvt second stage M7, M8 at W=4 L=1 drew 182 nA at tt (166 nA before), the
+       comparator 0.92 uA at tt and 1.23 uA at ff_hot with out low (.op of the schematic).
+     - M7 and M8 copy the loads' Vgs, and the lvt unit at L=1 against L=1.5 changes the ratio.
+     - W=3.5: 154 nA, 0.89 uA at tt and 1.19 uA at ff_hot (1.17 uA with the first sizes).
+   * - me_comp: offset sigma 1.74 mV at tt over 30 samples on the schematic (1.53 mV before);
+       1.71, 1.73 and 1.69 mV at tt, ss_cold and ff_hot on the extracted core (``signoff sim
+       signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot``), against the plan's 1.5 mV
+       (limit 2.5 mV; smallest margin 9.8 mV, at ss_cold).
+     - nfet_01v8_lvt matches worse than nfet_01v8 (the kit's Avt 5.46 against 3.36 mV um) at the
+       same 51 um2 of load a side.
+     - None: more load area puts more capacitance on the latch nodes and slows the decision, which
+       already misses the plan's 150 ns. Open against the plan, inside the limit.

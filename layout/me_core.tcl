@@ -22,13 +22,13 @@
 
 # ---------------------------------------------------------------- sizes (um)
 # me_comp
-set W_PAIR 5;    set L_PAIR 4                        ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
-set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units: W=40 nf=8 a side
-set W_LD 2;      set L_LD 1.5                        ;# load unit (MD1, ME1, MF1, MG1)
+set W_PAIR 3.35; set L_PAIR 6                        ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
+set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units: W=26.8 nf=8 a side
+set W_LD 2;      set L_LD 1.5                        ;# load unit (MD1, ME1, MF1, MG1), lvt
 set NF_MD 7                                          ;# MD1, ME1: diode fingers a side
 set NF_MF 10                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
 set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 5      ;# MT1: fingers of the reference's unit
-set W_M78 4;     set L_M78 1                         ;# M7, M8
+set W_M78 3.5;   set L_M78 1                         ;# M7, M8, lvt
 set W_M910 1;    set L_M910 1                        ;# M9, M10
 set W_MS 0.42;   set L_MS 0.5                        ;# MS1, MS2, MS3
 set W_MU 0.42;   set L_MU 0.15;   set L_MUS 8        ;# MU1, MU2; MU3, MU4 (starving)
@@ -221,15 +221,15 @@ set XC 34.0   ;# its axis: x1, inp on the left, x2, inn on the right
 set yA 8.4    ;# top of the row's diffusion
 set caS [dict create x1 9.1 x2 9.1 o1 9.7 out2 10.3 bn 10.3 out 10.9 VSS 11.8]
 set caG [dict create x1 3.5 x2 3.5 preset 2.9 VSS 2.3 VDD 1.7 out2 1.1]
-foreach {name w l x cols gate} [list \
-        MU4 $W_MU  $L_MUS [expr {$XC - 16.5}] {VSS bn}   VDD \
-        MU2 $W_MU  $L_MU  [expr {$XC - 11}]   {bn out}   out2 \
-        MS3 $W_MS  $L_MS  [expr {$XC - 9}]    {VSS out2} preset \
-        MS1 $W_MS  $L_MS  [expr {$XC - 6.5}]  {VSS x1}   preset \
-        M7  $W_M78 $L_M78 [expr {$XC - 4}]    {VSS o1}   x1 \
-        M8  $W_M78 $L_M78 [expr {$XC + 4}]    {out2 VSS} x2 \
-        MS2 $W_MS  $L_MS  [expr {$XC + 6.5}]  {x2 VSS}   VSS ] {
-    mos $name nfet_01v8 $w $l 1 $x [expr {$yA - $w}] b
+foreach {name model w l x cols gate} [list \
+        MU4 nfet_01v8     $W_MU  $L_MUS [expr {$XC - 16.5}] {VSS bn}   VDD \
+        MU2 nfet_01v8     $W_MU  $L_MU  [expr {$XC - 11}]   {bn out}   out2 \
+        MS3 nfet_01v8     $W_MS  $L_MS  [expr {$XC - 9}]    {VSS out2} preset \
+        MS1 nfet_01v8     $W_MS  $L_MS  [expr {$XC - 6.5}]  {VSS x1}   preset \
+        M7  nfet_01v8_lvt $W_M78 $L_M78 [expr {$XC - 4}]    {VSS o1}   x1 \
+        M8  nfet_01v8_lvt $W_M78 $L_M78 [expr {$XC + 4}]    {out2 VSS} x2 \
+        MS2 nfet_01v8     $W_MS  $L_MS  [expr {$XC + 6.5}]  {x2 VSS}   VSS ] {
+    mos $name $model $w $l 1 $x [expr {$yA - $w}] b
     wire $name $cols [list $gate] $caS $caG
 }
 
@@ -272,11 +272,13 @@ foreach s $side r $role {
 puts "loads: drains $cols"
 puts "loads: roles  $role"
 set yB 12.9
-mos LOADS nfet_01v8 $W_LD $L_LD $nf $XC $yB t
+mos LOADS nfet_01v8_lvt $W_LD $L_LD $nf $XC $yB t
 wire LOADS $cols $gates [dict create x1 [expr {$yB + 0.55}] x2 [expr {$yB + 1.45}] VSS 11.8] \
     [dict create x1 15.9 x2 16.5]
 
 # ---- rows CC, CD: the input pair in an n-well with a VDD tap on each side
+# Each row's source/drain lines lie inside its diffusion band (20.0 to 20.0 + W_PAIR, 25.7 to
+# 25.7 + W_PAIR), so every column meets its line by a via where it stands.
 # One row: a dummy, then units of two fingers round a drain (A: inp to x1, B: inn to x2), sources
 # (tail) between units, a dummy; the dummies' gates and both their columns are on tail.
 proc pairrow {pattern} {
@@ -293,10 +295,10 @@ proc pairrow {pattern} {
 set nfp [expr {2 * [string length $ROW1] + 2}]
 lassign [pairrow $ROW1] cols gates
 mos P1 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC 20.0 b
-wire P1 $cols $gates [dict create tail 20.8 x1 22.3 x2 23.8] [dict create inp 17.9 inn 18.5 tail 19.1]
+wire P1 $cols $gates [dict create tail 20.6 x1 21.7 x2 22.8] [dict create inp 17.9 inn 18.5 tail 19.1]
 lassign [pairrow $ROW2] cols gates
 mos P2 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC 25.7 t
-wire P2 $cols $gates [dict create x2 26.9 x1 28.4 tail 29.9] [dict create tail 31.7 inn 32.3 inp 32.9]
+wire P2 $cols $gates [dict create x2 26.3 x1 27.4 tail 28.5] [dict create tail 31.7 inn 32.3 inp 32.9]
 
 # ---- row CE: the tail (fingers of the reference's unit), the second stage's mirror, buffer's top
 set yE 37.8
@@ -316,11 +318,11 @@ foreach {name w l x cols gate} [list \
 }
 
 # ---- the comparator's vertical lines
-spine x1   [expr {$XC - 2}]    {3.5 9.1 13.45 15.9 22.3 28.4}
-spine x2   [expr {$XC + 2}]    {3.5 9.1 14.35 16.5 23.8 26.9}
+spine x1   [expr {$XC - 2}]    {3.5 9.1 13.45 15.9 21.7 27.4}
+spine x2   [expr {$XC + 2}]    {3.5 9.1 14.35 16.5 22.8 26.3}
 spine inp  [expr {$XC - 1}]    {17.9 32.9}
 spine inn  [expr {$XC + 1}]    {18.5 32.3}
-spine tail $XC                 {19.1 20.8 29.9 31.7 34.7}
+spine tail $XC                 {19.1 20.6 28.5 31.7 34.7}
 spine o1   [expr {$XC + 21.5}] {9.7 35.3 40.4}
 spine out2 [expr {$XC + 20.5}] {1.1 10.3 35.9 41.0}
 spine out  [expr {$XC - 10}]   {10.9 37.1}
