@@ -19,8 +19,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist rtl stim venv frame test check envdet layout plot crossings release_in_low clean
-all: netlist layout rtl stim venv
+.PHONY: all netlist rtl stim venv frame test check envdet layout pex plot crossings release_in_low clean
+all: netlist layout pex rtl stim venv
 
 netlist: $(NETLISTS) build/xschem/me_core.spice
 
@@ -44,6 +44,14 @@ build/layout/me_core.gds: layout/me_core.tcl
 	rm -f $@ build/layout/me_core.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/me_core.log 2>&1
 	@grep -q '^SCRIPT DONE' build/layout/me_core.log && test -s $@ || { grep -i error build/layout/me_core.log; echo "layout/me_core.tcl failed: see build/layout/me_core.log"; rm -f $@; exit 1; }
+
+# The drawn core's extracted netlist, as the benches simulate it: Magic's capacitance-only extraction
+# (signoff extract, which also matches it against the schematic), with each device's fingers merged
+# back into one multi-finger device as the schematic has them (layout/merge_fingers.py).
+pex: build/layout/me_core.pex.spice
+build/layout/me_core.pex.spice: build/layout/me_core.gds build/xschem/me_core.spice layout/merge_fingers.py
+	signoff extract -D pex= signoff/me_core.toml me_core
+	python3 layout/merge_fingers.py build/extracted/me_core.spice $@
 
 # The layout's picture for the documentation ($$PYTHON_EXE has the klayout module).
 plot: doc/me_core_layout.png

@@ -1,6 +1,7 @@
 * The macro's bench fixture (hand-written), included by the frame, wake, power and ramp decks.
 * Each deck gives the envelope source vmod (node mod: 1 = full carrier), the supply node vdd
-* (source named vdd: the only one measured), pd's source pdsrc, a .param amp and the analysis.
+* (source named vdd: the only one measured), pd's source pdsrc, .params amp and tclk (the clock's
+* start) and the analysis.
 *
 * Carrier: a generator of peak amp at 860 MHz (the band's low edge: most ripple), keyed by the
 * envelope, through Rs = 50 ohm into the rectifier node's C_rf = 0.5 pF; the generator's peak is
@@ -9,16 +10,20 @@
 bcar gen 0 v = {amp*1.0091} * v(mod) * sin(2*3.14159265358979*860e6*time)
 rs   gen rf 50
 crf  rf 0 0.5p
-* The 2.5 MHz clock (edges at 0.15 us + k 0.2 us, never on a corner of an envelope record, whose
-* corners lie on a 62.5 ns grid) and pd through 1 kohm with 5 ns edges.
-vclk clksrc 0 pulse(0 {vdd} 0.15u 5n 5n 195n 400n)
+* The 2.5 MHz clock and pd through 1 kohm with 5 ns edges. The clock is the tag's logic on the
+* macro's supply: its level follows v(vdd) (a unit pulse times the supply, so a ramped supply gets a
+* clock of its own level), and it starts at tclk, which each deck sets on the 0.15 us + k 0.4 us grid
+* (edges at 0.15 us + k 0.2 us, never on a corner of an envelope record, whose corners lie on a
+* 62.5 ns grid): 0.15 us where the supply is fixed.
+vclku clku 0 pulse(0 1 {tclk} 5n 5n 195n 400n)
+bclk clksrc 0 v = v(vdd) * v(clku)
 rclk clksrc clk 1k
 * Timing mark: a source on a node of its own (1 Mohm to ground, nothing else) whose only effect
 * is a breakpoint 1.5 to 2.1 ns into every 5 ns clock edge, so that ngspice takes short steps where
 * the kit flip-flops switch. Without it, steps of about 2 ns across a clock edge let the
 * gate-level counter latch on both clock edges at ff_hot (the same netlist counts correctly with
 * 0.1 ns clock edges, with 20 ps steps, and in Icarus with the kit's functional models).
-vmark mark 0 pulse(0 1 0.1515u 0.2n 0.2n 0.2n 0.2u)
+vmark mark 0 pulse(0 1 {tclk + 1.5n} 0.2n 0.2n 0.2n 0.2u)
 rmark mark 0 1meg
 rpd  pdsrc pd 1k
 * The device.

@@ -5,14 +5,16 @@ power: supply current in power-down, while counting and after valid
 * Only the macro's supply source vdd is measured; the load flip-flops have their own. The post
 * prints pd_na (whole clock periods from 2 us to pd falling) and active_ua (the larger of the
 * counting window and the window after valid), both as positive draws.
-.param amp=0.4
+.param amp=0.4 tclk=0.15u
 .include ../spice/muster_edge.spice
 .include $ROOT/build/rtl/me_seq_gates.spice
 .include ../benches/macro_fixture.inc
 vmod mod 0 pwl(0 0 31u 0 31.625u 1 32.6875u 1 33.3125u 0.2 34.6875u 0.2 35.3125u 1 36.5u 1)
 vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 9.9975u {vdd} 10.0025u 0)
-* Time step: truncation-error control, capped at 20 ns for the logic's edges (see frame.sp).
+* Time step: truncation-error control at trtol = 1 and capped at 20 ns for the logic's edges, as in
+* ramp.sp (bg's rise gates the clock on and releases the gate-level counter's reset at once).
+.option trtol=1
 .tran 0.1n 36.5u 0 20n
 .save v(pd) v(valid) v(vdd) i(vdd)
 .control

@@ -6,7 +6,7 @@ release: pd released inside a PIE low, the count ending inside a later low (revi
 * where count 40 and valid's rise fall against the record's lows, the first data low after valid,
 * the runt lows and the width error (python3 -m muster_edge.post release). Not a row: `make
 * release_in_low` runs it at tt and its figures are recorded in doc/design_review.rst (R6).
-.param amp=0.4 tpd=26u
+.param amp=0.4 tclk=0.15u tpd=26u
 .include ../spice/muster_edge.spice
 .include ../spice/me_seq_cosim.spice
 .include ../benches/macro_fixture.inc

@@ -5,7 +5,7 @@ wake: power-down released with a flat carrier (amp = 0.4 V by default; 0.8 V, or
 * (data's lowest level over the supply from pd falling to 2 us after valid), and, for review T1,
 * arm_us (pd falling to the sequencer's arm, when the glue lets the latch go), arm_env_avg_mv (env -
 * avg at that moment) and cmp_count40_frac (cmp over the supply at count 40, 16 clocks after arm).
-.param amp=0.4
+.param amp=0.4 tclk=0.15u
 .include ../spice/muster_edge.spice
 .include ../spice/me_seq_cosim.spice
 .include ../benches/macro_fixture.inc
