@@ -1,98 +1,164 @@
-envdet: me_envdet and me_lpf, env against carrier amplitude, the 80% env step, avg ripple and time constants
-* Characterisation bench (printed, not judged). One transient, carrier amplitude keyed by a PWL envelope.
+envdet: me_envdet on me_ref's bias, and me_lpf; env against carrier amplitude, the 80% env step, avg ripple and time constants
+* Characterisation bench (printed, not judged). One transient: power-down, wake, then the carrier keyed by a PWL envelope.
 * The carrier: a sine generator of peak v(am) at 860 MHz (the band's low edge: most ripple) through Rs = 50 ohm
 * into C_rf = 0.5 pF at rf, the rectifier node. The generator's peak is the table's amplitude; rf's own
 * peak is measured and printed (rf_peak_mv at 0.4 V, rf800_peak_mv at 0.8 V).
-* Loads: env and avg each carry 250 fF, the comparator's measured input (0.24 to 0.28 pF by AC at 1 MHz).
+* Bias: me_ref itself (vbias and bg), pd through 1 kohm. Loads: env and avg each carry 250 fF, the comparator's
+* measured input (0.24 to 0.28 pF by AC at 1 MHz). The detector has its own supply source (vddd, at the same
+* {vdd}), so its current is measured alone: the tap, the mirrors, the bias and the DC path.
 *
-* Envelope record (ns):  0-1000 0.1 | -2000 0.2 | -3000 0.3 | -5000 0.4 | 5000-5625 linear fall to 0.08
-*   (0.5 us 10-90%, the 80% edge) | -7625 0.08 | 7625-8250 linear rise to 0.4 (0.5 us 10-90%) | -9250 0.4
-*   | -11250 0.6 | -14250 0.8 (abrupt: avg's time constant and ripple) | -17250 0.16 (80% of 0.8; env's decay)
-* Staircase changes take 20 ns, the two abrupt ones 2 ns. Levels are held 1 us (0.1 to 0.3 V, where env
-* moves by a few mV) to 3 us: avg lags env by 0.92 us and feeds R2's current back into env (R1/R2 = 10%),
-* so a level is read once avg has settled to within about 1 mV of its share.
+* Sequence (us): 0-2 pd high, carrier off. 0.2-0.7: a 1 uA pulse into env from the bench (ienv), and env's decay after
+*   it with M1 off (x at VSS): R1 C_env alone, rc_env_ns, and R2's load on an edge, r2_load_pct. pd_leak_na: the
+*   detector's supply current over 1.5-2 us, leakage only.
+*   | pd falls at 2 us; the reference starts and bg rises (bg_us after pd falls), which enables the detector's bias
+*   (bias_us: from bg rising until Ib is within 10% of its value at 7 us)
+*   | 2-7 carrier off: x settles to vb, env to its idle level and avg follows (env_idle_mv, ibias_ua, idd_ua over
+*   6.8-7 us; env_wake_mv the largest env over 2-7 us: the reference's start-up never reaches env).
+* Envelope record from 7 us (ns after 7000): 0-1000 0.1 | -2000 0.2 | -3000 0.3 | -5000 0.4 | 5000-5625 linear
+*   fall to 0.08 (0.5 us 10-90%, the 80% edge) | -7625 0.08 | 7625-8250 linear rise to 0.4 (0.5 us 10-90%)
+*   | -9250 0.4 | -11250 0.6 | -14250 0.8 (abrupt: avg's time constant and ripple) | -17250 0.16 (80% of 0.8;
+*   env's decay, tau_env_ns). Staircase changes take 20 ns, the two abrupt ones 2 ns. Levels are held 1 us (0.1 to
+*   0.3 V) to 3 us: avg lags env by 0.92 us and feeds R2's current back into env (R1/R2 = 10%), so a level is read
+*   once avg has settled to within about 1 mV of its share.
 * Settled levels are means over the last 200 ns of each level, 172 whole carrier cycles.
+* At 0.8 V (the 3 us level): env_max_mv, the largest one-cycle mean of env over the level; x_min_mv, x's lowest
+*   sample over the last 1 us of the level (x_jump_min_mv over the whole level: just after the bench's abrupt
+*   0.6 -> 0.8 V jump x's trough first falls lower, until the clamp has recharged Cc; a reader's edges are
+*   0.5 us long); path_ua, the DC path's current from VDD (Mcd, in series with the clamp Mc); jx_na, the current that
+*   the n+ junctions at x (M1's drain, Mc's x side) pass from the substrate, as a check that the path, not the
+*   junctions, carries it; idd800_ua, the detector's whole supply current (means over the last 200 ns of the level);
+*   mc_vds_max_v, the clamp's largest drain-source voltage over the level (Mcd keeps it inside the 1.8 V range).
 *
-* Time step: T/20 (58 ps; the internal limit is T/20.13), the largest that passes the halving check: with
-* the step at exactly T/20 and then T/40, every env level moved by
-* less than 0.7 mV at tt, ss_cold and ff_hot; T/10 against T/20 moved env at 0.8 V by 1.8 mV (tt).
+* Time step: largest step T/20.13 (the samples slide along the carrier's phase, so rf's sampled maximum finds its
+* peak). Tolerance: reltol = 1e-5. Halving check, run at tt, ss_cold and ff_hot on this deck with nper = 40: every
+* env level, both steps, env_max, tau_env, rc_env and tau_lpf within 0.3 mV (or 0.3 ns) of the T/20 run.
+* With ngspice's default reltol (1e-3), and with 1e-4, the same check failed: env at the 0.08 and 0.1 V levels moved
+* between T/20 and T/40 by up to 1.7 mV (1e-3) and 2.8 mV (1e-4), and T/30 and T/60 scattered about them. A short deck of the 0.08 V level alone (ss_cold,
+* ideal bias) showed the cause, the Newton tolerance rather than the step: with 1e-4 it gave 38.0, 35.1, 37.1 and
+* 38.0 mV at T/20, T/40, T/80 and T/160, with 1e-5 38.7, 38.8 and 38.8 mV at T/20, T/40 and T/80, for about 2.5
+* times the CPU. A run of this deck takes about 5.5 minutes (three at once on the shared 8 cores).
 
 .param fc=860e6
 vdd VDD 0 {vdd}
-vam am 0 pwl(0 0 20n 0.1 1000n 0.1 1020n 0.2 2000n 0.2 2020n 0.3 3000n 0.3 3020n 0.4 5000n 0.4
-+ 5625n 0.08 7625n 0.08 8250n 0.4 9250n 0.4 9270n 0.6 11250n 0.6 11252n 0.8 14250n 0.8 14252n 0.16 17250n 0.16)
+vddd VDDD 0 {vdd}
+vpd pdsrc 0 pwl(0 {vdd} 1.9975u {vdd} 2.0025u 0)
+rpd pdsrc pd 1k
+xref VDD 0 pd vbias bg me_ref
+vam am 0 pwl(0 0 7000n 0 7020n 0.1 8000n 0.1 8020n 0.2 9000n 0.2 9020n 0.3 10000n 0.3 10020n 0.4 12000n 0.4
++ 12625n 0.08 14625n 0.08 15250n 0.4 16250n 0.4 16270n 0.6 18250n 0.6 18252n 0.8 21250n 0.8 21252n 0.16 24250n 0.16)
 bsrc src 0 v = v(am)*sin(6.283185307179586*{fc}*time)
 rs src rf 50
 crf rf 0 0.5p
+* R1 C_env in power-down: 1 uA into env for 0.5 us (2 ns edges), then env's free decay
+ienv 0 env pwl(0 0 200n 0 202n 1u 700n 1u 702n 0)
 
-x1 rf env 0 me_envdet
-x2 env avg 0 me_lpf
+xenv VDDD 0 rf vbias bg env me_envdet
+xlpf env avg 0 me_lpf
 * next stage's input (comparator, PMOS pair): estimate, on each side
 cinp env 0 250f
 cinn avg 0 250f
 
 .control
 set num_threads=1
-save v(env) v(avg) v(rf)
+save v(env) v(avg) v(rf) v(bg) v(VDD) v(xenv.x) v(xenv.cd) i(vddd)
+save @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xenv.xmcd.msky130_fd_pr__nfet_01v8[id]
+save @m.xenv.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let tper = 1/860e6
 let nper = 20
 let tstep = tper/nper
 * the largest internal step is a little shorter than T/20 and incommensurate with T, so the samples slide
 * along the carrier's phase from cycle to cycle and rf's sampled maximum finds its peak
 let tmaxs = tper/(nper + 0.13)
-tran $&tstep 17250n 0 $&tmaxs
+option reltol=1e-5
+tran $&tstep 24250n 0 $&tmaxs
+
+* ---- power-down (carrier off): env's decay after the 1 uA pulse (released at 702 ns), three 5-cycle
+* means 30, 100 and 170 ns after, fitted to one exponential with a free asymptote; M1 is off (x at VSS)
+meas tran da avg v(env) from=732n to=737.814n
+meas tran db avg v(env) from=802n to=807.814n
+meas tran dc avg v(env) from=872n to=877.814n
+meas tran avgd avg v(avg) from=732n to=877.814n
+meas tran ipd avg i(vddd) from=1500n to=2000n
+meas tran vddv avg v(VDD) from=1500n to=2000n
+
+* ---- wake and idle (carrier off)
+let vhalf = vddv/2
+meas tran tbg when v(bg)=$&vhalf rise=1
+meas tran ewake max v(env) from=2000n to=7000n
+meas tran eidle avg v(env) from=6800n to=7000n
+meas tran ib avg @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id] from=6800n to=7000n
+meas tran iddi avg i(vddd) from=6800n to=7000n
+* the bias's settling: bg rising to Ib within 10% of its value at 7 us
+let ib90 = 0.9*ib
+meas tran tib when @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id]=$&ib90 rise=1
 
 * ---- settled env levels (mean over 172 whole cycles)
-meas tran e100 avg v(env) from=800n to=1000n
-meas tran e200 avg v(env) from=1800n to=2000n
-meas tran e300 avg v(env) from=2800n to=3000n
-meas tran e400 avg v(env) from=4800n to=5000n
-meas tran e080 avg v(env) from=7400n to=7600n
-meas tran e600 avg v(env) from=11050n to=11250n
-meas tran e800 avg v(env) from=14050n to=14250n
-meas tran e160 avg v(env) from=17050n to=17250n
+meas tran e100 avg v(env) from=7800n to=8000n
+meas tran e200 avg v(env) from=8800n to=9000n
+meas tran e300 avg v(env) from=9800n to=10000n
+meas tran e400 avg v(env) from=11800n to=12000n
+meas tran e080 avg v(env) from=14400n to=14600n
+meas tran e600 avg v(env) from=18050n to=18250n
+meas tran e800 avg v(env) from=21050n to=21250n
+meas tran e160 avg v(env) from=24050n to=24250n
 * rf's peak: the largest sample over 172 cycles
-meas tran rfpk max v(rf) from=4800n to=5000n
-meas tran rfpk8 max v(rf) from=14050n to=14250n
+meas tran rfpk max v(rf) from=11800n to=12000n
+meas tran rfpk8 max v(rf) from=21050n to=21250n
+
+* ---- the DC path at 0.8 V: x's trough over the level, the path's and the junctions' currents, the supply
+meas tran xmin min v(xenv.x) from=20250n to=21250n
+meas tran xjmin min v(xenv.x) from=18250n to=21250n
+meas tran ipath avg @m.xenv.xmcd.msky130_fd_pr__nfet_01v8[id] from=21050n to=21250n
+meas tran jm1 avg @m.xenv.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] from=21050n to=21250n
+meas tran jmc avg @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[ibd] from=21050n to=21250n
+meas tran idd8 avg i(vddd) from=21050n to=21250n
+let vdsv = v(xenv.cd) - v(xenv.x)
+meas tran vdsmx max vdsv from=18250n to=21250n
 
 * ---- ripple on avg at 0.8 V: peak to peak over the last two carrier cycles of the 3 us level
 * (includes avg's residual drift there, under 0.05 mV: an upper bound)
-meas tran avgmax max v(avg) from=14247.674n to=14250n
-meas tran avgmin min v(avg) from=14247.674n to=14250n
+meas tran avgmax max v(avg) from=21247.674n to=21250n
+meas tran avgmin min v(avg) from=21247.674n to=21250n
 * env's own carrier ripple (M1's Cgs feedthrough and R1's droop), peak to peak over two cycles
-meas tran envmax4 max v(env) from=4997.674n to=5000n
-meas tran envmin4 min v(env) from=4997.674n to=5000n
-meas tran envmax8 max v(env) from=14247.674n to=14250n
-meas tran envmin8 min v(env) from=14247.674n to=14250n
+meas tran envmax4 max v(env) from=11997.674n to=12000n
+meas tran envmin4 min v(env) from=11997.674n to=12000n
+meas tran envmax8 max v(env) from=21247.674n to=21250n
+meas tran envmin8 min v(env) from=21247.674n to=21250n
 
-* ---- env's time constant: decay after the 0.8 -> 0.16 V drop at 14250 ns, from three 5-cycle means
-* 30, 100 and 170 ns after the drop, fitted to one exponential with a free asymptote (avg, still high,
-* feeds R2's current into env and lifts the asymptote above env's settled 0.16 V level: that lift,
-* as a share of the edge, is R2's load on an edge, r2_load_pct)
+* ---- env's time constant with the carrier: decay after the 0.8 -> 0.16 V drop at 21250 ns, from three 5-cycle means
+* 30, 100 and 170 ns after the drop, fitted to one exponential with a free asymptote. Here x, sunk by the 0.8 V level,
+* recovers with Rb Cc (0.2 us) while env falls, and M1 takes over again: a figure of the detector in use, not R1 C_env.
 let t5 = 5*tper
-let wa0 = 14280e-9
+let wa0 = 21280e-9
 let wa1 = wa0 + t5
-let wb0 = 14350e-9
+let wb0 = 21350e-9
 let wb1 = wb0 + t5
-let wc0 = 14420e-9
+let wc0 = 21420e-9
 let wc1 = wc0 + t5
 meas tran ma avg v(env) from=$&wa0 to=$&wa1
 meas tran mb avg v(env) from=$&wb0 to=$&wb1
 meas tran mc avg v(env) from=$&wc0 to=$&wc1
 
-* ---- avg's time constant: approach after the abrupt 0.6 -> 0.8 V carrier step at 11250 ns (env settles
+* ---- avg's time constant: approach after the abrupt 0.6 -> 0.8 V carrier step at 17250 ns (env settles
 * within tens of ns), from three 5-cycle means 300, 800 and 1300 ns after the step, one exponential
-let la0 = 11550e-9
+let la0 = 18550e-9
 let la1 = la0 + t5
-let lb0 = 12050e-9
+let lb0 = 19050e-9
 let lb1 = lb0 + t5
-let lc0 = 12550e-9
+let lc0 = 19550e-9
 let lc1 = lc0 + t5
 meas tran pa avg v(avg) from=$&la0 to=$&la1
 meas tran pb avg v(avg) from=$&lb0 to=$&lb1
 meas tran pc avg v(avg) from=$&lc0 to=$&lc1
 
 * ---- figures
+let pd_leak_na = -1e9*ipd
+let bg_us = 1e6*(tbg - 2e-6)
+let bias_us = 1e6*(tib - tbg)
+let env_wake_mv = 1000*ewake
+let env_idle_mv = 1000*eidle
+let ibias_ua = 1e6*abs(ib)
+let idd_ua = -1e6*iddi
 let env100_mv = 1000*e100
 let env200_mv = 1000*e200
 let env300_mv = 1000*e300
@@ -103,16 +169,32 @@ let env080_mv = 1000*e080
 let env160_mv = 1000*e160
 let step_mv = 1000*(e400 - e080)
 let step800_mv = 1000*(e800 - e160)
+let x_min_mv = 1000*xmin
+let x_jump_min_mv = 1000*xjmin
+let path_ua = 1e6*ipath
+let jx_na = 1e9*(jm1 + jmc)
+let idd800_ua = -1e6*idd8
+let mc_vds_max_v = vdsmx
 let ripple_avg_mv = 1000*(avgmax - avgmin)
 let ripple_env_mv = 1000*(envmax4 - envmin4)
 let ripple_env800_mv = 1000*(envmax8 - envmin8)
 let tau_env_ns = 1e9*(wb0 - wa0)/ln((ma - mb)/(mb - mc))
-let renv = (mb - mc)/(ma - mb)
-let env_asym = mc - (mb - mc)*renv/(1 - renv)
-let r2_load_pct = 100*(env_asym - e160)/(e800 - e160)
+let rc_env_ns = 70/ln((da - db)/(db - dc))
+* R2's load: the fitted asymptote of the power-down decay is avg's share R1/(R1 + R2) fed back through R2
+* (avg nearly still over the fit, tau 0.92 us); an edge with avg lagging by the whole edge loses that share
+let rd = (db - dc)/(da - db)
+let envd_asym = dc - (db - dc)*rd/(1 - rd)
+let r2_load_pct = 100*envd_asym/avgd
 let tau_lpf_ns = 1e9*(lb0 - la0)/ln((pb - pa)/(pc - pb))
 let rf_peak_mv = 1000*rfpk
 let rf800_peak_mv = 1000*rfpk8
+echo "pd_leak_na = $&pd_leak_na"
+echo "bg_us = $&bg_us"
+echo "bias_us = $&bias_us"
+echo "env_wake_mv = $&env_wake_mv"
+echo "env_idle_mv = $&env_idle_mv"
+echo "ibias_ua = $&ibias_ua"
+echo "idd_ua = $&idd_ua"
 echo "rf_peak_mv = $&rf_peak_mv"
 echo "rf800_peak_mv = $&rf800_peak_mv"
 echo "env100_mv = $&env100_mv"
@@ -125,43 +207,58 @@ echo "env080_mv = $&env080_mv"
 echo "env160_mv = $&env160_mv"
 echo "step_mv = $&step_mv"
 echo "step800_mv = $&step800_mv"
+echo "x_min_mv = $&x_min_mv"
+echo "x_jump_min_mv = $&x_jump_min_mv"
+echo "path_ua = $&path_ua"
+echo "jx_na = $&jx_na"
+echo "idd800_ua = $&idd800_ua"
+echo "mc_vds_max_v = $&mc_vds_max_v"
 echo "ripple_avg_mv = $&ripple_avg_mv"
 echo "ripple_env_mv = $&ripple_env_mv"
 echo "ripple_env800_mv = $&ripple_env800_mv"
 echo "tau_env_ns = $&tau_env_ns"
+echo "rc_env_ns = $&rc_env_ns"
 echo "tau_lpf_ns = $&tau_lpf_ns"
 echo "r2_load_pct = $&r2_load_pct"
 
-* ---- env's 10-90% times for 0.5 us 10-90% envelope edges (0.4 <-> 0.08 V): env averaged over one
-* carrier cycle (running mean from its integral), so the carrier's feedthrough does not cross the levels;
-* levels from env's settled means at 0.4 V (4800-5000 ns) and 0.08 V (7400-7600 ns)
+* ---- levels for env's 10-90% times, set before linearize makes a new plot (the measures stay in this one)
 let l90 = e080 + 0.9*(e400 - e080)
 let l10 = e080 + 0.1*(e400 - e080)
 set l90v = "$&l90"
 set l10v = "$&l10"
-set nperv = "$&nper"
 let big = (e400 - e080) ge 5e-3
 set bigv = "$&big"
-set tperv = "$&tper"
+
+* ---- env's one-cycle mean (running mean from its integral), so the carrier's feedthrough does not cross levels
 linearize v(env)
 let q = integ(v(env))
 let n = length(q)
+set nperv = "$&nper"
+set tperv = "$&tper"
 let k = n - $nperv
 let qs = q[$nperv, n-1]
 let q0 = q[0, k-1]
 let envf = (qs - q0)/$tperv
 let tf = time[$nperv, n-1]
 let ix = vector(k)
-* fall: first cycle-mean below 90%, then below 10%, after 5000 ns
-let c1 = (envf lt $l90v) * (tf gt 5000e-9)
+
+* ---- env's ceiling: the largest one-cycle mean over the 0.8 V level (17252-20250 ns), overshoot included
+let m8 = (tf gt 18252e-9) * (tf lt 21250e-9)
+let env_max_mv = 1000*vecmax(envf - (1 - m8)*10)
+echo "env_max_mv = $&env_max_mv"
+
+* ---- env's 10-90% times for 0.5 us 10-90% envelope edges (0.4 <-> 0.08 V), on the one-cycle mean;
+* levels (above) from env's settled means at 0.4 V (10800-11000 ns) and 0.08 V (13400-13600 ns)
+* fall: first cycle-mean below 90%, then below 10%, after 11000 ns
+let c1 = (envf lt $l90v) * (tf gt 12000e-9)
 let i1 = vecmin(ix + (1 - c1)*1e9)
-let c2 = (envf lt $l10v) * (tf gt 5000e-9)
+let c2 = (envf lt $l10v) * (tf gt 12000e-9)
 let i2 = vecmin(ix + (1 - c2)*1e9)
 let fall_ok = (i1 lt k) * (i2 lt k)
-* rise: first cycle-mean above 10%, then above 90%, after 7625 ns
-let c3 = (envf gt $l10v) * (tf gt 7625e-9)
+* rise: first cycle-mean above 10%, then above 90%, after 13625 ns
+let c3 = (envf gt $l10v) * (tf gt 14625e-9)
 let i3 = vecmin(ix + (1 - c3)*1e9)
-let c4 = (envf gt $l90v) * (tf gt 7625e-9)
+let c4 = (envf gt $l90v) * (tf gt 14625e-9)
 let i4 = vecmin(ix + (1 - c4)*1e9)
 let rise_ok = (i3 lt k) * (i4 lt k)
 
