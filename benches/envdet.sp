@@ -1,10 +1,11 @@
-envdet: me_envdet on me_ref's bias, and me_lpf; env against carrier amplitude, the 80% env step, avg ripple and time constants
+envdet: me_envdet on me_ref's bias (the drawn core), and me_lpf; env against carrier amplitude, the 80% env step, avg ripple and time constants
 * Characterisation bench (printed, not judged). One transient: power-down, wake, then the carrier keyed by a PWL envelope.
 * The carrier: a sine generator of peak v(am) at 860 MHz (the band's low edge: most ripple) through Rs = 50 ohm
 * into C_rf = 0.5 pF at rf, the rectifier node. The generator's peak is the table's amplitude; rf's own
 * peak is measured and printed (rf_peak_mv at 0.4 V, rf800_peak_mv at 0.8 V).
-* Bias: me_ref itself (vbias and bg), pd through 1 kohm. Loads: env and avg each carry 250 fF, the comparator's
-* measured input (0.24 to 0.28 pF by AC at 1 MHz). The detector has its own supply source (vddd, at the same
+* Bias: me_ref itself (vbias and bg) in the drawn core me_core (extracted), pd through 1 kohm. Loads: env and avg
+* drive the core's comparator inputs (about 0.25 pF each), preset held low as after arm, so the comparator's own
+* input and its kickback load them as in the macro. The detector has its own supply source (vddd, at the same
 * {vdd}), so its current is measured alone: the tap, the mirrors, the bias and the DC path.
 *
 * Sequence (us): 0-2 pd high, carrier off. 0.2-0.7: a 1 uA pulse into env from the bench (ienv), and env's decay after
@@ -43,7 +44,8 @@ vdd VDD 0 {vdd}
 vddd VDDD 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 1.9975u {vdd} 2.0025u 0)
 rpd pdsrc pd 1k
-xref VDD 0 pd vbias bg me_ref
+vpre pre 0 0
+xcore VDD 0 env avg pd pre cmp vbias bg me_core
 vam am 0 pwl(0 0 7000n 0 7020n 0.1 8000n 0.1 8020n 0.2 9000n 0.2 9020n 0.3 10000n 0.3 10020n 0.4 12000n 0.4
 + 12625n 0.08 14625n 0.08 15250n 0.4 16250n 0.4 16270n 0.6 18250n 0.6 18252n 0.8 21250n 0.8 21252n 0.16 24250n 0.16)
 bsrc src 0 v = v(am)*sin(6.283185307179586*{fc}*time)
@@ -54,9 +56,6 @@ ienv 0 env pwl(0 0 200n 0 202n 1u 700n 1u 702n 0)
 
 xenv VDDD 0 rf vbias bg env me_envdet
 xlpf env avg 0 me_lpf
-* next stage's input (comparator, PMOS pair): estimate, on each side
-cinp env 0 250f
-cinn avg 0 250f
 
 .control
 set num_threads=1
