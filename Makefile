@@ -100,7 +100,7 @@ frame: all
 
 # Review R1: the envelope detector's characterisation at the three corners (recorded in the README).
 envdet: all
-	for c in tt ss_cold ff_hot; do signoff sim signoff/muster_edge.toml envdet --corner $$c || exit 1; done
+	signoff sim signoff/muster_edge.toml envdet --corner tt,ss_cold,ff_hot -j 3
 
 # Review R6, recorded (doc/design_review.rst): pd released inside a PIE low, whole macro at tt.
 release_in_low: all
@@ -109,10 +109,12 @@ release_in_low: all
 # The crossings (outside CI, run once before the corners count as closed): each block's shortest
 # bench at the combinations that the ranges allow, and at the three corners for comparison; wake with
 # the carrier off, at 400 mV and at 0.8 V; the frame at 400 mV where a block's figure moves toward
-# its limit. The figures go to doc/crossings.rst (generated, with these commands).
+# its limit (fs_cold_1v6: the smallest 400 mV step of the detector, 75.7 mV; ff_pass_high: the
+# largest env at 0.8 V and the longest low-pass time constant). The figures go to doc/crossings.rst
+# (generated, with these commands).
 CORNERS := tt,ss_cold,ff_hot
 CROSS := ff_hot_1v6,ss_hot_1v6,sf_cold_1v6,sf_cold_1v95,sf_hot_1v6,sf_hot_1v95,fs_cold_1v6,fs_cold_1v95,fs_hot_1v6,fs_hot_1v95,tt_pass_high,tt_pass_low,ss_pass_low,ff_pass_high
-FRAME_CROSS := fs_hot_1v6,ss_pass_low
+FRAME_CROSS := fs_cold_1v6,ff_pass_high
 X_BLOCKS := signoff sim crossings/macro.toml envdet comp startup refloop --corner $(CORNERS),$(CROSS) --samples 0 -j 8 --out build/crossings/blocks
 X_CORE := signoff sim crossings/core.toml core --corner $(CORNERS),$(CROSS) -j 8 --out build/crossings/core
 X_WAKE := signoff sim crossings/macro.toml wake --corner $(CROSS) --at amp=0,0.4,0.8 -j 8 --out build/crossings/wake

@@ -166,3 +166,70 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        same 51 um2 of load a side.
      - None: more load area puts more capacitance on the latch nodes and slows the decision, which
        already misses the plan's 150 ns. Open against the plan, inside the limit.
+   * - me_envdet, threshold-tracking detector, first runs without a DC path at x (envdet bench,
+       development decks): at 0.8 V peak x's trough was -0.70 V with 0.56 uA through the drain
+       junction at tt, -0.62 V with 1.5 uA at ff_hot.
+     - At 0.8 V M1 must pass env/R1 (1.5 to 2.6 uA), more than the bias gives; the rest came from
+       the substrate through M1's n+ drain.
+     - A channel clamp Mc (nfet_01v8_lvt, gate at VSS, x on its drain) from VDD through the diode
+       Mcd: 1.8 / 1.1 / 2.9 uA at tt / ss_cold / ff_hot, the junctions under 4% of it everywhere.
+   * - me_envdet: a clamp of W=1 L=0.5 let about a quarter of the current through the junctions at
+       ff_hot (trough -0.56 V); a clamp gate near vb (0.15 to 0.3 V) pumped env at 0.8 V to 695
+       to 797 mV at ff_hot; a clamp drain on VDD saw 2.4 V drain-source at ff_hot.
+     - A weak channel against the 85 C junctions; a gate above VSS turned the clamp into a
+       doubler; no device limited the clamp's drain voltage.
+     - Mc W=8 nf=2 L=0.5 with its gate at VSS, and Mcd in series (drain-source at most 1.83 V at
+       every corner and crossing).
+   * - me_envdet: the first bias (x8 copy, Mr W=2) cost 1.52 uA in all at tt; at fs, -20 C,
+       1.6 V the 400 mV step was 73 mV, 61 mV with the bias 17% low.
+     - env at 400 mV sits within 10% of Ib R1 at the cold corners, so the bias caps the step.
+     - x6 copy (0.89 uA at tt) and Mr W=10, so M1 rests lower: 75.7 mV at that crossing.
+   * - envdet bench: tau_env read 61 ns after the 0.8 to 0.16 V drop, with R2's load negative; the
+       halving check failed at ngspice's default reltol (env at 0.08 and 0.1 V moved 1.2 to
+       2.8 mV between T/20 and T/40, and finer steps scattered without order).
+     - x recovers over Rb Cc while env decays; the Newton tolerance, not the time step, set env's
+       low levels.
+     - R1 C_env from a 1 uA pulse in power-down (rc_env_ns; C1 8.8 x 8.8 um for 75.6 ns at tt);
+       reltol = 1e-5 in the envdet deck (T/40 against T/20 within 0.3 mV at the three corners),
+       at about 2.5 times the CPU.
+   * - me_core layout (layout/me_core.tcl): two nets on one metal-2 line; LVS found 39 nets
+       against 37; Magic DRC diff/tap.10 at the end of a VDD rail.
+     - A track assigned twice; rails painted after the vertical lines that named them (stubs
+       instead of vias) and a rail short of the last resistor segment; an n-well that ended
+       0.18 um too close to an n-tap.
+     - The script refuses two nets on one line (bn moved); rails painted first and sized from the
+       resistor count; the well widened.
+   * - Frame and wake benches, CPU: a frame run took 19 to 29 minutes in the first circuit's CI.
+     - The d_cosim sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 (measured: the
+       detector and low-pass alone take about 6 steps a carrier period at trtol 7; the same with
+       a code model present, about 20); and the extracted core came out finger by finger, 132
+       transistors where the schematic has 64.
+     - ``.option xtrtol=7`` in the frame, wake and release decks (a frame at tt, 400 mV:
+       pw_error 0.1318 us at trtol 7 against 0.1367 us at trtol 1, 535,000 against 1,176,000
+       time points); the fingers merged back into the schematic's devices
+       (layout/merge_fingers.py, 70 transistors). Open: see the README for the CPU of each bench.
+   * - Frame and wake at ss_cold with xtrtol = 7, before the fingers were merged: "time reversal
+       in Icarus Shim VPI", the run void (ngspice backed up past a time that the d_cosim sequencer
+       had already run to, at the clock edges where arm and rel change).
+     - A step rejected after the co-simulated logic had advanced; trtol 1 rejects fewer steps
+       there.
+     - None in the deck: with the merged core the same wake run at ss_cold ran clean at xtrtol 2,
+       3, 4, 5 and 7. A reversal voids the run, so CI fails on it rather than passing a wrong one.
+   * - Ramp bench, first cut on the new circuit (clock following the supply from 1.3 V, trtol 7):
+       valid rose together with bg at tt, every flip-flop of the gate-level counter set at once.
+     - One 20 ns step carried bg's rise, the reset's release and the gated clock's first edge (bg
+       rose while the clock was high), and the Newton solution settled on a wrong state.
+     - trtol 1 in the ramp and power decks (valid 17.94 us after bg, arm 11.14 us, as in Icarus);
+       the timing mark stays (without it the counter lost clocks: 23.1 us); a 200 ns step cap
+       let the counter miscount at ss_cold and ff_hot, so the 20 ns cap stays.
+   * - Ramp bench over its CPU budget: 19 minutes in the first circuit's CI.
+     - A 1.8 V clock at 2.5 MHz through the whole 1 ms ramp (about 200 time points a microsecond)
+       on some 3,400 equations with the gate-level sequencer, and the run going on to 1.06 ms.
+     - The clock is the tag's logic on the same supply, starting at 1.3 V (below every
+       supply-good level seen, 1.35 V); the run stops once valid has risen (``stop when``).
+   * - Wake at ss_cold with the core extracted: bg rose 3.39 us after pd fell (1.42 us on the
+       schematic), so valid came 20.4 us after pd (frame bench, carrier off during the wake).
+     - The supply-good node z carries 41.7 fF of wire across the cell; the start-up overshoot pulls
+       it to VSS and it recovers on tens of nA (removing z's extracted capacitance alone gives
+       0.65 us; a weaker injector or a stronger supply detector changed it by under 0.7 us).
+     - See the row below for the layout's mend.

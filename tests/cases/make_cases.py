@@ -99,6 +99,22 @@ def crossing_runs():
             out.write(text)
 
 
+def fingers():
+    """An extracted netlist for layout/merge_fingers.py (tests/cases/fingers.spice): two fingers of one
+    device, the second with drain and source swapped (w=2 each, ad 0.3 / as 0.5 and the swap), one
+    finger of another width on the same nets (not merged), a capacitor; and a garbled card
+    (tests/cases/fingers_bad.spice)."""
+    good = ("* extracted\n.subckt cell a b c VSS\n"
+            "X0 a b c VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.5 ps=2 w=2 l=0.5\n"
+            "X1 c b a VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=2 as=0.3 ps=1 w=2 l=0.5\n"
+            "X2 a b c VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.3 ps=1 w=1 l=0.5\n"
+            "C0 a VSS 1.5f\n.ends\n")
+    with open(os.path.join(HERE, "fingers.spice"), "w") as out:
+        out.write(good)
+    with open(os.path.join(HERE, "fingers_bad.spice"), "w") as out:
+        out.write(".subckt cell a b c VSS\nX0 a b c VSS sky130_fd_pr__nfet_01v8 w=two l=0.5\n.ends\n")
+
+
 def main():
     lows = pie.FRAME.lows  # delimiter at 29 us, then the lows of data-0, RTcal, 0 1 1 0
     # Known answer: every fall 0.10 us late and every rise 0.25 us late: lows 0.15 us wider,
@@ -134,6 +150,7 @@ def main():
     release_case("release_runt.raw", [(43.6, rel[2][1])] + later, valid_at=43.6 * US, arm_at=37.2 * US)
 
     crossing_runs()
+    fingers()
 
     # Power: pd high to 10 us, valid at 30 us, run to 40 us; the supply source delivers 5 nA in
     # power-down, then 2.0 uA while counting and 1.0 uA after valid (so counting is the worst),
