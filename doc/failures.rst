@@ -213,8 +213,8 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        had already run to, at the clock edges where arm and rel change).
      - A step rejected after the co-simulated logic had advanced; trtol 1 rejects fewer steps
        there.
-     - None in the deck: with the merged core the same wake run at ss_cold ran clean at xtrtol 2,
-       3, 4, 5 and 7. A reversal voids the run, so CI fails on it rather than passing a wrong one.
+     - None in the deck: with the merged core the same wake run at ss_cold ran clean at xtrtol 2, 4
+       and 7. A reversal voids the run, so CI fails on it rather than passing a wrong one.
    * - Ramp bench, first cut on the new circuit (clock following the supply from 1.3 V, trtol 7):
        valid rose together with bg at tt, every flip-flop of the gate-level counter set at once.
      - One 20 ns step carried bg's rise, the reset's release and the gated clock's first edge (bg
@@ -232,4 +232,19 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - The supply-good node z carries 41.7 fF of wire across the cell; the start-up overshoot pulls
        it to VSS and it recovers on tens of nA (removing z's extracted capacitance alone gives
        0.65 us; a weaker injector or a stronger supply detector changed it by under 0.7 us).
-     - See the row below for the layout's mend.
+     - Mended in me_ref and its layout: z now drives one minimum inverter drawn beside the stack's
+       end (zb; MZBN lvt, so that z's slow rise reads high sooner), and the NAND takes its own
+       copy zc = NOT zb, so the long wire hangs on driven nodes; the injector gained a second
+       leg (MSN1 to MSN3, minimum W, L 0.5) into n1, so n1 charges at once and MF stops the
+       injector sooner. bg 1.43 us after pd at ss_cold (envdet bench, extracted core); wake at
+       ss_cold valid 18.36 us at 0 V and 400 mV peak (wake bench, extracted core). Supply-good
+       level 1.439 / 1.464 / 1.443 V at tt / ss_cold / ff_hot (startup bench, extracted).
+   * - Wake at ss_cold, carrier off, in CI: "time reversal in Icarus Shim VPI" at 14.554 us
+       with xtrtol 7 (frame and wake voided), on the merged core.
+     - ngspice rejected a step about 0.14 ns long after the d_cosim sequencer had advanced to its
+       end; the shim reports any backup longer than one Verilog tick, and the sequencer's
+       timescale precision was 1 ps.
+     - The sequencer's timescale is 1 ns / 1 ns (rtl/me_seq.sv; it has no delays): the shim
+       steps Icarus in whole nanoseconds behind ngspice, so a backup of under 1 ns moves a clock
+       edge by less than 1 ns of a 400 ns period. The same wake run then ran clean (valid
+       18.36 us).

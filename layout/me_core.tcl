@@ -197,22 +197,56 @@ rail VSS p 0.5 119 11.8       ;# between the NMOS rows
 rail VDD n 0.5 67.5 17.1      ;# under the input pair
 rail VDD n 0.5 119 33.8       ;# between the PMOS rows
 rect nwell 0 16.4 68 39.4     ;# the comparator's PMOS
-rect nwell 68 24.0 119.5 42.1 ;# the reference's PMOS
+rect nwell 68 24.0 120.4 42.1 ;# the reference's PMOS
 
 # ---- row RE, across the top: the reference's supply-good stack MD1..MD4 (hvt), one row of fingers
-# in series from VDD (left) to z (right), gates on VSS below; its own n-well and VDD rail above it,
-# sized from the stack, so that a change of W_MD, L_MD or NF_MD_STACK needs no other edit.
+# in series from VDD (left) to z (right), gates on VSS below, its right end over the reference's
+# right edge; its own n-well and VDD rail above it, sized from the stack, so that a change of W_MD,
+# L_MD or NF_MD_STACK needs no other edit.
+# z is the slow node of start-up: after the reference's start-up overshoot the stack charges it with
+# only a few nA (at ss, -20 C, 1.6 V), so each fF on it delays bg. Everything on z sits in the cluster
+# ZC at the stack's z end, in the empty corner right of the reference's rows: MZPU and MZBP beside the
+# stack (in its n-well), MZBN, MZLK and MF below them; z's wires stay inside the cluster, away from
+# vbias and bg, and only driven nets (zb) and gates' nets (n1, pdb) leave it.
 set wMD [expr {$NF_MD_STACK * ($L_MD + 0.29) + 0.29}]
-mos MD pfet_01v8_hvt $W_MD $L_MD $NF_MD_STACK [expr {1.2 + $wMD / 2.0}] 47.7 b
+set xMDr [expr {70.0 + 49.6}]                 ;# the stack's right end (the reference's axis XR is 70)
+set xMDl [expr {$xMDr - $wMD}]
+mos MD pfet_01v8_hvt $W_MD $L_MD $NF_MD_STACK [expr {$xMDl + $wMD / 2.0}] 47.7 b
 set mdTop [lindex $geo(MD) 3]
 set yMDz [q [expr {$mdTop + 0.7}]]           ;# z's line
-set yMDv [q [expr {$yMDz + 0.8}]]            ;# the VDD rail
-set xMDr [expr {1.2 + $wMD}]
-rail VDD n 0.5 [expr {$xMDr + 0.3}] $yMDv
-rect nwell 0 47.0 [expr {$xMDr + 0.8}] [expr {$yMDv + 0.7}]
+set yZBt [q [expr {$yMDz + 0.6}]]            ;# zb's line above the cluster's PMOS
+set yMDv [q [expr {$yZBt + 0.8}]]            ;# the VDD rail
+set xZC [expr {$xMDr + 0.6}]                  ;# the cluster's left edge
+set xZCr [expr {$xZC + 9.0}]                  ;# its right edge
+rail VDD n [expr {$xMDl - 0.3}] [expr {$xZC + 3.6}] $yMDv
+rect nwell [expr {$xMDl - 0.8}] 47.0 [expr {$xZC + 4.1}] [expr {$yMDv + 0.7}]
 wire MD [list VDD {*}[lrepeat [expr {$NF_MD_STACK - 1}] -] z] [lrepeat $NF_MD_STACK VSS] \
     [dict create VDD $yMDv z $yMDz] [dict create VSS 46.8]
 
+# cluster ZC. PMOS (gates below) in the stack's row; NMOS (gates above) with diffusion tops at 42.2 over
+# a VSS rail at 39.2. Gate lines between them: n1 43.2, pdb 43.8 (the reference's, extended), z 45.0,
+# zb 45.6 (the reference's, extended), VSS 46.8 (the stack's gate line). The z gate of MZBP and MZBN is
+# one x, so their gate stubs meet.
+set yZN 42.2
+rail VSS p [expr {$xZC + 1.2}] $xZCr 39.2
+set zcP [dict create z $yMDz zb $yZBt VDD $yMDv]
+set zcN [dict create z 40.6 zb 40.0 VSS 39.2]
+set zcG [dict create n1 43.2 pdb 43.8 z 45.0 zb 45.6 VSS 46.8]
+set xZg [expr {$xZC + 2.4}]                   ;# MZBP's and MZBN's gate
+foreach {name model w l x cols gate ori} [list \
+        MZPU pfet_01v8     $W_S   $L_S  [expr {$xZC + 0.8}] {z VDD}  pdb b \
+        MZBP pfet_01v8     $W_S   $L_S  $xZg               {zb VDD} z   b \
+        MZBN nfet_01v8_lvt $W_S   $L_S  $xZg               {zb VSS} z   t \
+        MZLK nfet_01v8     $W_ZLK $L_LK [expr {$xZC + 4.4}] {z VSS}  VSS t \
+        MF   nfet_01v8     $W_MF  $L_MF [expr {$xZC + 6.6}] {z VSS}  n1  t ] {
+    if {$ori eq "b"} {
+        mos $name $model $w $l 1 $x 47.7 b
+        wire $name $cols [list $gate] $zcP $zcG
+    } else {
+        mos $name $model $w $l 1 $x [expr {$yZN - $w}] t
+        wire $name $cols [list $gate] $zcN $zcG
+    }
+}
 
 # ================================================================ the comparator (me_comp), x 0..68
 set XC 34.0   ;# its axis: x1, inp on the left, x2, inn on the right
@@ -354,11 +388,12 @@ wire M1 {VSS VSS n1 n1} {VSS n1 n1} $rbS $rbG
 mos M2AR nfet_01v8 $W_NM $L_NM $nfk [expr {$XR + 29.3}] 12.9 t
 wire M2AR $cols $gates $rbS $rbG
 
-# ---- row RA: NMOS below the VSS rail, gates below: the current comparator's mirror, the supply-
-# and current-good logic, start-up, the bg driver. Tops of the diffusions at 3.6.
-set raS [dict create a 10.9 ns 10.3 yb 9.7 pdb 9.1 n1 8.5 gd 7.9 zb 7.3 bg 6.7 z 6.1 vbias 5.5 nb 4.9 g 4.3 \
+# ---- row RA: NMOS below the VSS rail, gates below: the current comparator's mirror, the current-good
+# logic, zc's inverter (z's copy for the NAND, from zb), start-up, the NAND and the bg driver. Tops of
+# the diffusions at 3.6.
+set raS [dict create a 10.9 ns 10.3 yb 9.7 pdb 9.1 n1 8.5 gd 7.9 bg 6.7 zc 6.1 vbias 5.5 nb 4.9 g 4.3 \
     VSS 11.8]
-set raG [dict create a 1.6 yb 1.0 pdb 0.4 pd -0.2 z -0.8 nb -1.4 VSS -2.0 g -2.6 gd -3.2 zb -3.8 n1 -4.4]
+set raG [dict create a 1.6 yb 1.0 pdb 0.4 pd -0.2 zc -0.8 nb -1.4 VSS -2.0 g -2.6 gd -3.2 zb -3.8 n1 -4.4]
 set yRA 3.6
 mos MNAB nfet_01v8 $W_NA $L_NA 4 [expr {$XR + 9}] [expr {$yRA - $W_NA}] b
 wire MNAB {a a ns yb yb} {a a a yb} $raS $raG
@@ -369,13 +404,11 @@ foreach {name model w l nf x cols gates} [list \
         MGDPD nfet_01v8     $W_S  $L_S  1 [expr {$XR + 23.5}] {gd VSS}      pd \
         MG    nfet_01v8_lvt $W_MG $L_S  1 [expr {$XR + 25}]   {gd VSS}      yb \
         MGDLK nfet_01v8     $W_S  $L_LK 1 [expr {$XR + 26.5}] {gd VSS}      VSS \
-        MZLK  nfet_01v8     $W_ZLK $L_LK 1 [expr {$XR + 28}]   {z VSS}       VSS \
-        MZBN  nfet_01v8     $W_S  $L_S  1 [expr {$XR + 29.5}] {zb VSS}      z \
+        MZCN  nfet_01v8     $W_S  $L_S  1 [expr {$XR + 29.5}] {zc VSS}      zb \
         MGN   nfet_01v8     $W_S  $L_S  2 [expr {$XR + 31.5}] {g VSS g}     {zb gd} \
         MSU   nfet_01v8     $W_S  $L_SU 2 [expr {$XR + 34.3}] {VSS - vbias} {pdb g} \
-        MN    nfet_01v8     $W_S  $L_S  3 [expr {$XR + 37.5}] {VSS - - nb}  {z gd pdb} \
-        MON   nfet_01v8     $W_ON $L_S  1 [expr {$XR + 40}]   {bg VSS}      nb \
-        MF    nfet_01v8     $W_MF $L_MF 1 [expr {$XR + 42.3}] {z VSS}       n1 ] {
+        MN    nfet_01v8     $W_S  $L_S  3 [expr {$XR + 37.5}] {VSS - - nb}  {zc gd pdb} \
+        MON   nfet_01v8     $W_ON $L_S  1 [expr {$XR + 40}]   {bg VSS}      nb ] {
     mos $name $model $w $l $nf $x [expr {$yRA - $w}] b
     wire $name $cols $gates $raS $raG
 }
@@ -390,22 +423,24 @@ wire PMIR {vbias vbias VDD n1 n1} {vbias vbias vbias n1} $rcS $rcG
 mos PA pfet_01v8 $W_PA $L_PA 3 [expr {$XR + 41.5}] [expr {31.6 - $W_PA}] b
 wire PA {a s yb s} {VSS vr vr} $rcS $rcG
 # RD, gates above: the current comparator's tail and bias-good's pull-up (MCT2, MCT1 | MGD1, MGD2),
-# the power-down pull-ups, the logic's PMOS, the bg driver.
+# the power-down pull-ups, the logic's PMOS, the bg driver, and at the row's right end the injector's
+# leg into n1 (MSN1..MSN3 in series, one row of three fingers), whose n1 line runs right to the
+# cluster's n1 spine.
 set yRD 40.8
-set rdS [dict create s 34.7 gd 35.3 pdb 35.9 vbias 36.5 z 37.1 yb 37.7 zb 38.3 bg 38.9 g 39.5 nb 40.1 \
+set rdS [dict create s 34.7 gd 35.3 pdb 35.9 vbias 36.5 zc 37.1 yb 37.7 n1 38.3 bg 38.9 g 39.5 nb 40.1 \
     VDD 33.8]
-set rdG [dict create vbias 42.6 pd 43.2 pdb 43.8 z 44.4 nb 45.0 zb 45.6 gd 46.2]
+set rdG [dict create vbias 42.6 pd 43.2 pdb 43.8 zc 44.4 nb 45.0 zb 45.6 gd 46.2]
 mos CT pfet_01v8 $W_CT $L_CT 4 [expr {$XR + 16.9}] $yRD t
 wire CT {s - VDD - gd} [lrepeat 4 vbias] $rdS $rdG
 foreach {name w nf x cols gates} [list \
         MIP   $W_S 1 [expr {$XR + 35}]   {pdb VDD}       pd \
         MPDP  $W_S 1 [expr {$XR + 36.5}] {vbias VDD}     pdb \
-        MZPU  $W_S 1 [expr {$XR + 38}]   {z VDD}         pdb \
-        MYBPU $W_S 1 [expr {$XR + 39.5}] {yb VDD}        pdb \
-        MZBP  $W_S 1 [expr {$XR + 41}]   {zb VDD}        z \
-        MOP   $W_ON 1 [expr {$XR + 42.5}] {bg VDD}        nb \
-        MGP   $W_S 2 [expr {$XR + 44.5}] {VDD - g}       {zb gd} \
-        MP    $W_S 3 [expr {$XR + 47.2}] {nb VDD nb VDD} {z gd pdb} ] {
+        MYBPU $W_S 1 [expr {$XR + 38}]   {yb VDD}        pdb \
+        MZCP  $W_S 1 [expr {$XR + 39.5}] {zc VDD}        zb \
+        MOP   $W_ON 1 [expr {$XR + 41}]   {bg VDD}        nb \
+        MGP   $W_S 2 [expr {$XR + 43}]   {VDD - g}       {zb gd} \
+        MP    $W_S 3 [expr {$XR + 45.7}] {nb VDD nb VDD} {zc gd pdb} \
+        MSN   $W_S 3 [expr {$XR + 48.8}] {VDD - - n1}    {pd zb gd} ] {
     mos $name pfet_01v8 $w $L_S $nf $x $yRD t
     wire $name $cols $gates $rdS $rdG
 }
@@ -442,9 +477,9 @@ foreach {net ys} [list \
         VSS   {-5.3 -2.0 11.8 19.1 25.4} \
         pd    {-0.2 43.2} \
         pdb   {0.4 9.1 35.9 43.8} \
-        z     [list -0.8 6.1 37.1 44.4 $yMDz] \
+        zc    {-0.8 6.1 37.1 44.4} \
         gd    {-3.2 7.9 35.3 46.2} \
-        zb    {-3.8 7.3 38.3 45.6} \
+        zb    {-3.8 45.6} \
         g     {-2.6 4.3 39.5} \
         nb    {-1.4 4.9 40.1 45.0} \
         bg    {6.7 38.9} \
@@ -456,6 +491,13 @@ foreach {net ys} [list \
     incr k
 }
 spine vr $xr0 [list $yhead 13.6 18.5 24.8]
+# the cluster's vertical lines: z inside it; zb out to the reference's zb line (45.6); n1 in from the
+# mirror's n1 line (32.3), on to MF's gate and to MSN's line (38.3); VSS from its rail to the stack's
+# gate line (46.8)
+spine z   [expr {$xZC + 3.3}] [list 40.6 45.0 $yMDz]
+spine zb  [expr {$xZC + 1.35}] [list 40.0 45.6 $yZBt]
+spine n1  [expr {$xZC + 7.8}] {32.3 38.3 43.2}
+spine VSS [expr {$xZC + 8.6}] {39.2 46.8}
 
 # ================================================================ finish
 draw_lines

@@ -13,7 +13,9 @@
 // Ports: gclk (pd-gated clock from me_clamp), pd (power-down, active high), bg (bias-good),
 // cmp (comparator output, asynchronous), arm (the latch may run, registered), rel (release of
 // the data clamp, registered).
-`timescale 1ns / 1ps
+// Timescale precision 1 ns (no delays here): under d_cosim, Icarus then runs in whole nanoseconds
+// behind ngspice, and a rejected analog step of under 1 ns moves an edge by under 1 ns (not a void run).
+`timescale 1ns / 1ns
 `default_nettype none
 
 module me_seq #(

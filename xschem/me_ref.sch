@@ -224,7 +224,66 @@ C {devices/lab_pin.sym} 1680 -350 0 0 {name=lMSU2g lab=pdb}
 C {devices/lab_pin.sym} 1720 -320 0 1 {name=lMSU2s lab=VSS}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=lMSU2b lab=VSS}
 T {MSU2: opens the injector in power-down (g is high there)} 1640 -290 0 0 0.15 0.15 {}
-T {---- supply good: z high while VDD > about 1.47 V ----} 0 -150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -350 0 0 {name=MSN1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -320 0 1 {name=lMSN1d lab=sn1}
+C {devices/lab_pin.sym} 1980 -350 0 0 {name=lMSN1g lab=pd}
+C {devices/lab_pin.sym} 2020 -380 0 1 {name=lMSN1s lab=VDD}
+C {devices/lab_pin.sym} 2020 -350 0 1 {name=lMSN1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -350 0 0 {name=MSN2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -320 0 1 {name=lMSN2d lab=sn2}
+C {devices/lab_pin.sym} 2280 -350 0 0 {name=lMSN2g lab=zb}
+C {devices/lab_pin.sym} 2320 -380 0 1 {name=lMSN2s lab=sn1}
+C {devices/lab_pin.sym} 2320 -350 0 1 {name=lMSN2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -350 0 0 {name=MSN3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -320 0 1 {name=lMSN3d lab=n1}
+C {devices/lab_pin.sym} 2580 -350 0 0 {name=lMSN3g lab=gd}
+C {devices/lab_pin.sym} 2620 -380 0 1 {name=lMSN3s lab=sn2}
+C {devices/lab_pin.sym} 2620 -350 0 1 {name=lMSN3b lab=VDD}
+T {MSN1..MSN3: the injector's second leg, into n1 from VDD while pd is low, z high and gd low (the injector's own condition, in
+series, no extra gate). MSU alone charges n1 (74 um2 of M1, M2A and MF gates) only through M3's copy, so n1 lagged vbias:
+vbias sat at its floor until n1 reached MF's trip, and the reference's current then fell back from 11 times its final value
+(ss_cold, extracted) with vbias's slow settling, z held low by MF until it had. With n1 charged at once, MF trips and stops the injector sooner.
+Minimum W, L=0.5: at W=0.84 the current after bg fell to 0.56 of its final value at ss_cold} 1940 -290 0 0 0.15 0.15 {}
+T {---- supply good: z high while VDD > about 1.45 V ----} 0 -150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MD1
 W=0.42
 L=20
@@ -243,8 +302,8 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=lMD1d lab=md1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lMD1g lab=VSS}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lMD1s lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lMD1b lab=VDD}
-T {MD1..MD4: hvt stack from VDD, gate at VSS, W/L = 0.42/80 in all. It passes MF's current (about 0.25 I) at VSG of about 1.47 V,
-where this device is nearly free of temperature and process (1.45 to 1.48 V over the corners): the supply-good level,
+T {MD1..MD4: hvt stack from VDD, gate at VSS, W/L = 0.42/80 in all. It passes MF's current (about 0.25 I) at VSG of about 1.45 V,
+where this device is nearly free of temperature and process (1.44 to 1.46 V over the corners on the startup bench, extracted): the supply-good level,
 above the comparator's lowest supply and below 1.55 V. With the core off (MF off) z rises and the injector fires} 340 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 0 0 0 {name=MD2
 W=0.42
@@ -318,7 +377,7 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMFd lab=z}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lMFg lab=n1}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=lMFs lab=VSS}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=lMFb lab=VSS}
-T {MF: copy of M1 at a quarter width (about 0.25 I): the current the stack must exceed; W=1 puts the level near 1.47 V} 1540 60 0 0 0.15 0.15 {}
+T {MF: copy of M1 at a quarter width (about 0.25 I): the current the stack must exceed; W=1 puts the level near 1.45 V} 1540 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MZPU
 W=0.42
 L=0.5
@@ -602,8 +661,8 @@ C {devices/lab_pin.sym} 1280 800 0 0 {name=lMGDLKg lab=VSS}
 C {devices/lab_pin.sym} 1320 830 0 1 {name=lMGDLKs lab=VSS}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=lMGDLKb lab=VSS}
 T {MGDLK: off-state leaker: gd low while the core and its copies are off} 1240 860 0 0 0.15 0.15 {}
-T {---- g = z AND NOT gd (injector on while the core is weak for this supply); zb = NOT z ----} 0 1050 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MZBN
+T {---- g = z AND NOT gd (injector on while the core is weak for this supply); zb = NOT z, zc = NOT zb ----} 0 1050 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1200 0 0 {name=MZBN
 W=0.42
 L=0.5
 nf=1
@@ -614,14 +673,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1170 0 1 {name=lMZBNd lab=zb}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=lMZBNg lab=z}
 C {devices/lab_pin.sym} 120 1230 0 1 {name=lMZBNs lab=VSS}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=lMZBNb lab=VSS}
-T {logic: minimum width, L=0.5 for low leakage at 85 C; static current zero} 40 1260 0 0 0.15 0.15 {}
+T {logic: minimum width, L=0.5 for low leakage at 85 C; static current zero.
+MZBN, MZBP: z's only load, drawn beside the stack's end with MF, MZLK and MZPU, so that z (a node that the stack charges with
+a few nA after start-up) carries no long wire; zb and zc, driven, run to the gates. MZBN is lvt: its lower switching point
+reads z high sooner on that slow rise (bg 0.08 us sooner at ss_cold, extracted; the level on a slow ramp 2 to 4 mV lower)} 40 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MZBP
 W=0.42
 L=0.5
@@ -712,7 +774,44 @@ C {devices/lab_pin.sym} 1620 1170 0 1 {name=lMGN2d lab=g}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=lMGN2g lab=gd}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=lMGN2s lab=VSS}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=lMGN2b lab=VSS}
-T {---- bg = z AND gd AND NOT pd ----} 0 1450 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MZCN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 1170 0 1 {name=lMZCNd lab=zc}
+C {devices/lab_pin.sym} 1880 1200 0 0 {name=lMZCNg lab=zb}
+C {devices/lab_pin.sym} 1920 1230 0 1 {name=lMZCNs lab=VSS}
+C {devices/lab_pin.sym} 1920 1200 0 1 {name=lMZCNb lab=VSS}
+T {MZCN, MZCP: zc = NOT zb, the NAND's copy of z, made next to the NAND (minimum, L=0.5), so that z drives one inverter only} 1840 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=MZCP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=lMZCPd lab=zc}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=lMZCPg lab=zb}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=lMZCPs lab=VDD}
+C {devices/lab_pin.sym} 2220 1200 0 1 {name=lMZCPb lab=VDD}
+T {---- bg = z AND gd AND NOT pd (z as zc) ----} 0 1450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN1
 W=0.42
 L=0.5
@@ -728,7 +827,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1570 0 1 {name=lMN1d lab=o1}
-C {devices/lab_pin.sym} 80 1600 0 0 {name=lMN1g lab=z}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=lMN1g lab=zc}
 C {devices/lab_pin.sym} 120 1630 0 1 {name=lMN1s lab=VSS}
 C {devices/lab_pin.sym} 120 1600 0 1 {name=lMN1b lab=VSS}
 T {MN1..MN3, MP1..MP3: NAND3 into nb; minimum width, L=0.5 for leakage} 40 1660 0 0 0.15 0.15 {}
@@ -783,7 +882,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 1630 0 1 {name=lMP1d lab=nb}
-C {devices/lab_pin.sym} 980 1600 0 0 {name=lMP1g lab=z}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=lMP1g lab=zc}
 C {devices/lab_pin.sym} 1020 1570 0 1 {name=lMP1s lab=VDD}
 C {devices/lab_pin.sym} 1020 1600 0 1 {name=lMP1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MP2
