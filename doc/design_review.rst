@@ -2,14 +2,18 @@ Design review
 =============
 
 The plan's review (faults R1 to R12, found by reading the specification, the plan and the limits
-before any circuit) and the later cases (S1 to S3, from a second reading of the plan, nothing
-simulated) and the design changes made since (D1 to D5). Each row gives the failing case, its
+before any circuit), the later cases (S1 to S3, from a second reading of the plan, nothing
+simulated), the review of the detector change (T1 to T4, by hand from the kit's model cards, after
+the first circuit) and the design changes made since (D1 to D11). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Covered" stands only
 where that test or run exists and passes in CI; otherwise the row says what is open.
 
 Runs are named by bench and corner: ``signoff sim signoff/muster_edge.toml BENCH --corner C`` while
-designing, ``signoff run signoff/muster_edge.toml`` in CI (``make check``). All figures are from the
-schematic: no block is drawn yet.
+designing, ``signoff run signoff/muster_edge.toml`` in CI (``make check``). The comparator and the
+reference are drawn as one cell, me_core (layout/me_core.tcl); every macro bench (frame, comp, wake,
+power, ramp, startup, refloop, envdet, release) simulates its extracted netlist (capacitance only,
+fingers merged: ``make pex``). The detector, low-pass and glue are schematics. "CI" below is the CI
+run named in the README's results; "crossings" is ``make crossings`` (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +28,11 @@ schematic: no block is drawn yet.
      - Detector dead zone: at 400 mV peak env is exponential in the carrier's amplitude, so a small
        env step makes every decoded low wider, past the 0.4 us limit.
      - blocks pulse width
-     - Env step target 150 mV at every corner, shown first. Measured (envdet bench): 15.3 mV at tt,
-       0.83 mV at ss_cold, 67 mV at ff_hot. The target is out of reach for a diode-connected
-       nfet_01v8_lvt at 76 ns (doc/failures.rst: weak inversion at the crest, body effect, Cgs
-       feedthrough; two attempts). Open.
-     - envdet bench at tt, ss_cold, ff_hot (README); frame ``pulse_width`` at 400 mV, every corner:
-       pending.
+     - Env step target 150 mV at every corner, shown first. The bare diode gave 15.3 mV at tt,
+       0.83 mV at ss_cold, 67 mV at ff_hot (doc/failures.rst). The plan changed the detector to a
+       threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: @STEP@.
+     - envdet bench at the three corners and the crossings (doc/crossings.rst); frame
+       ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: @PW@
    * - R2
      - ``pw_error_us`` undefined: a 10, 50 or 90% reference moves a width by 0.5 us; a width read at
        the flip-flop's Q is quantised by 0.4 us.
@@ -70,8 +73,9 @@ schematic: no block is drawn yet.
      - minor
      - Preset only until bg; rel set only at a clock where the synchronised cmp is high
        (rtl/me_seq.sv).
-     - the sequencer's self-checking bench is not built (pending ``seq_tb``); the recorded
-       transistor run with pd released inside a PIE low is not made yet. Open.
+     - recorded run ``make release_in_low`` (benches/release.sp: the whole macro at tt, the core
+       extracted, pd falling 26 us into a record of lows; ``release`` has no rows): @R6@. The
+       sequencer's self-checking bench is not built (pending ``seq_tb``).
    * - R7
      - Power-down: latch nodes sink, the second stage floats mid-rail, the buffer draws uA.
      - risks pd_current
@@ -83,8 +87,10 @@ schematic: no block is drawn yet.
      - Carrier off during wake, on 8 us before the delimiter; time step from truncation-error
        control with a 20 ns cap (the carrier-off stretch costs little); matched units drawn as
        fingers of one device in me_comp (58 to 18 devices); valid's bench load an inverter.
-     - CI prints each bench run's wall time (.ci/signoff.sh); README records them: frame 19 to 29
-       minutes a run against 15, ramp 19 against 5, wake 7 against 5. Open.
+     - CI prints each bench run's wall time (.ci/signoff.sh); the README records them. Since the
+       first circuit: xtrtol 7 in the carrier decks with the d_cosim sequencer, the extracted
+       core's fingers merged (D9), the ramp's clock from 1.3 V and a stop once valid rises (D10):
+       @CPU@
    * - R9
      - Budgets did not add up; a clocked flip-flop costs about 65 nA.
      - minor
@@ -93,17 +99,15 @@ schematic: no block is drawn yet.
    * - R10
      - Stretch power-down at ff_hot: the flip-flops leak about 9 nA each at 85 C.
      - stretch only
-     - Plan: the logic's supply switched off by an hvt header, rel isolated. The header is not built;
-       rel is isolated by pd and bg in the glue already (S3).
-     - stretch row ``pd_current_fast_hot``, printed: 4.70 nA at ff_hot without the header (the
-       sequencer's 11 flip-flops leak less than the review's estimate in ngspice).
+     - The plan drops the hvt header (4.70 nA measured at ff_hot with the logic powered, first
+       circuit); rel stays isolated by pd and bg in the glue (S3).
+     - stretch row ``pd_current_fast_hot``, printed in CI: @PDFF@.
    * - R11
      - Ripple budget on env unreachable and harmless.
      - minor
-     - Budget moved to avg: 0.014 mV at 0.8 V peak, tt (envdet bench). env's own ripple is 52 mV
-       peak to peak at 400 mV (Cgs feedthrough), far above the plan's estimate, and reaches the
-       comparator's input.
-     - envdet bench.
+     - Budget moved to avg (at most 1 mV at 0.8 V). With the threshold-tracking detector and the
+       drawn comparator as env's and avg's load: @RIPPLE@
+     - envdet bench (printed, not judged).
    * - R12
      - "Works from 250 mV" claimed with a detector that gives a few mV there.
      - stretch only
@@ -117,7 +121,9 @@ schematic: no block is drawn yet.
      - When me_core is drawn, frame (0.4 and 0.8 V) and comp run at every corner with its
        extracted netlist in place of the schematic (its ``layout`` key in this configuration), with
        the same limits.
-     - not built yet: the core is not drawn (pending ``layout``).
+     - frame (0.4 and 0.8 V), comp, wake, power and ramp on the extracted core at every corner in
+       CI (``layout`` key of me_core in signoff/muster_edge.toml; signoff notes the leaves still
+       simulated from schematics): @S1@
    * - S2
      - ready_us accepted half the design current while the row asks for 10% of final; a reference
        that creeps or collapses passes.
@@ -131,9 +137,47 @@ schematic: no block is drawn yet.
      - valid could pulse at wake while the switched logic supply comes up, if rel were isolated by
        pd alone.
      - risks wake_output_high
-     - valid = rel AND bg AND NOT pd in the glue (me_clamp). The switched logic supply is not built,
-       so the wake run with the gate-level sequencer and its header is not made.
-     - wake bench (d_cosim sequencer) every corner; the header's case is open with R10.
+     - valid = rel AND bg AND NOT pd in the glue (me_clamp). The plan drops the switched logic
+       supply (R10), so the header's case no longer arises.
+     - wake bench (d_cosim sequencer) every corner, carrier off, 400 mV and 0.8 V, in CI:
+       wake_output_high @S3@. Covered.
+   * - T1
+     - Wake: the reference's start-up overshoot drives the detector's copy to 10 to 20 uA; env
+       spikes, avg keeps part of it, and a latch let go with avg above env flips low; a flat
+       carrier never raises it and valid never rises.
+     - blocks wake_time when it happens
+     - The detector's bias is enabled by bg (MEN); the sequencer raises arm at count 24
+       (rtl/me_seq.sv) and the glue's preset is NAND(pdb, bg, arm) (me_clamp), so the latch stays
+       preset until env and avg have settled.
+     - wake bench (arm_env_avg_mv: env - avg when the latch is let go; cmp_count40_frac: cmp at
+       count 40) at every corner with the carrier off, flat at 400 mV and at 0.8 V (CI rows
+       ``wake_time``, ``wake_time_carriers``, ``wake_output_high*``) and at the crossings: @T1@
+   * - T2
+     - The detector's copy on vbias more than doubles its load, pushing bg at ss_cold and the
+       wake time toward 20 us.
+     - risks wake_time at ss_cold
+     - The copy taps vbias with one unit (MPT, W 1 L 8) and scales up locally (MPA, MPB 1:6).
+       The drawn core first gave bg 3.39 us after pd at ss_cold (supply-good node's wire, see
+       doc/failures.rst); mended in me_ref and its layout (D11).
+     - startup bench with the core, the detector and a unit on vbias (CI ``ref_startup``); bg
+       1.43 us after pd at ss_cold (envdet bench, extracted core); wake at ss_cold in CI: @T2@
+   * - T3
+     - The exploration's 1 uA bias was ideal; the reference's copy gives less at ss_cold, and
+       env's ceiling and step fall toward the 60 mV floor.
+     - risks decode and pulse_width at ss_cold, 400 mV
+     - Bias a x6 copy of the reference's unit, sized at ss_cold on the real reference: @T3B@
+     - envdet bench on me_ref's bias (the drawn core) at the three corners and the crossings,
+       printing ibias_ua and env_max_mv (doc/crossings.rst); frame at ss_cold, 400 mV, in CI:
+       @T3F@
+   * - T4
+     - At 0.8 V the detector wants more DC than its bias: the rest would enter x through M1's
+       drain junction from the substrate, next to the reference's nodes.
+     - risks decode at 0.8 V on silicon
+     - A designed DC path at x: the channel clamp Mc (nfet_01v8_lvt, gate at VSS) through Mcd (a
+       diode from VDD), its current counted in the supply; env at most 0.65 V.
+     - envdet bench at 0.8 V printing x_min_mv, path_ua, jx_na (M1's and Mc's junction current)
+       and env800_mv at the three corners and the crossings (ff, 85 C, 1.6 V is ff_hot_1v6):
+       @T4@
    * - D1
      - Design change: the sequencer's clock was gated by pd alone, so its flip-flops were clocked
        (in reset) from the moment the supply rose, and the gate-level ramp run cost about 2 s of CPU
@@ -146,10 +190,11 @@ schematic: no block is drawn yet.
      - Design change: the comparator decides in 1.2 us (tt) at 10 mV overdrive, against the plan's
        150 ns: its latch nodes carry about 0.2 pF of matched gate area.
      - risks pulse width
-     - None yet: smaller loads raise offset sigma past the budget, more tail current breaks the
-       current budget. Its rise and fall delays match within about 20 ns, so widths suffer less than
-       the delay.
-     - frame ``pulse_width``.
+     - Its loads are nfet_01v8_lvt since the crossings (D7), which moved the decision to 1.51 us
+       at 10 mV (tt, extracted). Smaller loads raise offset sigma past its budget, more tail
+       current breaks the current budget. Rise and fall delays match within about 20 ns, so
+       widths suffer less than the delay.
+     - frame ``pulse_width`` in CI: @D2@
    * - D3
      - Design change: the comparator's input is 0.25 pF, not 50 fF: env's and avg's time constants
        were 50% long.
@@ -159,8 +204,8 @@ schematic: no block is drawn yet.
    * - D4
      - Design change: me_comp's tail is five fingers of the unit (0.35 pF on vbias, not 100 fF).
      - change
-     - startup bench loads vbias with 350 fF; bg rises 1.79 us after pd falls at ss_cold with
-       360 fF (a development deck, not in CI; the wake bench's 18.36 us at ss_cold includes it).
+     - The tail's vbias is now in the drawn core; the startup bench carries the core, the detector
+       and a unit load (T2).
      - startup bench.
    * - D5
      - Design change (bench): ngspice let the kit flip-flops latch on both clock edges at ff_hot
@@ -168,3 +213,45 @@ schematic: no block is drawn yet.
      - change
      - A timing mark in the bench fixture sets breakpoints in the middle of each clock edge.
      - power and ramp at ff_hot (valid rises; 4.70 nA, 1.636 V).
+   * - D6
+     - Design change: the detector is the plan's threshold-tracking diode (me_envdet: Cc from rf
+       onto x, Rb and the replica Mr holding x near the threshold, M1 with R1 || C1).
+     - change
+     - T1 to T4 above; the bare diode's figures stay in doc/failures.rst.
+     - envdet bench; frame in CI.
+   * - D7
+     - Design change: at the crossings the comparator failed at low common mode (fs, -20 C and
+       similar): its 1.8 V nfet loads and second stage left no headroom at env near 0.05 V.
+     - change
+     - Loads MD to MG and the second stage M7, M8 are nfet_01v8_lvt; the pair W 26.8 L 6 in 8
+       fingers (doc/failures.rst).
+     - comp bench at the three corners in CI (0.1, 0.65 and 0.05 V common mode) and at the
+       crossings.
+   * - D8
+     - Design change: the sequencer has arm (count 24); the glue's preset waits for it (T1).
+     - change
+     - rtl/me_seq.sv, me_clamp (MP3c, MN3c); the gate netlist and the d_cosim wrapper carry arm.
+     - wake, power and ramp benches.
+   * - D9
+     - Design change (simulation): the extracted core came out finger by finger (132 transistors
+       for the schematic's 64), and the d_cosim bridges hold trtol at 1.
+     - change
+     - layout/merge_fingers.py merges the parallel fingers of the extracted netlist back into
+       one device each (``make pex``); the frame, wake and release decks set xtrtol 7; the
+       sequencer's timescale precision is 1 ns, so a step rejected after Icarus has advanced
+       does not void the run (doc/failures.rst).
+     - tests/test_merge_fingers.py; every macro bench in CI.
+   * - D10
+     - Design change (bench): the ramp ran the 2.5 MHz clock through the whole 1 ms ramp.
+     - change
+     - The clock is the tag's logic on the same supply: it starts at 1.3 V (under every
+       supply-good level seen); the run stops once valid has risen; trtol 1 and a 20 ns step cap
+       in the ramp and power decks (doc/failures.rst).
+     - ramp bench (``ramp_valid_supply``, ``ramp_output_high``).
+   * - D11
+     - Design change: me_ref's supply-good node z drives one inverter drawn beside the stack's
+       end, the NAND takes its own copy, and the injector has a second leg into n1.
+     - change
+     - bg 1.43 us after pd at ss_cold, extracted (3.39 us before); supply-good level 1.439 /
+       1.464 / 1.443 V at tt / ss_cold / ff_hot (startup bench, extracted).
+     - startup, wake and the crossings.

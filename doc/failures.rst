@@ -247,4 +247,5 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - The sequencer's timescale is 1 ns / 1 ns (rtl/me_seq.sv; it has no delays): the shim
        steps Icarus in whole nanoseconds behind ngspice, so a backup of under 1 ns moves a clock
        edge by less than 1 ns of a 400 ns period. The same wake run then ran clean (valid
-       18.36 us).
+       18.36 us); its deck run by hand with the two vvp files side by side: 1 ps printed the
+       reversal at 12.55 us, 1 ns none, 49 s of CPU each.

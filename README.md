@@ -3,133 +3,88 @@
 muster-edge is the downlink demodulator hard macro of a batteryless UHF RFID sensor tag on
 SKY130: the reader's PIE-coded carrier (amplitude-keyed at 80 to 100% depth, 0.4 to 0.8 V peak at
 the rectifier node) in, a clean data bit out, with a power-down pin, a defined wake-up and an
-output that holds high until valid. The envelope detector's output is sliced against its own
-delayed average by a hysteretic comparator, so it needs no fixed threshold; a beta-multiplier
-reference with start-up and a bias-good flag biases it, an always-on glue clamps the output, and
-a SystemVerilog sequencer releases it 40 clock cycles after bias-good.
+output that holds high until valid. A threshold-tracking envelope detector (the carrier coupled
+onto a diode held near its threshold by a replica) gives the envelope, which a hysteretic
+comparator slices against its own delayed average, so it needs no fixed threshold; a
+beta-multiplier reference with start-up and a supply-good flag biases it, an always-on glue
+clamps the output, and a SystemVerilog sequencer lets the comparator's latch run at count 24 and
+releases the output at the first comparator-high clock after count 40.
 
-This is the first cut: every analog block is transistors (xschem schematics), the macro is
-hand-written SPICE, and every transistor bench of the specification runs at every corner it names. No block is
-drawn yet, so every figure below comes from the **schematic**.
+The comparator and the reference are drawn as one cell, `me_core` (Magic, `layout/me_core.tcl`),
+and every macro bench simulates its extracted netlist; the detector, low-pass and glue are
+xschem schematics and the macro is hand-written SPICE. Each figure below says whether it comes
+from the schematic or the extracted core.
 
 ## Block diagram
 
 ```
-            +-----------+ env        +---------+ avg
- rf -Rs-+-->| me_envdet |---+------->| me_lpf  |-------> inn +---------+ cmp  +----------+
-        |   | M1 lvt    |   |        | R2, C2  |             | me_comp |----->| me_clamp |--> data
-      C_rf  | R1 || C1  |   |        | 0.92 us |             | PMOS in |      | always-on|--> valid
-        |   | 76 ns     |   +----------------------------> inp| x-coupled|<-----| glue     |
-       VSS  +-----------+                                    | load,inv| preset +--------+
-                                                             +---------+       ^  ^  ^    | gclk =
- pd ------+-------------------------------------------------------------------+  |  |    | clk.!pd.bg
-          v                                                       | vbias        |  |    v
-      +----------------------------------------------+            |           bg |  | +--------------+
-      | me_ref: beta multiplier (K = 8), start-up,   |--vbias-----+              |  +-| me_seq (SV)  |
-      | bias-good = current good AND supply good     |--bg-----------------------+--->| sync, count  |
-      +----------------------------------------------+                          rel <-| 40, release  |
- clk -----------------------------------------------------------> me_clamp            | at cmp high  |
-                                                                   cmp ------------->  +--------------+
+                 vbias (a PMOS copy of the reference current, enabled by bg)
+                   |
+            +------v------------------+ env       +---------+ avg
+ rf -Rs-+-->| me_envdet               |---+------>| me_lpf  |------> inn +---------+ cmp   +----------+
+        |   | Cc -> x, x held near    |   |       | R2, C2  |            | me_core:| ----->| me_clamp |--> data
+      C_rf  | Vth by replica Mr + Rb; |   |       | 0.92 us |            | me_comp |       | always-on|--> valid
+        |   | M1 lvt diode at x,      |   +--------------------------> inp| PMOS in,|<------| glue     |
+       VSS  | clamp Mc; R1||C1, 76 ns |                                  | x-coupled| preset +----------+
+            +-------------------------+                                  | load,inv|  ^  ^  ^  ^   | gclk =
+                                                                         +---------+  |  |  |  |   | clk.!pd.bg
+ pd ------+--------------------------------------------------------------------------+  |  |  |   v
+          v                                                                          bg |  |  | +--------------+
+      +-------------------------------------------------+                               |  |  +-| me_seq (SV)  |
+      | me_core: me_ref, beta multiplier (K = 8),       |--vbias--> comp tail, detector |  +----| sync, arm at |
+      | start-up, bias-good = current good AND supply   |--bg---------------------------+-----> | 24, count 40,|
+      | good (about 1.45 V)                             |                           arm, rel <--| release at   |
+      +-------------------------------------------------+                                     | cmp high     |
+ clk ---------------------------------------------------------------> me_clamp               +--------------+
+                                                                       cmp ------------------> me_seq
 ```
 
 ## Results
 
-All figures come from the **schematic** (no block is drawn), from the one CI run of this version
-(`.ci/run` on a clean clone: `make check`, then `signoff run signoff/muster_edge.toml`, 48 minutes
-on 8 cores; its verdict: SIGNOFF OPEN). Worst is the worst over the corners and amplitudes that a
-row names; "pending" rows stand in `signoff/pending` with their reason.
-
-| row | limit | worst figure (corner) | other corners | status |
-|---|---|---|---|---|
-| decode_typical | 0 symbol errors at 400 mV, tt | **7** (tt: data never falls) | | pending: out of reach with the named detector |
-| decode | 0 errors at 400 mV and 0.8 V, every corner | 7 (tt and ss_cold, 400 mV) | 0 at ff_hot 400 mV; 0 at 0.8 V at every corner | pending |
-| pulse_width | at most 0.4 us | 12.5 us (tt and ss_cold, 400 mV: no low) | 0.404 us ss_cold 0.8 V; 0.315 tt 0.8 V; 0.196 / 0.264 ff_hot 0.8 / 0.4 V | pending |
-| decode_250mv (stretch) | 0 errors at 250 mV | 7 (every corner) | | unmet, printed |
-| hysteresis | 20 to 50 mV | 29.2 mV (ss_cold, low common mode) | tt 31.3 / 32.9; ff_hot 32.6 / 35.5 (0.1 / 0.65 V) | met |
-| offset_sigma | at most 2.5 mV, 30 samples | 1.21 mV (tt) | | met |
-| hysteresis_margin | at least 0 in every sample | 11.3 mV (ss_cold, sample 23) | tt 12.5, ff_hot 13.3 | met |
-| wake_time | at most 20 us | 18.36 us (ss_cold) | tt 17.55, ff_hot 17.55 | met |
-| wake_output_high | at least 0.9 | 0.9997 (ss_cold) | tt 0.9999, ff_hot 0.9999 | met |
-| active_current | at most 4 uA, tt | 1.71 uA (counting; 1.19 after valid) | ff_hot 2.24 uA (not judged) | met |
-| pd_current | at most 10 nA, tt | 0.59 nA | | met |
-| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot | 4.70 nA | | met, printed |
-| ref_startup | at most 20 us after the ramp | 0 us (bg and the current settled before the ramp ends) | final 148 / 114 / 195 nA at tt / ss_cold / ff_hot | met |
-| ref_stability | loop gain at most -3 dB | -9.36 dB (ss_cold) | tt -9.54, ff_hot -9.65 | met |
-| ramp_valid_supply (project, R4) | valid rises above 1.4 V of supply | 1.479 V (tt) | ss_cold 1.498, ff_hot 1.636 | met |
-| ramp_output_high (project, R4) | data at least 0.9 of the supply before valid | 0.9946 (ss_cold) | tt 0.9992, ff_hot 0.9991 | met |
-| model_agreement, model_frame | model within 0.1 us; 0 errors | not built | | pending |
-| seq_bench, seq_reset, seq_* slack and routing | | not built | | pending |
-
-The frame at typical, 0.8 V peak and 400 mV peak (generated by `muster_edge/plot.py` from that CI
-run's tt frame runs; `make frame` makes the same plots from its own runs):
-
-![frame at 0.8 V, tt](doc/frame_tt_0.8.png)
-![frame at 400 mV, tt](doc/frame_tt_0.4.png)
-
-At 400 mV env moves by 15 mV and avg follows it within about 11 mV: less than half the hysteresis,
-so data never falls. At 0.8 V every low is decoded, about 0.3 us wide of the record: falls are
-caught early, rises late (the detector's dead zone).
+@RESULTS@
 
 ## Commands
 
 ```
 make frame    # the main job: build, then decode the standard frame at typical (400 mV and 0.8 V
-              # peak), print the decoded symbols and widths, plot build/frame/frame_AMP.png
+              # peak) on transistors, print the decoded symbols and widths, plot build/frame/frame_AMP.png
 make check    # everything CI runs: build, the measurement's tests, then signoff run on each
               # configuration in signoff/ (.ci/run calls it, and prints how long each part took)
 ```
 
-Both build what they need first (`make`): the leaf netlists from xschem, the sequencer's vvp
-(Icarus) and its Yosys gate netlist on sky130_fd_sc_hd as SPICE, the frame's PIE record, and a
-Python venv (spicelib, numpy, matplotlib, pytest) in `build/venv`.
+Both build what they need first (`make`): the leaf netlists from xschem, the core's layout from its
+Magic script and its extracted netlist (capacitance only, the fingers merged back into the
+schematic's devices by `layout/merge_fingers.py`), the sequencer's vvp (Icarus) and its Yosys gate
+netlist on sky130_fd_sc_hd as SPICE, the PIE records, and a Python venv (spicelib, numpy,
+matplotlib, pytest) in `build/venv`.
 
 The project needs these tools on the machine: **`signoff`** (the project's sign-off; read
-`signoff help`), ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Yosys with read_slang, the
-SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run` ends with one line; only a
-last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list: the design is not signed off.
+`signoff help`), ngspice 45 with XSPICE d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run`
+ends with one line; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list (`signoff/pending`, printed by CI): the design is
+not signed off.
 
-## The envelope detector (review R1)
+Other targets: `make envdet` (the detector's table below), `make release_in_low` (review R6),
+`make crossings` (outside CI: doc/crossings.rst), `make layout`, `make pex`, `make plot`.
 
-env (mean over whole carrier cycles) against the carrier's peak at rf, and the env step of a 400 mV,
-80% edge (0.4 to 0.08 V peak), with 250 fF on env and avg for the comparator's inputs. Schematic;
-`make envdet` (`signoff sim signoff/muster_edge.toml envdet --corner C`; printed, not judged).
+## The envelope detector
 
-| figure | tt | ss_cold | ff_hot | plan's target |
-|---|---|---|---|---|
-| env at 0.1 / 0.2 / 0.3 V peak, mV | -0.2 / 0.1 / 2.2 | -0.1 / -0.1 / -0.1 | 0.7 / 7.0 / 28.0 | |
-| env at 0.4 V peak, mV | 15.2 | 0.71 | 68.1 | |
-| env at 0.6 V peak, mV | 103.4 | 44.4 | 180.9 | |
-| env at 0.8 V peak, mV | 233.4 | 164.8 | 312.7 | at most 650 |
-| **env step, 400 mV, 80%**, mV | **15.3** | **0.83** | **67.4** | at least 150 |
-| env step, 0.8 V, 80%, mV | 232.0 | 163.4 | 308.2 | |
-| env time constant, ns | 75.5 | 85.4 | 64.6 | near 76 |
-| avg time constant, ns | 921 | 1065 | 782 | 920 +-25% |
-| ripple on avg at 0.8 V, mV | 0.014 | 0.017 | 0.009 | at most 1 |
+@DETECTOR@
 
-The 150 mV step is out of reach with a diode-connected nfet_01v8_lvt at a 76 ns time constant: at
-400 mV peak the device is in weak inversion at the carrier's crest, its body effect costs about a
-factor 100 of current per 150 mV of env (tt), and its gate-source capacitance couples a share of the
-carrier onto env, so that more width buys nothing (analysis and three attempts in
-`doc/failures.rst`). Decoding works from about 0.6 V peak at tt; at 400 mV it works at ff_hot only.
+## The core's layout
+
+![me_core layout](doc/me_core_layout.png)
+
+me_comp and me_ref as one cell (`make plot`: `$PYTHON_EXE layout/plot.py build/layout/me_core.gds
+doc/me_core_layout.png`): the comparator's input pair in common centroid with dummies (middle
+rows), its cross-coupled and diode loads interdigitated (the row under them), the reference's
+mirrors and start-up beside it (right), its resistor units (far right, serpentine). Drawn with
+the kit's device generators; `signoff run signoff/me_core.toml`: @CORE@
 
 ## CPU time
 
-Wall time of each bench run in the CI run above (8 runs at once on 8 cores; `.ci/signoff.sh` prints
-them with `muster_edge/times.py`). The plan's CPU budgets are missed by the carrier benches: about
-120 kit MOSFETs are evaluated at some 15,000 time points a microsecond of 860 MHz carrier.
-
-| bench | budget a run | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| frame 400 mV / 0.8 V / 250 mV | 15 min | 20.2 / 29.4 / 19.1 min | 20.2 / 28.1 / 18.7 min | 20.2 / 27.7 / 21.3 min |
-| wake | 5 min | 6.9 min | 7.1 min | 6.8 min |
-| power | 8 min | 4.5 min | | 4.4 min |
-| ramp | 5 min | 19.4 min | 18.6 min | 19.8 min |
-| comp (31 runs each with mismatch) | 20 s | 2 to 3 s | 2 to 3 s | 2 to 3 s |
-| startup | 1 min | 1.3 s | 0.9 s | 1.2 s |
-| refloop | 10 s | 0.4 s | 0.5 s | 0.4 s |
-
-The whole CI took 2873 s (48 minutes), of which `signoff run` took 2853 s.
+@CPU@
 
 ## Where things are
 
@@ -137,18 +92,19 @@ The whole CI took 2873 s (48 minutes), of which `signoff run` took 2853 s.
 |---|---|
 | `xschem/me_*.sch` | leaf cells, hand-written xschem schematics with each size's reason beside the device |
 | `spice/muster_edge.spice` | the macro (hand-written), ports VDD VSS rf pd clk data valid |
+| `spice/me_core.spice` | the drawn core's schematic netlist (me_comp and me_ref), for LVS and the core bench |
 | `spice/me_seq_cosim.spice` | the sequencer's RTL through d_cosim (Icarus), with bridges and a kit buffer |
+| `layout/me_core.tcl`, `layout/merge_fingers.py`, `layout/plot.py` | the core's Magic script; the merge of the extracted fingers; the PNG |
 | `rtl/me_seq.sv`, `rtl/gates_to_spice.py` | the sequencer, and the generator of its gate netlist in the kit's port order |
-| `benches/` | ngspice decks (frame, comp, wake, power, startup, ramp, envdet) and the refloop command |
-| `muster_edge/` | the measurement: PIE records, raw files, edges, widths, decoding, trip points, currents, posts, plots |
-| `tests/` | the measurement's tests; `tests/cases/` synthetic records and their generator |
-| `signoff/` | the configuration, the locked limits' copy, the pending list |
-| `doc/design_review.rst`, `doc/failures.rst` | the review table; the design failures met, with cause and fix |
+| `benches/` | ngspice decks (frame, comp, core, wake, power, startup, ramp, envdet, release) and the refloop command |
+| `muster_edge/` | the measurement: PIE records, raw files, edges, widths, decoding, trip points, currents, posts, plots, the crossings' table |
+| `tests/` | the measurement's tests; `tests/cases/` synthetic records and their generator; `tests/faults/` the planted faults |
+| `signoff/` | the two configurations, the locked limits' copies, the pending list |
+| `crossings/` | the corners beyond the three that the specification's ranges allow (for `make crossings`) |
+| `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst` | the review table; the design failures met, with cause and fix; the crossings' figures |
 
-Not built yet (each stands in `signoff/pending`): the drawn core (me_comp and me_ref in Magic) and
-its extracted runs, the Verilog-A model, the sequencer's self-checking bench and OpenROAD flow, the
-logic's switched supply (hvt header), the four planted faults, the crossings of the corners, the
-datasheet.
+Not built yet (each stands in `signoff/pending`): the Verilog-A model, the sequencer's
+self-checking bench and OpenROAD flow, the two planted faults that need them, the datasheet.
 
 The design rests on two papers, cited, not copied: "On Off Keying Modulation/Demodulation and its
 Applications" (a master's thesis, section 3.3.1, Demodulator: the diode-connected NMOS envelope
