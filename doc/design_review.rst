@@ -30,9 +30,12 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - blocks pulse width
      - Env step target 150 mV at every corner, shown first. The bare diode gave 15.3 mV at tt,
        0.83 mV at ss_cold, 67 mV at ff_hot (doc/failures.rst). The plan changed the detector to a
-       threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: @STEP@.
+       threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: 80.0 / 77.6 / 79.6 mV at tt / ss_cold /
+       ff_hot (envdet bench, extracted core); the crossings' envdet runs did not finish.
      - envdet bench at the three corners and the crossings (doc/crossings.rst); frame
-       ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: @PW@
+       ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: 0 errors in all six runs;
+       pulse_width 0.3456 us worst (tt, 0.8 V), 0.0972 to 0.1632 us at 400 mV. Covered at the
+       three corners; the crossings' frames are not run (signoff/pending ``crossings``).
    * - R2
      - ``pw_error_us`` undefined: a 10, 50 or 90% reference moves a width by 0.5 us; a width read at
        the flip-flop's Q is quantised by 0.4 us.
@@ -53,12 +56,13 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - Supply ramp with pd low: bg meant only "the reference runs", so valid could rise at a supply
        too low for the comparator.
      - risks wake_output_high
-     - bg also needs the supply good (me_ref's hvt-stack detector: bg rises at 1.45 to 1.47 V over
-       the three corners, above the comparator's lowest working supply at 0.65 V input,
+     - bg also needs the supply good (me_ref's hvt-stack detector: bg rises at 1.439 to 1.464 V over
+       the three corners (startup bench, extracted), above the comparator's lowest working supply at 0.65 V input,
        1.22 to 1.38 V).
      - ramp bench (project rows ``ramp_valid_supply``, ``ramp_output_high``), every corner: valid
-       rises at 1.479 / 1.498 / 1.636 V (tt / ss_cold / ff_hot), data at least 0.9946 of the supply
-       before it. Covered.
+       rises at 1.469 / 1.491 / 1.475 V (tt / ss_cold / ff_hot) in CI, data at least 0.9996 of the
+       supply before it. Covered at the corners; at the crossings bg's level falls to 1.343 V (fs,
+       85 C) and the ramp is not run there (signoff/pending ``crossings``).
    * - R5
      - Figures that pass on a dead circuit: ready_us against the run's own final value, a loop
        gain at the zero-current point, a window past the run's end.
@@ -74,13 +78,15 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - Preset only until bg; rel set only at a clock where the synchronised cmp is high
        (rtl/me_seq.sv).
      - recorded run ``make release_in_low`` (benches/release.sp: the whole macro at tt, the core
-       extracted, pd falling 26 us into a record of lows; ``release`` has no rows): @R6@. The
+       extracted, pd falling 26 us into a record of lows; ``release`` has no rows): not recorded yet: on this machine the run did not finish within its time-out
+       (40 minutes then, with eight other runs at once); the time-out is now 180 minutes. Open
+       (``release_in_low`` in signoff/pending). The
        sequencer's self-checking bench is not built (pending ``seq_tb``).
    * - R7
      - Power-down: latch nodes sink, the second stage floats mid-rail, the buffer draws uA.
      - risks pd_current
      - preset ties the latch and the second stage (me_comp MS1, MS3).
-     - power bench ``pd_current`` at tt: 0.59 nA. Covered.
+     - power bench ``pd_current`` at tt in CI: 0.666 nA. Covered.
    * - R8
      - CPU: about 85 MOSFETs under an 860 MHz carrier, a frame run of 14 to 20 minutes, nine of them.
      - risks CI time
@@ -90,23 +96,29 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - CI prints each bench run's wall time (.ci/signoff.sh); the README records them. Since the
        first circuit: xtrtol 7 in the carrier decks with the d_cosim sequencer, the extracted
        core's fingers merged (D9), the ramp's clock from 1.3 V and a stop once valid rises (D10):
-       @CPU@
+       the CI run on record (previous commit) took 30 minutes in all, with the frame at 0.8 V
+       16.5 to 17.4 minutes a run against 15, wake at 0.8 V about 6 against 5, power 11.5 to
+       12.7 against 8, ramp 5.4 to 6.4 against 5 (README). Open for those benches.
    * - R9
      - Budgets did not add up; a clocked flip-flop costs about 65 nA.
      - minor
      - Re-budgeted; the glue also holds the sequencer's clock until bg (D1).
-     - power bench ``active_current``: 1.71 uA at tt while counting. Covered.
+     - power bench ``active_current`` in CI: 2.824 uA at tt while counting, the detector's bias
+       counted (1.71 uA in the first circuit). Covered.
    * - R10
      - Stretch power-down at ff_hot: the flip-flops leak about 9 nA each at 85 C.
      - stretch only
      - The plan drops the hvt header (4.70 nA measured at ff_hot with the logic powered, first
        circuit); rel stays isolated by pd and bg in the glue (S3).
-     - stretch row ``pd_current_fast_hot``, printed in CI: @PDFF@.
+     - stretch row ``pd_current_fast_hot``, printed in CI: 5.66 nA at ff_hot (extracted core).
    * - R11
      - Ripple budget on env unreachable and harmless.
      - minor
      - Budget moved to avg (at most 1 mV at 0.8 V). With the threshold-tracking detector and the
-       drawn comparator as env's and avg's load: @RIPPLE@
+       drawn comparator as env's and avg's load: 1.13, 0.64 and 1.93 mV at tt, ss_cold and
+       ff_hot (envdet bench, extracted core), over the 1 mV budget at tt and ff_hot: env's carrier
+       ripple (18.5, 16.9 and 19.8 mV peak to peak at 0.8 V) reaches avg through the input pair's gate
+       capacitance and their common tail. Not a limit of the specification; open as a budget.
      - envdet bench (printed, not judged).
    * - R12
      - "Works from 250 mV" claimed with a detector that gives a few mV there.
@@ -123,7 +135,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        the same limits.
      - frame (0.4 and 0.8 V), comp, wake, power and ramp on the extracted core at every corner in
        CI (``layout`` key of me_core in signoff/muster_edge.toml; signoff notes the leaves still
-       simulated from schematics): @S1@
+       simulated from schematics): decode, pulse_width,
+       hysteresis, offset_sigma, hysteresis_margin met extracted (README). Covered.
    * - S2
      - ready_us accepted half the design current while the row asks for 10% of final; a reference
        that creeps or collapses passes.
@@ -140,7 +153,7 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - valid = rel AND bg AND NOT pd in the glue (me_clamp). The plan drops the switched logic
        supply (R10), so the header's case no longer arises.
      - wake bench (d_cosim sequencer) every corner, carrier off, 400 mV and 0.8 V, in CI:
-       wake_output_high @S3@. Covered.
+       wake_output_high 0.9981 to 0.9999. Covered.
    * - T1
      - Wake: the reference's start-up overshoot drives the detector's copy to 10 to 20 uA; env
        spikes, avg keeps part of it, and a latch let go with avg above env flips low; a flat
@@ -151,7 +164,11 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        preset until env and avg have settled.
      - wake bench (arm_env_avg_mv: env - avg when the latch is let go; cmp_count40_frac: cmp at
        count 40) at every corner with the carrier off, flat at 400 mV and at 0.8 V (CI rows
-       ``wake_time``, ``wake_time_carriers``, ``wake_output_high*``) and at the crossings: @T1@
+       ``wake_time``, ``wake_time_carriers``, ``wake_output_high*``) and at the crossings: at the
+       three corners, arm_env_avg_mv -3.52 to 0.02 mV and cmp_count40_frac at least 0.9999 (CI);
+       valid 17.15 to 18.36 us. At the 14 crossings with the carrier off: valid 17.15 to
+       18.76 us, every row met (doc/crossings.rst). Carrier flat at the crossings: not run
+       (signoff/pending ``crossings``). Covered at the corners.
    * - T2
      - The detector's copy on vbias more than doubles its load, pushing bg at ss_cold and the
        wake time toward 20 us.
@@ -160,15 +177,19 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        The drawn core first gave bg 3.39 us after pd at ss_cold (supply-good node's wire, see
        doc/failures.rst); mended in me_ref and its layout (D11).
      - startup bench with the core, the detector and a unit on vbias (CI ``ref_startup``); bg
-       1.43 us after pd at ss_cold (envdet bench, extracted core); wake at ss_cold in CI: @T2@
+       1.43 us after pd at ss_cold (envdet bench, extracted core); wake at ss_cold in CI: 18.356 us at 400 mV, 18.357 us with the carrier
+       off. Covered.
    * - T3
      - The exploration's 1 uA bias was ideal; the reference's copy gives less at ss_cold, and
        env's ceiling and step fall toward the 60 mV floor.
      - risks decode and pulse_width at ss_cold, 400 mV
-     - Bias a x6 copy of the reference's unit, sized at ss_cold on the real reference: @T3B@
+     - Bias a x6 copy of the reference's unit, sized at ss_cold on the real reference: ibias_ua 0.86 / 0.66 / 1.13 at tt / ss_cold / ff_hot;
+       env_max_mv at 0.8 V 436 / 355 / 522; the 400 mV step 80.0 / 77.6 / 79.6 mV (envdet bench,
+       extracted core)
      - envdet bench on me_ref's bias (the drawn core) at the three corners and the crossings,
        printing ibias_ua and env_max_mv (doc/crossings.rst); frame at ss_cold, 400 mV, in CI:
-       @T3F@
+       0 errors, pulse_width 0.0972 us (extracted core). Covered at the corners; the
+       crossings' envdet runs did not finish.
    * - T4
      - At 0.8 V the detector wants more DC than its bias: the rest would enter x through M1's
        drain junction from the substrate, next to the reference's nodes.
@@ -177,7 +198,9 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        diode from VDD), its current counted in the supply; env at most 0.65 V.
      - envdet bench at 0.8 V printing x_min_mv, path_ua, jx_na (M1's and Mc's junction current)
        and env800_mv at the three corners and the crossings (ff, 85 C, 1.6 V is ff_hot_1v6):
-       @T4@
+       x_min_mv -481 / -503 / -462, path_ua 1.82 / 1.16 / 2.87, jx_na 1.3 / 0.04 / 37,
+       env800_mv 436 / 355 / 522 at tt / ss_cold / ff_hot (envdet bench, extracted core). ff_hot_1v6 and the other crossings: not
+       run to the end (signoff/pending ``crossings``). Covered at the corners only.
    * - D1
      - Design change: the sequencer's clock was gated by pd alone, so its flip-flops were clocked
        (in reset) from the moment the supply rose, and the gate-level ramp run cost about 2 s of CPU
@@ -194,7 +217,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        at 10 mV (tt, extracted). Smaller loads raise offset sigma past its budget, more tail
        current breaks the current budget. Rise and fall delays match within about 20 ns, so
        widths suffer less than the delay.
-     - frame ``pulse_width`` in CI: @D2@
+     - frame ``pulse_width`` in CI: 0.3456 us worst (tt, 0.8 V), 14% under the
+       0.4 us limit, over the plan's 0.3 us budget.
    * - D3
      - Design change: the comparator's input is 0.25 pF, not 50 fF: env's and avg's time constants
        were 50% long.

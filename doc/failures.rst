@@ -249,3 +249,20 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        edge by less than 1 ns of a 400 ns period. The same wake run then ran clean (valid
        18.36 us); its deck run by hand with the two vvp files side by side: 1 ps printed the
        reversal at 12.55 us, 1 ns none, 49 s of CPU each.
+   * - Crossings and the R6 release run, not finished: envdet at 17 corners stopped after 56
+       minutes (about 40 minutes of CPU each, none done); wake at 400 mV and 0.8 V at the
+       crossings past 32 minutes; ``make release_in_low`` timed out at 40 minutes.
+     - envdet runs at reltol 1e-5 (its halving check) over 24 us of 860 MHz carrier, now with the
+       extracted core as its load; and this machine ran the same decks about four times slower
+       than CI's on this day (the carrier-off wake at tt: 40 s alone against 8.7 s in CI),
+       with thirteen runs on eight cores.
+     - None yet: the runs that finished are in doc/crossings.rst; the rest stands in
+       signoff/pending (``crossings``, ``release_in_low``). The macro's time-outs are doubled
+       (patience = 2) so that a slow day does not void a CI run.
+   * - me_comp: offset sigma 2.376 mV at tt over 30 samples (limit 2.5; 1.69 to 1.73 mV with the
+       core before me_ref's supply-good mend), hysteresis margin down to 4.96 mV (fresh-clone CI
+       run, extracted core).
+     - One sample, 18, has -9.07 mV of offset (-9.09 at ss_cold, -8.88 at ff_hot); the other 29
+       give about 1.75 mV. me_ref gained five devices since the earlier figure; whether the draws
+       moved with them, and which device carries sample 18's offset, is not traced yet.
+     - None yet: the row is met with 5% to spare; the plan's 1.5 mV budget is missed (README).

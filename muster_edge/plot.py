@@ -45,7 +45,7 @@ def frame(folder, out, amp):
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="center right", fontsize=7)
-    fig.suptitle(f"muster-edge frame at {amp * 1000:.0f} mV peak, schematic ({os.path.basename(os.path.normpath(folder))})", fontsize=9)
+    fig.suptitle(f"muster-edge frame at {amp * 1000:.0f} mV peak, core extracted, other blocks schematic ({os.path.basename(os.path.normpath(folder))})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
