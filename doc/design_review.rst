@@ -31,7 +31,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - Env step target 150 mV at every corner, shown first. The bare diode gave 15.3 mV at tt,
        0.83 mV at ss_cold, 67 mV at ff_hot (doc/failures.rst). The plan changed the detector to a
        threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: 80.0 / 77.6 / 79.6 mV at tt / ss_cold /
-       ff_hot (envdet bench, extracted core); the crossings' envdet runs did not finish.
+       ff_hot (envdet bench, extracted core); 74.5 to 81.8 mV at 6 of the 14 crossings, the
+       other 8 not finished (doc/crossings.rst).
      - envdet bench at the three corners and the crossings (doc/crossings.rst); frame
        ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: 0 errors in all six runs;
        pulse_width 0.3456 us worst (tt, 0.8 V), 0.0972 to 0.1632 us at 400 mV. Covered at the
@@ -78,9 +79,11 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - Preset only until bg; rel set only at a clock where the synchronised cmp is high
        (rtl/me_seq.sv).
      - recorded run ``make release_in_low`` (benches/release.sp: the whole macro at tt, the core
-       extracted, pd falling 26 us into a record of lows; ``release`` has no rows): not recorded yet: on this machine the run did not finish within its time-out
-       (40 minutes then, with eight other runs at once); the time-out is now 180 minutes. Open
-       (``release_in_low`` in signoff/pending). The
+       extracted, pd falling 26 us into a record of lows; ``release`` has no rows): count40_us 16.955, count40_in_low 1,
+       valid_us 17.355, valid_in_low 1 (valid rose inside a sent low too; why the synchronised
+       cmp read high there is not traced yet), first_low_us 1.813 against first_sent_us 2,
+       runt_lows 0, pw_error_us 0.1873. Covered for the runt low; the release inside a sent low
+       stays open. The
        sequencer's self-checking bench is not built (pending ``seq_tb``).
    * - R7
      - Power-down: latch nodes sink, the second stage floats mid-rail, the buffer draws uA.
@@ -188,8 +191,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        extracted core)
      - envdet bench on me_ref's bias (the drawn core) at the three corners and the crossings,
        printing ibias_ua and env_max_mv (doc/crossings.rst); frame at ss_cold, 400 mV, in CI:
-       0 errors, pulse_width 0.0972 us (extracted core). Covered at the corners; the
-       crossings' envdet runs did not finish.
+       0 errors, pulse_width 0.0972 us (extracted core). Covered at the corners; envdet
+       at 6 of the 14 crossings: ibias_ua 0.68 to 0.94, env_max_mv at most 551.
    * - T4
      - At 0.8 V the detector wants more DC than its bias: the rest would enter x through M1's
        drain junction from the substrate, next to the reference's nodes.
@@ -199,8 +202,9 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - envdet bench at 0.8 V printing x_min_mv, path_ua, jx_na (M1's and Mc's junction current)
        and env800_mv at the three corners and the crossings (ff, 85 C, 1.6 V is ff_hot_1v6):
        x_min_mv -481 / -503 / -462, path_ua 1.82 / 1.16 / 2.87, jx_na 1.3 / 0.04 / 37,
-       env800_mv 436 / 355 / 522 at tt / ss_cold / ff_hot (envdet bench, extracted core). ff_hot_1v6 and the other crossings: not
-       run to the end (signoff/pending ``crossings``). Covered at the corners only.
+       env800_mv 436 / 355 / 522 at tt / ss_cold / ff_hot (envdet bench, extracted core). At ff_hot_1v6 (ff, 85 C, 1.6 V): x_min_mv
+       -456, path_ua 2.57, jx_na 33.6, env800_mv 536; 6 of 14 crossings run (doc/crossings.rst).
+       Covered at the corners and those crossings.
    * - D1
      - Design change: the sequencer's clock was gated by pd alone, so its flip-flops were clocked
        (in reset) from the moment the supply rose, and the gate-level ramp run cost about 2 s of CPU

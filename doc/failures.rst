@@ -257,7 +257,8 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        than CI's on this day (the carrier-off wake at tt: 40 s alone against 8.7 s in CI),
        with thirteen runs on eight cores.
      - None yet: the runs that finished are in doc/crossings.rst; the rest stands in
-       signoff/pending (``crossings``, ``release_in_low``). The macro's time-outs are doubled
+       signoff/pending (``crossings``); the R6 run and part of the crossings ran later with the
+       machine otherwise idle. The macro's time-outs are doubled
        (patience = 2) so that a slow day does not void a CI run.
    * - me_comp: offset sigma 2.376 mV at tt over 30 samples (limit 2.5; 1.69 to 1.73 mV with the
        core before me_ref's supply-good mend), hysteresis margin down to 4.96 mV (fresh-clone CI

@@ -46,8 +46,9 @@ Every figure comes from one CI run of this design, `.ci/run` on a fresh clone wi
 "Extracted" means the extracted me_core (comparator and reference) with the detector, low-pass
 and glue from their schematics, as every macro bench runs; comp and core run the extracted core
 alone. Worst is the worst over the corners (tt, ss_cold, ff_hot) and amplitudes that a row
-names. `signoff run signoff/muster_edge.toml` ends SIGNOFF OPEN: every row below is met, and
-what fails is only what `signoff/pending` lists as not built (the model and the sequencer's bench
+names. `signoff run signoff/muster_edge.toml` ends SIGNOFF OPEN: every row below is met but the
+stretch row decode_250mv (printed, not judged), and what fails is only what `signoff/pending` lists
+as not built (the model and the sequencer's bench
 and flow); `signoff run signoff/me_core.toml` ends SIGNOFF PASS.
 
 | row | limit | worst figure (corner) | other corners | margin | source |
@@ -144,8 +145,9 @@ stays in `doc/failures.rst`.
 Less than 20% to spare, or missed: the ripple on avg at tt and ff_hot (1.13 and 1.93 mV against the plan's 1 mV
 budget, not a limit of the specification): env's carrier ripple reaches avg through the
 comparator's input-pair capacitance and common tail. The env time constant spreads 47 to 96 ns
-over the corners (R1 res_high_po and the diode's own resistance at the crest). At the crossings
-the detector's runs did not finish (signoff/pending, `crossings`).
+over the corners (R1 res_high_po and the diode's own resistance at the crest). At 6 of the 14
+crossings (doc/crossings.rst) the step is 74.5 to 81.8 mV (smallest at fs, -20 C, 1.6 V) and env
+at 0.8 V at most 551 mV (ff, passives high); the other 8 did not finish (signoff/pending, `crossings`).
 
 ## The core's layout
 
