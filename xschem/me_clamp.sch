@@ -8,8 +8,12 @@ T {me_clamp: always-on CMOS glue of muster-edge (hand-written xschem schematic),
 pdb = NOT pd (MP1/MN1); cmpb = NOT cmp (MP2/MN2)
 preset = NAND(pdb, bg, arm) = pd OR NOT bg OR NOT arm (MP3a-c, MN3a-c): the comparator's latch runs free once the
 sequencer sets arm (count 24, once the detector's bias and the low-pass have settled) and stays preset before
-data = NAND(cmpb, pdb, rel) = cmp OR pd OR NOT rel (MP4a-c, MN4a-c): high in power-down and until rel
-valid = NOT NAND(rel, bg, pdb) = rel AND bg AND NOT pd (MP5a-c, MN5a-c, then MP6/MN6)
+relq = rel AND NOT pd AND (cmp OR relq) (MP9a-d, MN9a-d, then MP10/MN10): the release latch. The sequencer sets rel
+at a clock where its synchronised cmp reads high, but that copy lags cmp by two to three clocks (0.8 to 1.2 us),
+so rel can still land inside a PIE low that began since; relq lets the release through only while cmp is high, or
+at cmp's next rise, so a release never cuts a low short (review R6). It falls with rel or pd.
+data = NAND(cmpb, pdb, relq) = cmp OR pd OR NOT relq (MP4a-c, MN4a-c): high in power-down and until the release
+valid = NOT NAND(relq, bg, pdb) = relq AND bg AND NOT pd (MP5a-c, MN5a-c, then MP6/MN6)
 gclk = NOT NAND(clk, pdb, bg) = clk AND NOT pd AND bg (MP7a-c, MN7a-c, then MP8/MN8): clk meets first this gate,
 whose output pd (or a low bg) holds high; its pdb nfet sits at the output end of the stack, so in power-down the
 running clock moves only the stack's inner nodes (to VSS) and the gate's own charge, nothing from VDD. With bg in
@@ -18,7 +22,7 @@ rel isolation: rel enters only gates with pdb in the nfet stack and a pdb pfet i
 sequencer still in reset, or a glitch on them in power-down, cannot pass current or move data and valid.
 Sizes: every nfet nfet_01v8 W=0.42 L=0.15 and every pfet pfet_01v8_hvt W=0.42 L=0.15, the minimum: the loads are
 a flip-flop's D pin and a few gates (a few fF, ns edges), and the high-Vt pfets are the off devices in power-down
-(pd, cmp, vb, gb high: the four inverters' pfets are the only single off devices), so leakage stays at pA.} -300 -1000 0 0 0.3 0.3 {}
+(pd, cmp, vb, gb, relqb high: the five inverters' pfets are the only single off devices), so leakage stays at pA.} -300 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -520 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -480 0 0 {name=p3 lab=cmp}
@@ -149,7 +153,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=lMP4cs sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 -500 0 0 {name=lMP4cg sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 1580 -500 0 0 {name=lMP4cg sig_type=std_logic lab=relq}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=lMP4cd sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=lMP4cb sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -380 0 0 {name=MN4a W=0.42 L=0.15 nf=1 mult=1
@@ -167,7 +171,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=lMN4bd sig_type=std_logic lab=n4a}
-C {devices/lab_pin.sym} 1180 -260 0 0 {name=lMN4bg sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 1180 -260 0 0 {name=lMN4bg sig_type=std_logic lab=relq}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=lMN4bs sig_type=std_logic lab=n4b}
 C {devices/lab_pin.sym} 1220 -260 0 1 {name=lMN4bb sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=MN4c W=0.42 L=0.15 nf=1 mult=1
@@ -186,7 +190,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -530 0 1 {name=lMP5as sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1880 -500 0 0 {name=lMP5ag sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 1880 -500 0 0 {name=lMP5ag sig_type=std_logic lab=relq}
 C {devices/lab_pin.sym} 1920 -470 0 1 {name=lMP5ad sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1920 -500 0 1 {name=lMP5ab sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -500 0 0 {name=MP5b W=0.42 L=0.15 nf=1 mult=1
@@ -222,7 +226,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -290 0 1 {name=lMN5bd sig_type=std_logic lab=n5a}
-C {devices/lab_pin.sym} 1880 -260 0 0 {name=lMN5bg sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 1880 -260 0 0 {name=lMN5bg sig_type=std_logic lab=relq}
 C {devices/lab_pin.sym} 1920 -230 0 1 {name=lMN5bs sig_type=std_logic lab=n5b}
 C {devices/lab_pin.sym} 1920 -260 0 1 {name=lMN5bb sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -140 0 0 {name=MN5c W=0.42 L=0.15 nf=1 mult=1
@@ -327,8 +331,102 @@ C {devices/lab_pin.sym} 3220 -410 0 1 {name=lMN8d sig_type=std_logic lab=gclk}
 C {devices/lab_pin.sym} 3180 -380 0 0 {name=lMN8g sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 3220 -350 0 1 {name=lMN8s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3220 -380 0 1 {name=lMN8b sig_type=std_logic lab=VSS}
-T {Cw1..Cw5: wire estimates (about 0.1 fF/um): pdb runs to four gates across the cell (30 um), cmpb, vb and gb are
-local (10 um); data runs to the macro's edge (30 um). preset, cmp, rel, gclk get theirs in the macro netlist.} 100 0 0 0 0.2 0.2 {}
+T {MP9a-d, MN9a-d: release latch OAI, relqb = NOT(pdb AND rel AND (cmp OR relq)), minimum (drives one inverter);
+MN9a (rel) at the output end, MN9b (pdb) below it, MN9c (cmp) and MN9d (relq) in parallel at VSS. pdb in both
+networks keeps rel isolated in power-down. MP10, MN10: its inverter to relq, minimum (the data and valid gates,
+about 20 um of wire).} 3600 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -500 0 0 {name=MP9a W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -530 0 1 {name=lMP9as sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3580 -500 0 0 {name=lMP9ag sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 3620 -470 0 1 {name=lMP9ad sig_type=std_logic lab=relqb}
+C {devices/lab_pin.sym} 3620 -500 0 1 {name=lMP9ab sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3800 -500 0 0 {name=MP9b W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -530 0 1 {name=lMP9bs sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3780 -500 0 0 {name=lMP9bg sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 3820 -470 0 1 {name=lMP9bd sig_type=std_logic lab=relqb}
+C {devices/lab_pin.sym} 3820 -500 0 1 {name=lMP9bb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -620 0 0 {name=MP9c W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -650 0 1 {name=lMP9cs sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3980 -620 0 0 {name=lMP9cg sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 4020 -590 0 1 {name=lMP9cd sig_type=std_logic lab=p9}
+C {devices/lab_pin.sym} 4020 -620 0 1 {name=lMP9cb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -500 0 0 {name=MP9d W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -530 0 1 {name=lMP9ds sig_type=std_logic lab=p9}
+C {devices/lab_pin.sym} 3980 -500 0 0 {name=lMP9dg sig_type=std_logic lab=relq}
+C {devices/lab_pin.sym} 4020 -470 0 1 {name=lMP9dd sig_type=std_logic lab=relqb}
+C {devices/lab_pin.sym} 4020 -500 0 1 {name=lMP9db sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -380 0 0 {name=MN9a W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -410 0 1 {name=lMN9ad sig_type=std_logic lab=relqb}
+C {devices/lab_pin.sym} 3580 -380 0 0 {name=lMN9ag sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 3620 -350 0 1 {name=lMN9as sig_type=std_logic lab=n9a}
+C {devices/lab_pin.sym} 3620 -380 0 1 {name=lMN9ab sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -260 0 0 {name=MN9b W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -290 0 1 {name=lMN9bd sig_type=std_logic lab=n9a}
+C {devices/lab_pin.sym} 3580 -260 0 0 {name=lMN9bg sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 3620 -230 0 1 {name=lMN9bs sig_type=std_logic lab=n9b}
+C {devices/lab_pin.sym} 3620 -260 0 1 {name=lMN9bb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -140 0 0 {name=MN9c W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -170 0 1 {name=lMN9cd sig_type=std_logic lab=n9b}
+C {devices/lab_pin.sym} 3780 -140 0 0 {name=lMN9cg sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 3820 -110 0 1 {name=lMN9cs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 -140 0 1 {name=lMN9cb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -140 0 0 {name=MN9d W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -170 0 1 {name=lMN9dd sig_type=std_logic lab=n9b}
+C {devices/lab_pin.sym} 3980 -140 0 0 {name=lMN9dg sig_type=std_logic lab=relq}
+C {devices/lab_pin.sym} 4020 -110 0 1 {name=lMN9ds sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4020 -140 0 1 {name=lMN9db sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 -500 0 0 {name=MP10 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -530 0 1 {name=lMP10s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 -500 0 0 {name=lMP10g sig_type=std_logic lab=relqb}
+C {devices/lab_pin.sym} 4220 -470 0 1 {name=lMP10d sig_type=std_logic lab=relq}
+C {devices/lab_pin.sym} 4220 -500 0 1 {name=lMP10b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -380 0 0 {name=MN10 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -410 0 1 {name=lMN10d sig_type=std_logic lab=relq}
+C {devices/lab_pin.sym} 4180 -380 0 0 {name=lMN10g sig_type=std_logic lab=relqb}
+C {devices/lab_pin.sym} 4220 -350 0 1 {name=lMN10s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4220 -380 0 1 {name=lMN10b sig_type=std_logic lab=VSS}
+T {Cw1..Cw6: wire estimates (about 0.1 fF/um): pdb runs to five gates across the cell (30 um), cmpb, vb and gb are
+local (10 um); data runs to the macro's edge (30 um); relq to the data and valid gates (20 um). preset, cmp, rel, gclk get theirs in the macro netlist.} 100 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 100 140 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 100 110 0 1 {name=lCw1p sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 100 170 0 1 {name=lCw1m sig_type=std_logic lab=VSS}
@@ -344,3 +442,6 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=lCw4m sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 660 140 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 660 110 0 1 {name=lCw5p sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 660 170 0 1 {name=lCw5m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 800 140 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 800 110 0 1 {name=lCw6p sig_type=std_logic lab=relq}
+C {devices/lab_pin.sym} 800 170 0 1 {name=lCw6m sig_type=std_logic lab=VSS}
