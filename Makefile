@@ -107,25 +107,36 @@ release_in_low: all
 	signoff sim signoff/muster_edge.toml release --corner tt
 
 # The crossings (outside CI, run once before the corners count as closed): each block's shortest
-# bench at the combinations that the ranges allow, and at the three corners for comparison; wake with
-# the carrier off, at 400 mV and at 0.8 V; the frame at 400 mV where a block's figure moves toward
-# its limit (fs_cold_1v6: the smallest 400 mV step of the detector, 75.7 mV; ff_pass_high: the
-# largest env at 0.8 V and the longest low-pass time constant). The figures go to doc/crossings.rst
-# (generated, with these commands).
+# bench at the combinations that the ranges allow, and at the three corners for comparison; the wake
+# with the carrier off at every crossing, and at 400 mV and 0.8 V where the wake is longest (sf at
+# 1.6 V, -20 and 85 C: 18.76 us with the carrier off) and where env and the low-pass's time constant
+# are largest (ff_pass_high); the frame at 400 mV where a block's figure moves toward its limit
+# (fs_cold_1v6: the smallest 400 mV step of the detector, 74.5 mV; ff_pass_high: the largest env at
+# 0.8 V and the longest low-pass time constant); and the comparator at its supply-good level (5 mV
+# above the startup bench's bg_vdd) at the four crossings where that level is under the project
+# row's 1.4 V. The figures go to doc/crossings.rst (generated, with these commands).
 CORNERS := tt,ss_cold,ff_hot
 CROSS := ff_hot_1v6,ss_hot_1v6,sf_cold_1v6,sf_cold_1v95,sf_hot_1v6,sf_hot_1v95,fs_cold_1v6,fs_cold_1v95,fs_hot_1v6,fs_hot_1v95,tt_pass_high,tt_pass_low,ss_pass_low,ff_pass_high
 FRAME_CROSS := fs_cold_1v6,ff_pass_high
+WAKE_CROSS := sf_cold_1v6,sf_hot_1v6,ff_pass_high
+COMP_BG := fs_hot_1v6:1.35 fs_cold_1v6:1.375 ff_pass_high:1.37 ff_hot_1v6:1.40
 X_BLOCKS := signoff sim crossings/macro.toml envdet comp startup refloop --corner $(CORNERS),$(CROSS) --samples 0 -j 8 --out build/crossings/blocks
 X_CORE := signoff sim crossings/core.toml core --corner $(CORNERS),$(CROSS) -j 8 --out build/crossings/core
-X_WAKE := signoff sim crossings/macro.toml wake --corner $(CROSS) --at amp=0,0.4,0.8 -j 8 --out build/crossings/wake
+X_WAKE := signoff sim crossings/macro.toml wake --corner $(CROSS) --at amp=0 -j 8 --out build/crossings/wake
+X_WAKE_RF := signoff sim crossings/macro.toml wake --corner $(WAKE_CROSS) --at amp=0.4,0.8 -j 6 --out build/crossings/wake_rf
 X_FRAME := signoff sim crossings/macro.toml frame --corner $(FRAME_CROSS) --at amp=0.4 -j 8 --out build/crossings/frame
+COMP_BG_RUN = signoff sim crossings/macro.toml comp --corner $$c --at vdd=$$v --samples 0 --out build/crossings/comp_bg_$$c
 crossings: all
 	-$(X_BLOCKS)
 	-$(X_CORE)
 	-$(X_WAKE)
+	-$(X_WAKE_RF)
 	-$(X_FRAME)
+	-for cv in $(COMP_BG); do c=$${cv%:*}; v=$${cv#*:}; $(COMP_BG_RUN); done
+	comp_bg=(); for cv in $(COMP_BG); do c=$${cv%:*}; v=$${cv#*:}; comp_bg+=("build/crossings/comp_bg_$$c=$(COMP_BG_RUN)"); done; \
 	$(PY) -m muster_edge.crossings doc/crossings.rst $(CORNERS),$(CROSS) "build/crossings/blocks=$(X_BLOCKS)" \
-	  "build/crossings/core=$(X_CORE)" "build/crossings/wake=$(X_WAKE)" "build/crossings/frame=$(X_FRAME)"
+	  "build/crossings/core=$(X_CORE)" "build/crossings/wake=$(X_WAKE)" "build/crossings/wake_rf=$(X_WAKE_RF)" \
+	  "build/crossings/frame=$(X_FRAME)" "$${comp_bg[@]}"
 
 check: all test
 	bash .ci/signoff.sh

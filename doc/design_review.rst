@@ -77,14 +77,19 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - Release during a PIE low: a latch let go inside a low shows a runt low.
      - minor
      - Preset only until bg; rel set only at a clock where the synchronised cmp is high
-       (rtl/me_seq.sv).
+       (rtl/me_seq.sv). The recorded run showed that this alone lets valid rise inside a low (the
+       synchronised copy lags cmp by two to three clocks), so the glue gained a release latch,
+       relq = rel AND NOT pd AND (cmp OR relq) (xschem/me_clamp.sch), which passes the release only
+       while cmp is high or at its next rise (doc/failures.rst).
      - recorded run ``make release_in_low`` (benches/release.sp: the whole macro at tt, the core
-       extracted, pd falling 26 us into a record of lows; ``release`` has no rows): count40_us 16.955, count40_in_low 1,
-       valid_us 17.355, valid_in_low 1 (valid rose inside a sent low too; why the synchronised
-       cmp read high there is not traced yet), first_low_us 1.813 against first_sent_us 2,
-       runt_lows 0, pw_error_us 0.1873. Covered for the runt low; the release inside a sent low
-       stays open. The
-       sequencer's self-checking bench is not built (pending ``seq_tb``).
+       extracted, pd falling 26 us into a record of lows; ``release`` has no rows). Before the
+       latch: count40_in_low 1, valid_us 17.355, valid_in_low 1, first_low_us 1.813 against
+       first_sent_us 2 (the low cut by 0.19 us). With it (commit 7091536): count40_us 16.955,
+       count40_in_low 1, valid_us 19.17, valid_in_low 0, first_low_us 2.1177 against
+       first_sent_us 2, runt_lows 0, pw_error_us 0.1185: the release waits for the end of
+       RTcal's low and the first low shown is whole. Covered by that run. The sequencer's
+       self-checking bench, with its case of cmp low at the terminal count, is not built
+       (pending ``seq_tb``).
    * - R7
      - Power-down: latch nodes sink, the second stage floats mid-rail, the buffer draws uA.
      - risks pd_current

@@ -267,3 +267,17 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        give about 1.75 mV. me_ref gained five devices since the earlier figure; whether the draws
        moved with them, and which device carries sample 18's offset, is not traced yet.
      - None yet: the row is met with 5% to spare; the plan's 1.5 mV budget is missed (README).
+   * - Review R6's recorded run (``make release_in_low``, tt, core extracted): valid rose 0.9 us
+       inside RTcal's sent low (valid_in_low 1), and data's first low after valid was 1.813 us
+       for a 2 us low.
+     - The sequencer sets rel at a clock where its synchronised cmp reads high, but that copy
+       lags cmp by the two-flop synchroniser and the registered release, two to three clocks
+       (0.8 to 1.2 us): count 40 fell 0.5 us into the low, before the synchronised copy had
+       seen cmp fall, so rel rose inside the low and cut it.
+     - The glue's data and valid gates take relq = rel AND NOT pd AND (cmp OR relq) in place of
+       rel (xschem/me_clamp.sch: an OAI and an inverter, minimum devices, pdb in both networks so
+       that rel stays isolated in power-down): the release passes only while cmp itself is high,
+       or at its next rise. The same run then gave valid_in_low 0, valid_us 19.17 (the end of
+       the low), first_low_us 2.1177 against 2, runt_lows 0, pw_error_us 0.1185. A release with
+       the carrier flat or off finds cmp high and passes at once.
+

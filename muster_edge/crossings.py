@@ -95,7 +95,7 @@ def main(argv):
              "crossings/core.toml add them as corners) and, for comparison, at the three corners; figures are from the",
              "extracted core and the schematics of the other blocks, as the benches run in CI. A comparator figure",
              "shows its three common modes (0.1, 0.65, 0.05 V), core's likewise; a wake or frame run named",
-             "CORNER_amp_A ran at carrier peak A.", ""]
+             "CORNER_amp_A ran at carrier peak A, a comp run named CORNER_vdd_V at supply V.", ""]
     try:
         for spec in argv[2:]:
             folder, command = spec.split("=", 1)

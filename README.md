@@ -8,7 +8,8 @@ onto a diode held near its threshold by a replica) gives the envelope, which a h
 comparator slices against its own delayed average, so it needs no fixed threshold; a
 beta-multiplier reference with start-up and a supply-good flag biases it, an always-on glue
 clamps the output, and a SystemVerilog sequencer lets the comparator's latch run at count 24 and
-releases the output at the first comparator-high clock after count 40.
+releases the output at the first comparator-high clock after count 40, through a latch in the glue
+that passes the release only while the comparator itself reads high, so it never cuts a PIE low.
 
 The comparator and the reference are drawn as one cell, `me_core` (Magic, `layout/me_core.tcl`),
 and every macro bench simulates its extracted netlist; the detector, low-pass and glue are
