@@ -112,7 +112,7 @@ release_in_low: all
 # 1.6 V, -20 and 85 C: 18.76 us with the carrier off) and where env and the low-pass's time constant
 # are largest (ff_pass_high); the frame at 400 mV where a block's figure moves toward its limit
 # (fs_cold_1v6: the smallest 400 mV step of the detector, 74.5 mV; ff_pass_high: the largest env at
-# 0.8 V and the longest low-pass time constant); and the comparator at its supply-good level (5 mV
+# 0.8 V and the longest low-pass time constant); and the comparator at its supply-good level (5 to 8 mV
 # above the startup bench's bg_vdd) at the four crossings where that level is under the project
 # row's 1.4 V. The figures go to doc/crossings.rst (generated, with these commands).
 CORNERS := tt,ss_cold,ff_hot

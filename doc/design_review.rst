@@ -31,12 +31,13 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - Env step target 150 mV at every corner, shown first. The bare diode gave 15.3 mV at tt,
        0.83 mV at ss_cold, 67 mV at ff_hot (doc/failures.rst). The plan changed the detector to a
        threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: 80.0 / 77.6 / 79.6 mV at tt / ss_cold /
-       ff_hot (envdet bench, extracted core); 74.5 to 81.8 mV at 6 of the 14 crossings, the
-       other 8 not finished (doc/crossings.rst).
+       ff_hot (envdet bench, extracted core); 74.5 to 82.1 mV at the 14 crossings
+       (doc/crossings.rst).
      - envdet bench at the three corners and the crossings (doc/crossings.rst); frame
        ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: 0 errors in all six runs;
-       pulse_width 0.3456 us worst (tt, 0.8 V), 0.0972 to 0.1632 us at 400 mV. Covered at the
-       three corners; the crossings' frames are not run (signoff/pending ``crossings``).
+       pulse_width 0.3456 us worst (tt, 0.8 V), 0.0972 to 0.1632 us at 400 mV. Frame at 400 mV
+       at the two crossings where a figure moves toward its limit (doc/crossings.rst): 0 errors,
+       pw_error_us 0.1767 (fs, -20 C, 1.6 V) and 0.2365 (ff, passives high). Covered.
    * - R2
      - ``pw_error_us`` undefined: a 10, 50 or 90% reference moves a width by 0.5 us; a width read at
        the flip-flop's Q is quantised by 0.4 us.
@@ -62,8 +63,11 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        1.22 to 1.38 V).
      - ramp bench (project rows ``ramp_valid_supply``, ``ramp_output_high``), every corner: valid
        rises at 1.469 / 1.491 / 1.475 V (tt / ss_cold / ff_hot) in CI, data at least 0.9996 of the
-       supply before it. Covered at the corners; at the crossings bg's level falls to 1.343 V (fs,
-       85 C) and the ramp is not run there (signoff/pending ``crossings``).
+       supply before it. Covered at the corners. At the crossings bg's level falls to 1.343 V (fs,
+       85 C), under the project row's 1.4 V; the ramp is not run there. The comp bench 5 to 8 mV
+       above the level at the four crossings where it is under 1.4 V gives 24.7 to 38.8 mV of
+       hysteresis at all three common modes (doc/crossings.rst): the level stays above the
+       comparator's lowest working supply.
    * - R5
      - Figures that pass on a dead circuit: ready_us against the run's own final value, a loop
        gain at the zero-current point, a window past the run's end.
@@ -175,8 +179,11 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        ``wake_time``, ``wake_time_carriers``, ``wake_output_high*``) and at the crossings: at the
        three corners, arm_env_avg_mv -3.52 to 0.02 mV and cmp_count40_frac at least 0.9999 (CI);
        valid 17.15 to 18.36 us. At the 14 crossings with the carrier off: valid 17.15 to
-       18.76 us, every row met (doc/crossings.rst). Carrier flat at the crossings: not run
-       (signoff/pending ``crossings``). Covered at the corners.
+       18.76 us, every row met (doc/crossings.rst). Carrier flat at 400 mV and 0.8 V at the
+       crossings where the wake is longest (sf, -20 and 85 C, 1.6 V) and where env and the
+       low-pass are largest (ff, passives high): valid 17.15 to 18.76 us, data_min_frac at least
+       0.9988, arm_env_avg_mv -1.63 to 4.61, cmp_count40_frac at least 0.9999
+       (doc/crossings.rst). Covered at the corners and those crossings.
    * - T2
      - The detector's copy on vbias more than doubles its load, pushing bg at ss_cold and the
        wake time toward 20 us.
@@ -196,8 +203,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        extracted core)
      - envdet bench on me_ref's bias (the drawn core) at the three corners and the crossings,
        printing ibias_ua and env_max_mv (doc/crossings.rst); frame at ss_cold, 400 mV, in CI:
-       0 errors, pulse_width 0.0972 us (extracted core). Covered at the corners; envdet
-       at 6 of the 14 crossings: ibias_ua 0.68 to 0.94, env_max_mv at most 551.
+       0 errors, pulse_width 0.0972 us (extracted core). envdet at the 14 crossings:
+       ibias_ua 0.68 to 1.04, env_max_mv at most 551. Covered.
    * - T4
      - At 0.8 V the detector wants more DC than its bias: the rest would enter x through M1's
        drain junction from the substrate, next to the reference's nodes.
@@ -208,8 +215,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        and env800_mv at the three corners and the crossings (ff, 85 C, 1.6 V is ff_hot_1v6):
        x_min_mv -481 / -503 / -462, path_ua 1.82 / 1.16 / 2.87, jx_na 1.3 / 0.04 / 37,
        env800_mv 436 / 355 / 522 at tt / ss_cold / ff_hot (envdet bench, extracted core). At ff_hot_1v6 (ff, 85 C, 1.6 V): x_min_mv
-       -456, path_ua 2.57, jx_na 33.6, env800_mv 536; 6 of 14 crossings run (doc/crossings.rst).
-       Covered at the corners and those crossings.
+       -456, path_ua 2.57, jx_na 33.6, env800_mv 536; at the 14 crossings x_min_mv -451 to
+       -512, path_ua 1.17 to 2.73, env800_mv at most 551 (doc/crossings.rst). Covered.
    * - D1
      - Design change: the sequencer's clock was gated by pd alone, so its flip-flops were clocked
        (in reset) from the moment the supply rose, and the gate-level ramp run cost about 2 s of CPU

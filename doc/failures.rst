@@ -256,10 +256,12 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        extracted core as its load; and this machine ran the same decks about four times slower
        than CI's on this day (the carrier-off wake at tt: 40 s alone against 8.7 s in CI),
        with thirteen runs on eight cores.
-     - None yet: the runs that finished are in doc/crossings.rst; the rest stands in
-       signoff/pending (``crossings``); the R6 run and part of the crossings ran later with the
-       machine otherwise idle. The macro's time-outs are doubled
-       (patience = 2) so that a slow day does not void a CI run.
+     - The runs were made again, to the end: envdet at the last 8 crossings, six at once (about
+       28 to 40 minutes of CPU each, read off ps), beside the R6 run (52 minutes of CPU), the
+       frame at two crossings (65 minutes of CPU each) and a fresh clone's ``make frame``, 11 to
+       16 runs on eight cores. All are in doc/crossings.rst and doc/design_review.rst. The macro's time-outs are doubled
+       (patience = 2) so that a slow day does not void a CI run; two wake runs at 0.8 V that
+       shared the machine with sixteen others still timed out at 80 minutes and were run again.
    * - me_comp: offset sigma 2.376 mV at tt over 30 samples (limit 2.5; 1.69 to 1.73 mV with the
        core before me_ref's supply-good mend), hysteresis margin down to 4.96 mV (fresh-clone CI
        run, extracted core).
