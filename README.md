@@ -43,7 +43,8 @@ from the schematic or the extracted core.
 ## Results
 
 Every figure comes from one CI run of this design, `.ci/run` on a fresh clone with an empty HOME
-(commit b7fefd4; `make check`: the tests, then `signoff run` of both configurations; exit 0).
+(commit 9af9ec6, with ../shared beside it for the lock check; `make check`: the tests, then `signoff run`
+of both configurations; exit 0; 6575 s).
 "Extracted" means the extracted me_core (comparator and reference) with the detector, low-pass
 and glue from their schematics, as every macro bench runs; comp and core run the extracted core
 alone. Worst is the worst over the corners (tt, ss_cold, ff_hot) and amplitudes that a row
@@ -56,27 +57,27 @@ and flow); `signoff run signoff/me_core.toml` ends SIGNOFF PASS.
 |---|---|---|---|---|---|
 | decode_typical | 0 symbol errors at 400 mV, tt | 0 | | met | extracted |
 | decode | 0 errors at 400 mV and 0.8 V, every corner | 0 (all six runs) | | met | extracted |
-| pulse_width | at most 0.4 us | **0.3456 us** (tt, 0.8 V) | ff_hot 0.3352, ss_cold 0.3034 at 0.8 V; 0.1318 / 0.0972 / 0.1632 at 400 mV (tt / ss_cold / ff_hot) | **14%**; the plan's 0.3 us budget missed at 0.8 V | extracted |
-| decode_250mv (stretch) | 0 errors at 250 mV | 7 (tt, ff_hot), 6 (ss_cold) | | unmet, printed | extracted |
-| hysteresis | 20 to 50 mV | 28.97 mV (ss_cold) | up to 37.04 (ff_hot); three common modes 0.1, 0.65, 0.05 V | 45% over the floor | extracted |
-| offset_sigma | at most 2.5 mV, 30 samples at tt | **2.376 mV** | sample 18 alone gives -9.07 mV (also -9.09 at ss_cold, -8.88 at ff_hot); the other 29 about 1.75 mV | **5%**; the plan's 1.5 mV budget missed | extracted |
+| pulse_width | at most 0.4 us | **0.343 us** (tt, 0.8 V) | ff_hot 0.3344, ss_cold 0.3001 at 0.8 V; 0.1319 / 0.0956 / 0.1634 at 400 mV (tt / ss_cold / ff_hot) | **14%**; the plan's 0.3 us budget missed at 0.8 V | extracted |
+| decode_250mv (stretch) | 0 errors at 250 mV | 7 (tt, ff_hot), 6 (ss_cold: its post found a decoded low still running at the run's end, so the row has no value there) | | unmet, printed | extracted |
+| hysteresis | 20 to 50 mV | 28.92 mV (ss_cold) | up to 37.11 (ff_hot); three common modes 0.1, 0.65, 0.05 V | 45% over the floor | extracted |
+| offset_sigma | at most 2.5 mV, 30 samples at tt | **2.369 mV** | sample 18 alone carries most of it (-9.01 mV at tt, -9.09 at ss_cold, -8.87 at ff_hot); the next largest -4.01 mV | **5%**; the plan's 1.5 mV budget missed | extracted |
 | hysteresis_margin | at least 0 in every sample | 4.96 mV (ss_cold, sample 18) | 270 values, 4.96 to 19.06 | met | extracted |
 | wake_time | at most 20 us, 400 mV | 18.356 us (ss_cold) | tt 17.556, ff_hot 17.154 | 8% | extracted |
 | wake_time_carriers (project, T1) | at most 20 us, carrier off and 0.8 V | 18.357 us (ss_cold, off) | 17.154 to 18.357 | 8% | extracted |
-| wake_output_high | at least 0.9 of the supply | 0.9994 (ff_hot) | 0.9997 tt, 0.9998 ss_cold | met | extracted |
-| wake_output_high_carriers (project, T1) | at least 0.9 | 0.9981 (ff_hot, off) | | met | extracted |
+| wake_output_high | at least 0.9 of the supply | 0.9994 (ss_cold) | 0.9996 tt, 0.9997 ff_hot | met | extracted |
+| wake_output_high_carriers (project, T1) | at least 0.9 | 0.998 (ff_hot, off) | 0.9993 to 0.9998 | met | extracted |
 | active_current | at most 4 uA, tt | 2.824 uA (counting; 2.348 after valid; the detector's bias counted) | ff_hot 3.725 (not judged) | 29% | extracted |
-| pd_current | at most 10 nA, tt | 0.666 nA | | met | extracted |
-| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot | 5.66 nA | | met, printed | extracted |
+| pd_current | at most 10 nA, tt | 0.672 nA | | met | extracted |
+| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot | 5.69 nA | | met, printed | extracted |
 | ref_startup | at most 20 us after the ramp | 0 us (bg and the current settle before the ramp ends) | final 142 / 110 / 188 nA at tt / ss_cold / ff_hot; supply-good level 1.439 / 1.464 / 1.443 V | met | extracted |
 | ref_stability | loop gain at most -3 dB | -9.364 dB (ss_cold) | tt -9.541, ff_hot -9.652 | met | extracted |
-| ramp_valid_supply (project, R4) | valid above 1.4 V of supply | 1.469 V (tt) | ss_cold 1.491, ff_hot 1.475 | 5% | extracted |
-| ramp_output_high (project, R4) | data at least 0.9 of the supply before valid | 0.9996 (tt) | 0.9998 ss_cold, ff_hot | met | extracted |
+| ramp_valid_supply (project, R4) | valid above 1.4 V of supply | 1.469 V (tt) | ss_cold 1.492, ff_hot 1.475 | 5% | extracted |
+| ramp_output_high (project, R4) | data at least 0.9 of the supply before valid | 0.9995 (all three) | | met | extracted |
 | core_hysteresis (me_core) | 20 to 50 mV | 28.97 mV (ss_cold) | up to 37.04 | met | extracted |
 | model_agreement, model_frame | model within 0.1 us; 0 errors | not built | | pending | |
 | seq_bench, seq_reset, seq_* slack and routing | | not built | | pending | |
 
-Rows with less than 20% to spare: pulse_width (0.3456 of 0.4 us at 0.8 V: falls are caught
+Rows with less than 20% to spare: pulse_width (0.343 of 0.4 us at 0.8 V: falls are caught
 early and rises late, as avg lags env by 0.92 us and env's response to the carrier's amplitude
 is curved), offset_sigma (one sample of 30 carries most of it; not yet traced to its device),
 wake_time (18.36 of 20 us at ss_cold: 16.8 us of the sequencer's count is fixed by the plan's
@@ -88,8 +89,9 @@ the four crossings where it is under 1.4 V the comp bench, run 5 to 8 mV above t
 24.7 to 38.8 mV of hysteresis at the 0.1, 0.65 and 0.05 V common modes (doc/crossings.rst), so
 the comparator works there.
 
-The frame at typical, 0.8 V peak and 400 mV peak (generated by `muster_edge/plot.py` from the fresh
-clone's `make frame` runs, the core extracted; `make frame` makes the same plots in build/frame):
+The frame at typical, 0.8 V peak and 400 mV peak (generated by `muster_edge/plot.py` from a fresh
+clone's `make frame` runs, commit 7091536, the core extracted: 0 errors, pw_error_us 0.1319 at
+400 mV and 0.3430 at 0.8 V; `make frame` makes the same plots in build/frame):
 
 ![frame at 0.8 V, tt](doc/frame_tt_0.8.png)
 ![frame at 400 mV, tt](doc/frame_tt_0.4.png)
@@ -173,24 +175,25 @@ clone's CI run named under Results).
 ## CPU time
 
 Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`), from two
-CI runs: the CI run on record for the previous commit (b102368: the same benches, with the
-reference before its supply-good mend; 8 runs at once on 8 cores; whole CI 1807 s, with the ss_cold
-frames and one wake voided by the time reversal since mended), and this design's run on a fresh
-clone on this machine (commit b7fefd4; 8 runs at once, with two `make frame` runs and one envdet
-run beside it for its first hour; whole CI 6534 s). This machine ran the same decks about four times
-slower than the CI machine that day (the carrier-off wake at tt: 8.7 s there, 20 s here), so the
-45-minute CI budget is judged on the CI run on record; here CI took 109 minutes.
+CI runs: the CI run on record for an earlier commit (b102368: the same benches, with the
+reference before its supply-good mend and the glue before its release latch; 8 runs at once on 8
+cores; whole CI 1807 s, with the ss_cold frames and one wake voided by the time reversal since
+mended), and this design's run on a fresh clone on this machine (commit 9af9ec6; 8 runs at once,
+with up to eight more runs beside it for its first hour: the crossings' frames, detector and wake
+runs and another clone's `make frame`; whole CI 6575 s). This machine ran the same decks about four
+times slower than the CI machine (the carrier-off wake at tt: 8.7 s there, 25.6 s here), so the
+45-minute CI bound is met only in the CI run on record; here CI took 110 minutes.
 
-| bench | budget a run | CI on record (b102368) | this run, this machine (b7fefd4) |
+| bench | budget a run | CI on record (b102368) | this run, this machine (9af9ec6) |
 |---|---|---|---|
-| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 14.3 / 17.1 / 14.0 min | 63.8 / 72.4 / 61.0 min |
-| frame at ss_cold | 15 min | 13.8 / 16.5 / 13.2 min (voided) | 62.1 / 73.2 / 61.4 min |
-| frame at ff_hot | 15 min | not in the part of the log on record / 17.4 / not on record | 65.6 / 73.1 / 38.6 min |
-| wake 400 mV / 0.8 V / carrier off | 5 min | 4.4 to 4.7 / 6.0 to 6.3 / 0.14 to 0.17 min | 16.4 to 18.3 / 14.6 to 16.7 / 0.3 to 0.5 min |
-| power | 8 min | 11.5 / 12.7 min (tt / ff_hot) | 36.9 / 35.6 min |
-| ramp | 5 min | 5.4 / 6.4 / 6.3 min | 17.5 / 22.7 / 14.8 min |
-| comp (31 runs each with mismatch) | 20 s | not in the part of the log on record | 8 to 23 s |
-| startup, refloop, core | 1 min, 10 s, - | under 3 s | under 8 s |
+| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 14.3 / 17.1 / 14.0 min | 66.3 / 71.6 / 59.5 min |
+| frame at ss_cold | 15 min | 13.8 / 16.5 / 13.2 min (voided) | 60.9 / 71.8 / 62.3 min |
+| frame at ff_hot | 15 min | not in the part of the log on record / 17.4 / not on record | 64.9 / 73.5 / 45.8 min |
+| wake 400 mV / 0.8 V / carrier off | 5 min | 4.4 to 4.7 / 6.0 to 6.3 / 0.14 to 0.17 min | 12.9 to 15.4 / 17.2 to 20.6 / 0.4 to 0.7 min |
+| power | 8 min | 11.5 / 12.7 min (tt / ff_hot) | 36.2 / 35.7 min |
+| ramp | 5 min | 5.4 / 6.4 / 6.3 min | 16.7 / 21.5 / 17.3 min |
+| comp (31 runs each with mismatch) | 20 s | not in the part of the log on record | 8.7 to 21.9 s |
+| startup, refloop, core | 1 min, 10 s, - | under 3 s | under 6 s; core 10 s |
 
 Over their budgets in the CI run on record: the frame at 0.8 V (16.5 to 17.4 minutes against 15, the plan's CPU budget),
 wake at 0.8 V (about 6 against 5), power (11.5 to 12.7 against 8) and ramp (5.4 to 6.4 against 5).
