@@ -282,4 +282,15 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        or at its next rise. The same run then gave valid_in_low 0, valid_us 19.17 (the end of
        the low), first_low_us 2.1177 against 2, runt_lows 0, pw_error_us 0.1185. A release with
        the carrier flat or off finds cmp high and passes at once.
+   * - CPU: on this machine the fresh clone's CI run of 9af9ec6 took 6575 s against the 45-minute
+       bound, and each frame run 45.8 to 73.5 minutes against its 15 (README, CPU time).
+     - Measured by hand on that run's frame deck at tt, 400 mV, cut to end at 26 us (5 us of
+       carrier after the wake): the carrier-free wake to 21 us took 5186 time points and 27 s;
+       the 5 us of carrier about 44,700 time points for about 4,300 carrier cycles (10 a cycle,
+       28% of all points rejected), 3.3 Newton iterations a point and about 200 s, three
+       quarters of it in device evaluation ("Transient load time"). A frame carries about 80 us
+       of carrier, so about 55 minutes go to it on this machine.
+     - None yet. Tried on the same cut deck: Gear integration (method=gear) took 30% longer
+       (292 s against 223 s of analysis); device bypass (bypass=1) took 26% less (166 s, the
+       same time points), not yet compared with the full run's figures and not adopted.
 
