@@ -132,8 +132,8 @@ crossings: all
 	-$(X_WAKE)
 	-$(X_WAKE_RF)
 	-$(X_FRAME)
-	-for cv in $(COMP_BG); do c=$${cv%:*}; v=$${cv#*:}; $(COMP_BG_RUN); done
-	comp_bg=(); for cv in $(COMP_BG); do c=$${cv%:*}; v=$${cv#*:}; comp_bg+=("build/crossings/comp_bg_$$c=$(COMP_BG_RUN)"); done; \
+	comp_bg=(); for cv in $(COMP_BG); do c=$${cv%:*}; v=$${cv#*:}; $(COMP_BG_RUN) || true; \
+	  comp_bg+=("build/crossings/comp_bg_$$c=$(COMP_BG_RUN)"); done; \
 	$(PY) -m muster_edge.crossings doc/crossings.rst $(CORNERS),$(CROSS) "build/crossings/blocks=$(X_BLOCKS)" \
 	  "build/crossings/core=$(X_CORE)" "build/crossings/wake=$(X_WAKE)" "build/crossings/wake_rf=$(X_WAKE_RF)" \
 	  "build/crossings/frame=$(X_FRAME)" "$${comp_bg[@]}"

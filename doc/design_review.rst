@@ -179,8 +179,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        ``wake_time``, ``wake_time_carriers``, ``wake_output_high*``) and at the crossings: at the
        three corners, arm_env_avg_mv -8.89 to 1.25 mV and cmp_count40_frac at least 0.9999 (CI run
        of 9af9ec6). The -8.89 mV (ss_cold, 0.8 V) is an instant's value: read off that run's raw
-       file, env - avg swings -18.4 to +16.6 mV over each carrier cycle there, and its mean over
-       the microsecond around arm's rise is -0.14 mV;
+       file, env - avg swings between -18.4 and +16.6 mV at the carrier's rate within the
+       microsecond around arm's rise, and its mean over that microsecond is -0.14 mV;
        valid 17.15 to 18.36 us. At the 14 crossings with the carrier off: valid 17.15 to
        18.76 us, every row met (doc/crossings.rst). Carrier flat at 400 mV and 0.8 V at the
        crossings where the wake is longest (sf, -20 and 85 C, 1.6 V) and where env and the
