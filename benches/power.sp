@@ -13,13 +13,21 @@ vmod mod 0 pwl(0 0 31u 0 31.625u 1 32.6875u 1 33.3125u 0.2 34.6875u 0.2 35.3125u
 vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 9.9975u {vdd} 10.0025u 0)
 * Time step: truncation-error control at trtol = 1 and capped at 20 ns for the logic's edges, as in
-* ramp.sp (bg's rise gates the clock on and releases the gate-level counter's reset at once).
+* ramp.sp (bg's rise gates the clock on and releases the gate-level counter's reset at once), up to
+* 30.5 us: past valid at every corner and crossing run (valid 17.2 to 18.8 us after pd, so by 28.8
+* us) and before the carrier. From there ngspice's analog default trtol = 7 carries the 5.5 us of
+* carrier (env within 1 mV of a fine-step run at 400 mV, doc/failures.rst): by then rel is set and
+* the sequencer has stopped its own clock (rtl/me_seq.sv).
 .option trtol=1
 .tran 0.1n 36.5u 0 20n
 .save v(pd) v(valid) v(vdd) i(vdd)
 .control
 set num_threads=1
+stop when time > 30.5u
 run
+option trtol=7
+delete all
+resume
 write power.raw v(pd) v(valid) v(vdd) i(vdd)
 .endc
 .end

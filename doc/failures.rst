@@ -283,14 +283,35 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        the low), first_low_us 2.1177 against 2, runt_lows 0, pw_error_us 0.1185. A release with
        the carrier flat or off finds cmp high and passes at once.
    * - CPU: on this machine the fresh clone's CI run of 9af9ec6 took 6575 s against the 45-minute
-       bound, and each frame run 45.8 to 73.5 minutes against its 15 (README, CPU time).
+       bound, and each frame run 45.8 to 73.5 minutes against its 15 (README, CPU time); the CI
+       run of c15ccac did not end within its 7200 s.
      - Measured by hand on that run's frame deck at tt, 400 mV, cut to end at 26 us (5 us of
        carrier after the wake): the carrier-free wake to 21 us took 5186 time points and 27 s;
        the 5 us of carrier about 44,700 time points for about 4,300 carrier cycles (10 a cycle,
        28% of all points rejected), 3.3 Newton iterations a point and about 200 s, three
        quarters of it in device evaluation ("Transient load time"). A frame carries about 80 us
        of carrier, so about 55 minutes go to it on this machine.
-     - None yet. Tried on the same cut deck: Gear integration (method=gear) took 30% longer
-       (292 s against 223 s of analysis); device bypass (bypass=1) took 26% less (166 s, the
-       same time points), not yet compared with the full run's figures and not adopted.
+     - Frame and wake decks: with a carrier, the step is fixed by the cap of ``.tran``, T/6 at
+       400 mV and under and T/12 at 0.8 V (T the carrier's period), with truncation-error control
+       held loose (trtol and xtrtol 30); the power deck goes from trtol 1 to 7 at 30.5 us, after
+       valid and before its carrier (``stop``, ``option``, ``resume``). Chosen on a cut deck: the
+       frame deck at tt with the carrier flat from the start, pd falling at 1 us, run to 4 us; env
+       compared over 2 to 4 us (0.2 us running means) with a run capped at T/39 at trtol 1, and
+       Newton iterations counted. At 400 mV: ngspice's control at trtol 7 (the deck before) 0.76
+       mV off, 124,000 iterations; T/6 0.65 mV, 74,000; T/12 0.06 mV; T/8 0.63, T/7 1.45, T/5
+       7.0 and T/4 2.5 mV. At 0.8 V: trtol 7 11.9 mV off (env's mean 7.7 mV low), 157,000; T/12
+       0.56 mV, 143,000; T/10 1.55, T/9 0.12, T/8 18.6 and T/6 23.8 mV; truncation-error control
+       alone at trtol 2, 3 and 4 took 253,000, 217,000 and 198,000 iterations. Halving checks:
+       T/6 against T/12 at 250 mV, tt, 0.65 mV; at 400 mV, ss_cold, 0.76 mV over 6 to 8 us (1.9
+       mV over 2 to 4 us, while the bias starts); T/12 against T/24 at 0.8 V, ss_cold, 0.69 mV.
+       The error does not fall steadily with the step (T/5 and T/8 are far off at 400 mV and 0.8
+       V): the clock's timing marks fall every 172 carrier periods, so the samples keep one phase
+       of the carrier all run long, and only the steps checked by halving are used. Device bypass
+       (bypass=1) moved env by 8.4 mV at 400 mV (12.1 mV running means): not adopted.
+       Full frames with the new decks (``signoff sim signoff/muster_edge.toml frame --corner
+       tt|ss_cold --at amp=0.4,0.8``, core extracted, four runs at once with up to five short
+       runs beside them): 400 mV at tt 0 errors, pw_error_us 0.1382 (0.1319 before), 2627 s;
+       at ss_cold 0 errors, 0.1009 (0.0956), 2444 s. Power at tt (``signoff sim ... power
+       --corner tt``): counting_ua 2.8243, after_valid_ua 2.3480, pd_na 0.6719, as before, 1561 s
+       against 2217 s in the CI run.
 
