@@ -3,7 +3,7 @@ frame: muster_edge decodes the standard PIE frame (delimiter, data-0, RTcal, 0 1
 * falls at 1 us), the carrier comes on at 21 us and the delimiter follows 8 us later (Tari 6.25 us,
 * 80% depth, PW 2.0 us, 0.5 us edges; build/stim/frame.inc is written by muster_edge/pie.py).
 * Prints rf_peak_mv here; the post prints symbol_errors, pw_error_us and the misses.
-.param amp=0.4 tclk=0.15u
+.param amp=0.4 tclk=0.16u
 .include ../spice/muster_edge.spice
 .include ../spice/me_seq_cosim.spice
 .include ../benches/macro_fixture.inc

@@ -12,9 +12,14 @@ rs   gen rf 50
 crf  rf 0 0.5p
 * The 2.5 MHz clock and pd through 1 kohm with 5 ns edges. The clock is the tag's logic on the
 * macro's supply: its level follows v(vdd) (a unit pulse times the supply, so a ramped supply gets a
-* clock of its own level), and it starts at tclk, which each deck sets on the 0.15 us + k 0.4 us grid
-* (edges at 0.15 us + k 0.2 us, never on a corner of an envelope record, whose corners lie on a
-* 62.5 ns grid): 0.15 us where the supply is fixed.
+* clock of its own level), and it starts at tclk, which each deck sets: 0.15 us where the supply is
+* fixed, on the 0.15 us + k 0.4 us grid in the ramp deck, and 0.16 us in the frame deck. Edges at
+* 0.15 us + k 0.2 us fall on the 62.5 ns grid of a PIE record's corners once a microsecond (0.75 us
+* + k 1 us), and the frame record has corners there at 90.75 and 92.75 us: with the frame's fixed
+* step at 0.8 V, ngspice's step collapsed at 92.75 us (tt and ss_cold, doc/failures.rst). From 0.16
+* us, every clock and mark corner lies at least 10 ns from every corner of the frame record. The
+* release record also has corners on clock corners (42.75 and 44.75 us); its deck keeps ngspice's
+* own step control.
 vclku clku 0 pulse(0 1 {tclk} 5n 5n 195n 400n)
 bclk clksrc 0 v = v(vdd) * v(clku)
 rclk clksrc clk 1k

@@ -113,6 +113,16 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
    * - frame bench: "Timestep too small" at 97 us (0.8 V, tt).
      - A clock edge and a corner of the envelope's PWL fell on the same instant.
      - The bench clock's edges moved to 0.15 us + k 0.2 us, off the record's 62.5 ns grid.
+   * - frame bench with the fixed step at 0.8 V: "Timestep too small" at 92.75 us, trouble with
+       node bclk#branch, at tt and ss_cold (``signoff sim signoff/muster_edge.toml frame --corner
+       tt|ss_cold --at amp=0.4,0.8``; the 400 mV runs ended).
+     - The mend above did not hold: clock edges at 0.15 us + k 0.2 us fall on the record's 62.5
+       ns grid once a microsecond (0.75 us + k 1 us), and the frame record has corners on clock
+       corners at 90.75 and 92.75 us. ngspice's own step control had passed them; the fixed step
+       did not at the second one.
+     - The frame deck's clock starts at 0.16 us: every clock and mark corner then lies at least
+       10 ns from every corner of build/stim/frame.inc (computed from the file; 0 ns at 0.15 us).
+       The fixture's comment, which said the edges never met a corner, now says where they do.
    * - Benches over their CPU budget (CI run, 8 runs at once on 8 cores): a frame run 19 to 29
        minutes against 15, wake 7 against 5, ramp 19 against 5 (the ramp's cost is the gate-level
        sequencer and the load flip-flop clocked for 1 ms of supply ramp).
