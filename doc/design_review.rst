@@ -35,7 +35,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        (doc/crossings.rst).
      - envdet bench at the three corners and the crossings (doc/crossings.rst); frame
        ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: 0 errors in all six runs;
-       pulse_width 0.343 us worst (tt, 0.8 V), 0.0956 to 0.1634 us at 400 mV. Frame at 400 mV
+       pulse_width 0.348 us worst (tt, 0.8 V), 0.0915 to 0.1739 us at 400 mV (CI run of 3ee8949,
+       the frame deck's fixed step). Frame at 400 mV
        at the two crossings where a figure moves toward its limit (doc/crossings.rst): 0 errors,
        pw_error_us 0.1767 (fs, -20 C, 1.6 V) and 0.2365 (ff, passives high). Covered.
    * - R2
@@ -178,7 +179,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        count 40) at every corner with the carrier off, flat at 400 mV and at 0.8 V (CI rows
        ``wake_time``, ``wake_time_carriers``, ``wake_output_high*``) and at the crossings: at the
        three corners, arm_env_avg_mv -8.89 to 1.25 mV and cmp_count40_frac at least 0.9999 (CI run
-       of 9af9ec6). The -8.89 mV (ss_cold, 0.8 V) is an instant's value: read off that run's raw
+       of 9af9ec6; in the CI run of 3ee8949, with the wake deck's fixed step, -6.82 to 1.02 mV and
+       at least 0.9998). The -8.89 mV (ss_cold, 0.8 V) is an instant's value: read off that run's raw
        file, env - avg swings between -18.4 and +16.6 mV at the carrier's rate within the
        microsecond around arm's rise, and its mean over that microsecond is -0.14 mV;
        valid 17.15 to 18.36 us. At the 14 crossings with the carrier off: valid 17.15 to
@@ -236,8 +238,8 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        at 10 mV (tt, extracted). Smaller loads raise offset sigma past its budget, more tail
        current breaks the current budget. Rise and fall delays match within about 20 ns, so
        widths suffer less than the delay.
-     - frame ``pulse_width`` in CI: 0.343 us worst (tt, 0.8 V), 14% under the
-       0.4 us limit, over the plan's 0.3 us budget.
+     - frame ``pulse_width`` in CI: 0.348 us worst (tt, 0.8 V; CI run of 3ee8949), 13% under
+       the 0.4 us limit, over the plan's 0.3 us budget.
    * - D3
      - Design change: the comparator's input is 0.25 pF, not 50 fF: env's and avg's time constants
        were 50% long.

@@ -323,5 +323,9 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        runs beside them): 400 mV at tt 0 errors, pw_error_us 0.1382 (0.1319 before), 2627 s;
        at ss_cold 0 errors, 0.1009 (0.0956), 2444 s. Power at tt (``signoff sim ... power
        --corner tt``): counting_ua 2.8243, after_valid_ua 2.3480, pd_na 0.6719, as before, 1561 s
-       against 2217 s in the CI run.
+       against 2217 s in the CI run. The 0.8 V frames first stopped at 92.75 us (the entry on
+       the frame's clock above). Fresh clone's CI run of 3ee8949 (README, CPU time), with
+       another clone's ``make frame`` beside it: 6688 s; frames at 400 mV 60 to 64 minutes,
+       at 0.8 V 96 to 97, wake with a carrier 8.8 to 13.6, power 18.7 to 20.5. The 0.8 V frames
+       set CI's length and are not shorter than before: open (signoff/pending, cpu_budgets).
 
