@@ -45,7 +45,7 @@ from the schematic or the extracted core.
 Every figure comes from one CI run of this design, `.ci/run` on a fresh clone with an empty HOME
 (commit 3ee8949, with ../shared beside it for the lock check; `make check`: the tests, then `signoff run`
 of both configurations; exit 0; 6688 s, with another clone's `make frame` running beside it).
-The frame and wake decks fix their time step while the carrier is on (T/6 of the carrier's period
+The frame deck, and the wake deck with a carrier, run at a fixed time step (T/6 of the carrier's period
 at 400 mV and under, T/12 at 0.8 V; `benches/frame.sp`, doc/failures.rst), so their figures moved
 by up to 0.013 us (pulse_width) against the earlier CI run of 9af9ec6, which let ngspice choose
 the step (and started the frame's clock 10 ns earlier).
