@@ -318,8 +318,9 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        V): the clock's timing marks fall every 172 carrier periods, so the samples keep one phase
        of the carrier all run long, and only the steps checked by halving are used. Device bypass
        (bypass=1) moved env by 8.4 mV at 400 mV (12.1 mV running means): not adopted.
-       Full frames with the new decks (``signoff sim signoff/muster_edge.toml frame --corner
-       tt|ss_cold --at amp=0.4,0.8``, core extracted, four runs at once with up to five short
+       Full frames with the fixed step, the frame's clock still starting at 0.15 us (``signoff
+       sim signoff/muster_edge.toml frame --corner tt|ss_cold --at amp=0.4,0.8``, core
+       extracted, four runs at once with up to five short
        runs beside them): 400 mV at tt 0 errors, pw_error_us 0.1382 (0.1319 before), 2627 s;
        at ss_cold 0 errors, 0.1009 (0.0956), 2444 s. Power at tt (``signoff sim ... power
        --corner tt``): counting_ua 2.8243, after_valid_ua 2.3480, pd_na 0.6719, as before, 1561 s
