@@ -19,8 +19,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist rtl stim venv frame test check envdet layout pex plot crossings release_in_low clean
-all: netlist layout pex rtl stim venv
+.PHONY: all netlist rtl model model_streams datasheet stim venv frame test check envdet layout pex plot crossings release_in_low clean
+all: netlist layout pex rtl model stim venv
 
 netlist: $(NETLISTS) build/xschem/me_core.spice
 
@@ -72,6 +72,12 @@ build/rtl/me_seq.json: rtl/me_seq.sv
 build/rtl/me_seq_gates.spice: build/rtl/me_seq.json rtl/gates_to_spice.py $(VENV)/.done
 	$(PY) rtl/gates_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
+# The behavioural model: model/muster_edge.va compiled by OpenVAF for ngspice's OSDI.
+model: build/model/muster_edge.osdi
+build/model/muster_edge.osdi: model/muster_edge.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # The frame bench's PIE envelope.
 stim: build/stim/frame.inc build/stim/release.inc
 build/stim/%.inc: muster_edge/pie.py $(VENV)/.done
@@ -97,6 +103,20 @@ frame: all
 	  $(PY) -m muster_edge.post frame $(FRAME_RUNS)/tt_amp_$$amp || exit 1; \
 	  $(PY) -m muster_edge.plot frame $(FRAME_RUNS)/tt_amp_$$amp build/frame/frame_$$amp.png $$amp || exit 1; \
 	done
+
+# Long PIE streams on the model (recorded in doc/datasheet.rst, not in CI): the model's parameters at
+# each corner with the static curve from 0 to 0.8 V (bench model_full), then symbol errors against
+# amplitude at 80 and 100% depth with the noise estimate on (model/stream.py, CSV in build/model).
+MODEL_FULL := build/signoff/muster_edge.sim.model_full/spec/model_full
+model_streams: all
+	signoff sim signoff/muster_edge.toml model_full --corner $(CORNERS) -j 3
+	for c in tt ss_cold ff_hot; do $(PY) model/stream.py $(MODEL_FULL)/$$c build/model/streams_$$c.csv || exit 1; done
+
+# The datasheet's plots and table (doc/plots.py) from the last `signoff run signoff/muster_edge.toml`
+# (make check), the model_full runs and the streams; RUN_LABEL names the run on each plot.
+RUN_LABEL ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PY) doc/plots.py build/signoff/muster_edge $(MODEL_FULL) build/model doc "$(RUN_LABEL)"
 
 # Review R1: the envelope detector's characterisation at the three corners (recorded in the README).
 envdet: all

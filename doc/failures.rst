@@ -330,3 +330,57 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        at 0.8 V 96 to 97, wake with a carrier 8.8 to 13.6, power 18.7 to 20.5. The 0.8 V frames
        set CI's length and are not shorter than before: open (signoff/pending, cpu_budgets).
 
+   * - Model (model/muster_edge.va, bench model): the detector as a static curve with one attack
+       and one decay time constant could not follow env through a PIE low; the decay fit ran to
+       its smallest value (2 ns) at tt (``signoff sim signoff/muster_edge.toml model --corner tt``).
+     - env falls faster than the static curve while the amplitude falls and undershoots it by about
+       6 mV after the edge, then recovers in about 200 ns (and overshoots by 16 mV after a rise):
+       x's mean, set by Cc's charge, follows the amplitude only through Rb, so a change of
+       amplitude first reaches env almost whole.
+     - A slow amplitude A_s (time constant tau_b) in the model: the target is env_ss(A_s) plus
+       s_fast times (amp - A_s); s_fast, tau_b and the attack and decay time constants fitted
+       together to the low (2.4 mV rms at tt).
+   * - Model: the comparator as tau_c dx/dt = tanh(g(vin - vos + vh/2 x)) - x alone, fitted to the
+       decision delays of steps, gave lows 0.26 us shorter than the transistors' on the short
+       record at tt (pw_diff_us 0.278).
+     - The transistor comparator is slow (1.5 us at 10 mV past a trip point, 0.67 us at 40 mV),
+       and a single bistable state that slow has not reached its rail when a PIE low ends: its rise
+       then starts from near the middle and comes early (the model's cmp rose 0.27 us before the
+       transistors', its fall within 4 ns).
+     - An input pole tau_1 ahead of the bistable state, and the latch's loop gain g vh/2 held at 3
+       or more (its states beyond |x| = 0.99, as the transistor latch switches its whole tail);
+       the fit also matches 40 mV steps held only 1.5 us. At tt pw_diff_us fell to 0.072; at
+       ff_hot a fit with tau_1 of 27 ns (the step delays alone leave g, tau_c and tau_1 loosely
+       set) gave 0.170, and 0.118 with the short-hold steps added (the transistors' delays after
+       a 1.5 us hold equal those after 4 us).
+   * - Model: with the short-hold steps, pw_diff_us was 0.080 at tt and 0.118 at ff_hot; the
+       model's avg, a first-order low-pass of env with the 63% time of a step, fell faster than the
+       transistors' in the low and rose slower after it (5.6 mV at the rise, ff_hot).
+     - env's fast moves reach avg through the comparator's input pair (gate, common tail, gate)
+       as well as through R2: a capacitive divider with C2.
+     - The low-pass as d(avg - k_ft env)/dt = (env - avg)/tau_lpf, both fitted to avg against env in
+       the detector's run (rms 0.71 to 0.80 mV; k_ft 0.10 / 0.06 / 0.15 at tt / ss_cold / ff_hot).
+       pw_diff_us 0.0578 / 0.0861 / 0.0946 (``signoff sim signoff/muster_edge.toml model --corner
+       tt,ss_cold,ff_hot -j 3``).
+   * - Model bench: at ss_cold the transistors' second low was still running at the end of the
+       short record, and the first low came before avg had settled (pw_diff_us 4.25).
+     - At ss_cold the detector's bias settles about 4.5 us after pd falls and avg about 4 us later;
+       the record's first low came at 6 us and the record ended 0.75 us after the second low.
+     - The first low at 9 us and 2.25 us of carrier after the second.
+   * - Model bench, noise: .noise at equal inputs found the latch at its balance point at ss_cold
+       and ff_hot (x1 = x2), where the noise gain is not that of either state.
+     - The operating point is not unique inside the hysteresis.
+     - .noise with the inputs 5 mV past V+, where only the high state exists.
+   * - Sequencer flow (flow/run.sh): OpenSTA's check_setup warned of three unclocked input ports
+       and an unconstrained synchroniser input; with_output_to_variable captured empty text from
+       report_checks; find_timing_paths returned one path a group, not the worst first; OpenSTA
+       3.1.0 has no all_fanin and crashed on some pin and timing-edge property queries; clearing
+       the run folder's logs would have removed signoff's command.log; `times` in a pipeline read
+       0 s of CPU.
+     - The asynchronous inputs had no clock; OpenSTA writes reports through its own stream; the
+       query returns a group's paths; the version's command set; the run folder is shared with
+       signoff; `times` runs in a subshell there.
+     - cmp, pd and bg get an input delay of 0 on gclk, a 10 ns maximum delay and a hold false path
+       (the reset's recovery is inside that bound); sta::redirect_string_begin/end and worst_slack;
+       the minimum over paths; get_fanin and a report in place of property queries; the script
+       deletes only its own files; CPU written to a file first.

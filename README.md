@@ -100,6 +100,35 @@ pw_error_us 0.1442 at 400 mV and 0.3481 at 0.8 V; `make frame` makes the same pl
 ![frame at 0.8 V, tt](doc/frame_tt_0.8.png)
 ![frame at 400 mV, tt](doc/frame_tt_0.4.png)
 
+## Use in a tag
+
+Pins of `muster_edge` (spice/muster_edge.spice):
+
+| pin | what it is |
+|---|---|
+| VDD, VSS | the supply, 1.6 to 1.95 V; VSS is the substrate |
+| rf | the rectifier node, after the tag's limiter: the reader's carrier at 0.4 to 0.8 V peak (the benches drive it from 50 ohm into 0.5 pF); the detector couples to it through its Cc (MIM, 22 um by 22 um) |
+| pd | power-down, active high: every analog branch off, data held high, valid low, the sequencer in reset; 0.67 nA at tt (pd_current) |
+| clk | the tag's 2.5 MHz logic clock, on the macro's supply; gated at its first gate by pd and bias-good, so it may keep running in power-down |
+| data | the demodulated envelope: high while the carrier is on, low during a PIE low; held high in power-down and until valid |
+| valid | high once data follows the carrier |
+
+Wake: pd falls; the reference starts and bias-good rises within 1.43 us (ss_cold); the sequencer
+counts 40 clocks (16 us at 2.5 MHz) and releases data at the first clock after that at which the
+comparator reads high, so a release never cuts a PIE low short. Enable to valid is 17.2 to 18.4 us
+over the corners (wake_time, at most 20 us), with data high before it (wake_output_high). Power it
+down with pd, not by removing clk: the count restarts at every wake. A supply that sags below the
+supply-good level (about 1.44 V at tt) resets the count, so valid falls and data returns high.
+
+What data means: each falling edge of data marks the start of a PIE low; a decoder in the tag's
+logic times the symbols between falling edges by the standard's rules (delimiter, data-0, RTcal
+and TRcal, data-0 and data-1 split at RTcal/2), as muster_edge/measure.py does in the benches.
+The widths of data's lows and highs are within 0.35 us of the sent ones at every corner from 0.4
+to 0.8 V peak (pulse_width), and within 0.18 us at 400 mV. data drives a flip-flop's D pin (the
+benches load it with a sky130_fd_sc_hd__dfxtp_1 clocked by clk); sample it with clk or with the
+tag's own faster clock. The macro draws 2.8 uA while it counts and 2.3 uA after valid at tt
+(active_current).
+
 ## Commands
 
 ```
