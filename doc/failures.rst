@@ -384,3 +384,9 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        (the reset's recovery is inside that bound); sta::redirect_string_begin/end and worst_slack;
        the minimum over paths; get_fanin and a report in place of property queries; the script
        deletes only its own files; CPU written to a file first.
+   * - Model: with the static curve at eight points (bench model_full), env stayed at 0 V in every
+       long stream: no symbol decoded at 150 to 250 mV (make model_streams at tt).
+     - The curve's lookup read the points through arrays (real ap[1:8]) filled from the parameters
+       and searched in a loop; OpenVAF compiled it without a message, and the model's env came out
+       0 V with eight points (three points had given the expected env).
+     - The lookup written out segment by segment, without arrays; the streams were run again.

@@ -89,11 +89,19 @@ def env(name):
     return value
 
 
-WORK = Path(env("SIGNOFF_DIR"))
-HEADER = Path(env("SIGNOFF_HEADER")).resolve()
-NETLIST = Path(env("SIGNOFF_NETLIST")).resolve()
-VDD = float(env("SIGNOFF_VDD"))
-SEED = int(os.environ.get("SIGNOFF_SEED") or 1)
+# The run's folder, the corner's header and netlist, its supply and seed: set by setup() from signoff's
+# environment (the fits and measures below need none of them).
+WORK = HEADER = NETLIST = None
+VDD, SEED = 1.8, 1
+
+
+def setup():
+    global WORK, HEADER, NETLIST, VDD, SEED
+    WORK = Path(env("SIGNOFF_DIR"))
+    HEADER = Path(env("SIGNOFF_HEADER")).resolve()
+    NETLIST = Path(env("SIGNOFF_NETLIST")).resolve()
+    VDD = float(env("SIGNOFF_VDD"))
+    SEED = int(os.environ.get("SIGNOFF_SEED") or 1)
 
 
 def cpu_children():
@@ -241,8 +249,8 @@ def fit_lpf(run, t0_us, t1_us):
     _, am = cycle_mean(t, run["v(avg)"], t0_us * 1e-6 - 20e-9, t1_us * 1e-6)
     keep = tg >= t0_us * 1e-6
     tg, em, am = tg[keep][::32], em[keep][::32], am[keep][::32]
-    tau = np.geomspace(200e-9, 4e-6, 120)[:, None]
-    k = np.linspace(0.0, 0.6, 61)[None, :]
+    tau = np.geomspace(10e-9, 10e-6, 200)[:, None]
+    k = np.linspace(0.0, 0.9, 91)[None, :]
     z = np.broadcast_to(am[0] - k * em[0], (tau.size, k.size)).copy()
     err = np.zeros_like(z)
     for i in range(1, len(tg)):
@@ -616,15 +624,16 @@ def run_model(name, amp_points, tstop_us, noise_sigma, fhi, what):
     return Run(WORK / f"{name}.raw"), cpu
 
 
-def widths(run, lows_sent, t_rel):
-    """Data's lows after the release, paired with the sent ones: [low1, high, low2, ...] widths in us."""
+def data_lows(run, t_rel):
+    """Data's lows (start, end) in us that start after the release; end None for one still running."""
     data = run["v(data)"] - VDD / 2
     got = [(a * 1e6, None if b is None else b * 1e6) for a, b in measure.lows(run.time, data, 0.0, after=t_rel)]
     return got
 
 
 def pulse_widths(got, sent):
-    """Widths (us) of the decoded lows that overlap each sent low and of the highs between: None where missing."""
+    """[low 1, high, low 2, ...] widths (us): each decoded low that alone overlaps a sent low, and the
+    highs between two such lows; None where a sent low has no decoded low, or more than one."""
     out = []
     paired = []
     for a, b in sent:
@@ -639,6 +648,7 @@ def pulse_widths(got, sent):
 
 
 def main():
+    setup()
     full = "--full" in sys.argv[1:]
     WORK.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
@@ -708,8 +718,8 @@ def main():
     tr = Run(WORK / "short.raw")
     md, cpu_md_short = run_model("short_model", pts, end, 0.0, fhi, "the short record, no noise")
     t_rel = REL_US * 1e-6
-    w_tr = pulse_widths(widths(tr, lows_sent, t_rel), lows_sent)
-    w_md = pulse_widths(widths(md, lows_sent, t_rel), lows_sent)
+    w_tr = pulse_widths(data_lows(tr, t_rel), lows_sent)
+    w_md = pulse_widths(data_lows(md, t_rel), lows_sent)
     names = ["low 1", "high", "low 2"]
     worst = 0.0
     for name, a, b, sent in zip(names, w_tr, w_md, [2.0, 4.25, 2.0]):

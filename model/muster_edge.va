@@ -72,8 +72,6 @@ module me_model(amp, vn, pd, arm, rel, env, avg, cmp, data, valid, xs, as, vf);
     parameter real cs = 1e-12 from (0:inf);    // state scale
 
     real a, asl, tgt, ess, de, tau, vin, x, c, p, r, m, pre, d, v;
-    real ap[1:8], ep[1:8];
-    integer k;
 
     // logic level of a node as a continuous share 0..1 (threshold vdd/2, 5% of vdd wide)
     analog function real level;
@@ -86,21 +84,17 @@ module me_model(amp, vn, pd, arm, rel, env, avg, cmp, data, valid, xs, as, vf);
         a = V(amp);
         // the droop's slow amplitude A_s (node as)
         I(as) <+ cs * ddt(V(as)) - cs * (a - V(as)) / tau_b;
-        ap[1] = a1; ap[2] = a2; ap[3] = a3; ap[4] = a4; ap[5] = a5; ap[6] = a6; ap[7] = a7; ap[8] = a8;
-        ep[1] = e1; ep[2] = e2; ep[3] = e3; ep[4] = e4; ep[5] = e5; ep[6] = e6; ep[7] = e7; ep[8] = e8;
 
         // detector's static curve at A_s, piecewise linear, flat outside the measured points
         asl = V(as);
-        if (asl <= ap[1])
-            ess = ep[1];
-        else if (asl >= ap[n_pts])
-            ess = ep[n_pts];
-        else begin
-            ess = ep[1];
-            for (k = 1; k < n_pts; k = k + 1)
-                if (asl > ap[k] && asl <= ap[k + 1])
-                    ess = ep[k] + (ep[k + 1] - ep[k]) * (asl - ap[k]) / (ap[k + 1] - ap[k]);
-        end
+        ess = e1;
+        if (asl > a1) ess = e1 + (e2 - e1) * (min(asl, a2) - a1) / (a2 - a1);
+        if (n_pts >= 3 && asl > a2) ess = e2 + (e3 - e2) * (min(asl, a3) - a2) / (a3 - a2);
+        if (n_pts >= 4 && asl > a3) ess = e3 + (e4 - e3) * (min(asl, a4) - a3) / (a4 - a3);
+        if (n_pts >= 5 && asl > a4) ess = e4 + (e5 - e4) * (min(asl, a5) - a4) / (a5 - a4);
+        if (n_pts >= 6 && asl > a5) ess = e5 + (e6 - e5) * (min(asl, a6) - a5) / (a6 - a5);
+        if (n_pts >= 7 && asl > a6) ess = e6 + (e7 - e6) * (min(asl, a7) - a6) / (a7 - a6);
+        if (n_pts >= 8 && asl > a7) ess = e7 + (e8 - e7) * (min(asl, a8) - a7) / (a8 - a7);
         tgt = ess + s_fast * (a - asl);
 
         // detector dynamics: attack while env is below the target, decay while above

@@ -136,7 +136,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     folder, out = Path(argv[0]), Path(argv[1])
-    frames = int(argv[argv.index("--frames") + 1]) if "--frames" in argv else 25
+    frames = int(argv[argv.index("--frames") + 1]) if "--frames" in argv else 100
     if not (folder / "model_params.spice").is_file():
         fail(f"{folder} holds no model_params.spice (run the bench model_full first)")
     corner = folder.name

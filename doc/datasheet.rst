@@ -1,0 +1,144 @@
+muster-edge datasheet
+=====================
+
+muster-edge is the downlink demodulator hard macro of a batteryless UHF RFID sensor tag on SKY130.
+It takes the reader's PIE-coded carrier at the rectifier node (amplitude-keyed at 80 to 100% depth,
+0.4 to 0.8 V peak after the tag's limiter) and gives a clean data bit, with a power-down pin, a
+defined wake-up and an output that holds high until valid. A threshold-tracking envelope detector
+(the carrier coupled onto an nfet_01v8_lvt diode held near its threshold by a replica) gives env; a
+res_high_po and MIM low-pass of about 0.92 us gives its delayed average avg; a comparator with a
+PMOS input pair and a cross-coupled load slices env against avg with about 30 mV of hysteresis, so
+it needs no fixed threshold. A beta-multiplier reference with start-up and a bias-good flag biases
+it; an always-on glue clamps the output; a SystemVerilog sequencer releases it 40 clocks after
+bias-good, at a clock where the comparator reads high.
+
+Every figure below names the run that made it and whether it comes from the schematic, the
+extracted core (me_comp and me_ref drawn as me_core, capacitance-only extraction; the detector,
+low-pass and glue stay schematic) or the model (model/muster_edge.va).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.6 to 1.95 V; VSS is the substrate
+   * - rf
+     - input
+     - the rectifier node: the carrier at 0.4 to 0.8 V peak (benches: 50 ohm into 0.5 pF,
+       860 MHz); coupled into the detector through a 22 um by 22 um MIM capacitor
+   * - pd
+     - input
+     - power-down, active high: every analog branch off, data high, valid low, the sequencer in
+       reset
+   * - clk
+     - input
+     - the 2.5 MHz logic clock on the macro's supply; gated inside by pd and bias-good
+   * - data
+     - output
+     - the demodulated envelope: low during a PIE low; high in power-down and until valid; drives
+       a flip-flop's D pin
+   * - valid
+     - output
+     - high once data follows the carrier (17.2 to 18.4 us after pd falls, bench wake)
+
+Operating conditions
+--------------------
+
+Supply 1.6 to 1.95 V; -20 to 85 C; carrier 0.4 to 0.8 V peak at rf (the stretch row asks for
+250 mV), 80 to 100% depth, Tari 6.25 us (the benches' records; the decoder's rules hold to 25 us),
+PW 2 us, 0.5 us edges; clock 2.5 MHz. The corners that every row is judged at: tt (1.8 V, 27 C),
+ss_cold (ss, 1.6 V, -20 C, passives high), ff_hot (ff, 1.95 V, 85 C, passives low); signoff/
+muster_edge.limits.toml holds them.
+
+Results
+-------
+
+Every row of the specification and of the project, with its limit, worst figure, where it falls,
+its range over the corners and its status, as ``signoff run signoff/muster_edge.toml`` printed it
+(spec/table.md) in the run named in the table's first line. "met on the schematic" is signoff's
+wording for a configuration whose detector, low-pass and glue are schematics; the core in those
+runs is the extracted one. The model rows (model_agreement, model_frame) come from the model
+against the transistors; the sequencer rows from its RTL bench and its routed netlist.
+
+.. include:: datasheet_table.rst
+
+The drawn core alone (``signoff run signoff/me_core.toml``): DRC no violation, LVS matched, and
+core_hysteresis, the comparator's hysteresis on the extracted core at three common modes, 20 to
+50 mV at every corner (README, Results, names the run).
+
+Curves
+------
+
+The detector's static curve (env, the mean over a carrier cycle, against the carrier's peak), at the
+three corners, from the block runs of the model's parameters (bench model_full, transistors with
+the core extracted):
+
+.. image:: ds_env_curve.png
+
+The standard frame at 400 mV peak, tt, on transistors (core extracted; README names the run):
+
+.. image:: frame_tt_0.4.png
+
+Hysteresis at the three corners and three common modes, and the offset of 30 mismatch samples at
+tt (bench comp, core extracted):
+
+.. image:: ds_comparator.png
+
+The wake sequence at tt with the carrier flat at 400 mV (bench wake, core extracted): pd falls at
+1 us; env and avg settle once bias-good turns on the detector's bias; arm lets the comparator's
+latch go at count 24; valid rises at the first clock after count 40 with the comparator high:
+
+.. image:: ds_wake.png
+
+Supply current against time at tt (bench power, the gate-level sequencer, core extracted): power-down,
+the wake and count, then after valid, with 5 us of carrier:
+
+.. image:: ds_current.png
+
+The core's layout (me_comp and me_ref as one cell, Magic):
+
+.. image:: me_core_layout.png
+
+The model
+---------
+
+model/muster_edge.va works on the carrier's envelope. Its parameters come from block runs at the
+same corner (model/bench.py, bench model): the detector's static curve and its droop, attack and
+decay; the low-pass's time constant and the share of env's fast moves that reaches avg; the
+comparator's trip points, its decision delays after 10 and 40 mV steps (an input pole and a
+bistable state, ``tau_c dx/dt = tanh(g (vf - vos + vh/2 x)) - x``, without events); and the
+comparator's input-referred noise, an estimate from .noise (integrated from 1 kHz to the detector's
+band, about 2 MHz) since ngspice has no periodic noise analysis and its devices are silent in a
+transient. The model and the macro then run one short record at 400 mV (model_agreement: the
+largest difference of the decoded widths of two lows and the high between them), and the model
+runs a full frame with TRcal and 16 symbols with the noise estimate on (model_frame). The table
+above gives both; each run of the bench also prints the CPU time of the transistors and of the
+model for each symbol (README, The model).
+
+Symbol error against the carrier's amplitude, from the model (``make model_streams``: model/
+stream.py on the parameters of bench model_full at each corner; noise on, an estimate from .noise).
+Each point is 100 frames of delimiter, data-0, RTcal, TRcal and 16 random data symbols (fixed
+seeds), 2000 symbols; a point with no error bounds the symbol error rate below 3/2000 = 1.5e-3 at
+95% confidence, and is drawn there:
+
+.. image:: ds_symbol_error.png
+
+.. include:: datasheet_streams.rst
+
+The sequencer
+-------------
+
+rtl/me_seq.sv: reset by pd or by bias-good falling, at any count; a two-flop synchroniser; arm at
+count 24; the release at the first clock after count 40 at which the twice-synchronised comparator
+is high; its own clock stopped after the release. tb/me_seq_tb.sv checks every clock edge against
+that rule, the release with the comparator low at the terminal count (review R6), resets at every
+count, and the stopped clock; tb/me_seq_reset_tb.sv fails on any unknown output after reset
+(bench seq_tb). flow/run.sh routes it with the kit's stock OpenROAD flow on sky130hd and times the
+routed netlist with OpenSTA at the slow and the fast library with a 5% derate (bench seq_flow);
+the table above gives its slacks and violations.
