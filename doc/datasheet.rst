@@ -61,7 +61,9 @@ Results
 
 Every row of the specification and of the project, with its limit, worst figure, where it falls,
 its range over the corners and its status, as ``signoff run signoff/muster_edge.toml`` printed it
-(spec/table.md) in the run named in the table's first line. "met on the schematic" is signoff's
+(spec/table.md) in the CI run of commit b4ccd28: ``.ci/run`` on a fresh clone with an empty HOME,
+which ended SIGNOFF PASS for both configurations, with the four planted faults caught. The margin
+of each row is its worst figure against its limit; README, Results, gives it row by row. "met on the schematic" is signoff's
 wording for a configuration whose detector, low-pass and glue are schematics; the core in those
 runs is the extracted one. The model rows (model_agreement, model_frame) come from the model
 against the transistors; the sequencer rows from its RTL bench and its routed netlist.
@@ -81,7 +83,8 @@ the core extracted):
 
 .. image:: ds_env_curve.png
 
-The standard frame at 400 mV peak, tt, on transistors (core extracted; README names the run):
+The standard frame at 400 mV peak, tt, on transistors (core extracted; ``make frame`` on a fresh
+clone of commit b4ccd28, 0 symbol errors, pw_error_us 0.1442):
 
 .. image:: frame_tt_0.4.png
 
@@ -108,6 +111,11 @@ The core's layout (me_comp and me_ref as one cell, Magic):
 The model
 ---------
 
+The model against the macro on the short record at tt (bench model, CI run of b4ccd28; env and avg of
+the transistors are means over a carrier cycle):
+
+.. image:: ds_model_short.png
+
 model/muster_edge.va works on the carrier's envelope. Its parameters come from block runs at the
 same corner (model/bench.py, bench model): the detector's static curve and its droop, attack and
 decay; the low-pass's time constant and the share of env's fast moves that reaches avg; the
@@ -121,11 +129,17 @@ runs a full frame with TRcal and 16 symbols with the noise estimate on (model_fr
 above gives both; each run of the bench also prints the CPU time of the transistors and of the
 model for each symbol (README, The model).
 
-Symbol error against the carrier's amplitude, from the model (``make model_streams``: model/
-stream.py on the parameters of bench model_full at each corner; noise on, an estimate from .noise).
-Each point is 100 frames of delimiter, data-0, RTcal, TRcal and 16 random data symbols (fixed
-seeds), 2000 symbols; a point with no error bounds the symbol error rate below 3/2000 = 1.5e-3 at
-95% confidence, and is drawn there:
+Symbol error against the carrier's amplitude, from the model (``make model_streams`` on commit
+b4ccd28: model/stream.py on the parameters of bench model_full at each corner; noise on, an
+estimate from .noise). Each point is 100 frames of delimiter, data-0, RTcal, TRcal and 16 random
+data symbols (fixed seeds), 2000 symbols; a point with no error bounds the symbol error rate below
+3/2000 = 1.5e-3 at 95% confidence, and is drawn there. Errors count symbols decoded wrong, missing
+or extra, so a point can count more errors than symbols sent. The model decodes every symbol from
+300 mV peak up at 80% depth and from 250 mV at 100% depth, at every corner; at 250 mV, 80% depth
+it fails at tt and ff_hot and decodes all 2000 symbols at ss_cold. The transistors' frame at 250
+mV, 80% depth (the stretch row decode_250mv, CI run of b4ccd28) fails at all three corners (7, 6
+and 7 errors at tt, ss_cold and ff_hot): the model's parameters come from a fall and rise at 400
+mV, and at 250 mV ss_cold it is optimistic.
 
 .. image:: ds_symbol_error.png
 

@@ -93,8 +93,11 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        count40_in_low 1, valid_us 19.17, valid_in_low 0, first_low_us 2.1177 against
        first_sent_us 2, runt_lows 0, pw_error_us 0.1185: the release waits for the end of
        RTcal's low and the first low shown is whole. Covered by that run. The sequencer's
-       self-checking bench, with its case of cmp low at the terminal count, is not built
-       (pending ``seq_tb``).
+       self-checking bench (tb/me_seq_tb.sv, bench seq_tb, rows seq_bench and seq_reset) holds
+       the cases of cmp low at the terminal count: cmp low from edge 36 to 50 releases at edge 53,
+       from 40 to 44 at 47 (not at 43), and through the count until edge 60 at 63; failures 0
+       (``signoff sim signoff/muster_edge.toml seq_tb --corner tt``, and the CI run that README
+       names).
    * - R7
      - Power-down: latch nodes sink, the second stage floats mid-rail, the buffer draws uA.
      - risks pd_current

@@ -43,19 +43,19 @@ from the schematic or the extracted core.
 ## Results
 
 Every figure comes from one CI run of this design, `.ci/run` on a fresh clone with an empty HOME
-(commit 3ee8949, with ../shared beside it for the lock check; `make check`: the tests, then `signoff run`
-of both configurations; exit 0; 6688 s, with another clone's `make frame` running beside it).
-The frame deck, and the wake deck with a carrier, run at a fixed time step (T/6 of the carrier's period
-at 400 mV and under, T/12 at 0.8 V; `benches/frame.sp`, doc/failures.rst), so their figures moved
-by up to 0.013 us (pulse_width) against the earlier CI run of 9af9ec6, which let ngspice choose
-the step (and started the frame's clock 10 ns earlier).
+(commit b4ccd28, with ../shared beside it for the lock check; `make check`: the 61 tests, then
+`signoff run` of both configurations; exit 0; 7284 s on this machine, with another clone's `make
+frame` running beside it for its first 105 minutes). The transistor figures equal those of the
+CI run of 3ee8949 (the circuits and their decks are unchanged since). The frame deck, and the wake
+deck with a carrier, run at a fixed time step (T/6 of the carrier's period at 400 mV and under, T/12
+at 0.8 V; `benches/frame.sp`, doc/failures.rst).
 "Extracted" means the extracted me_core (comparator and reference) with the detector, low-pass
 and glue from their schematics, as every macro bench runs; comp and core run the extracted core
 alone. Worst is the worst over the corners (tt, ss_cold, ff_hot) and amplitudes that a row
-names. `signoff run signoff/muster_edge.toml` ends SIGNOFF OPEN: every row below is met but the
-stretch row decode_250mv (printed, not judged), and what fails is only what `signoff/pending` lists
-as not built (the model and the sequencer's bench
-and flow); `signoff run signoff/me_core.toml` ends SIGNOFF PASS.
+names. `signoff run signoff/muster_edge.toml` ends **SIGNOFF PASS** (every row met; the stretch
+row decode_250mv is printed, not met, and gates nothing; the three planted faults of this
+configuration caught), and `signoff run signoff/me_core.toml` ends **SIGNOFF PASS** (with the
+layout fault caught). `signoff/pending` holds one row, cpu_budgets (CPU time, below).
 
 | row | limit | worst figure (corner) | other corners | margin | source |
 |---|---|---|---|---|---|
@@ -78,10 +78,16 @@ and flow); `signoff run signoff/me_core.toml` ends SIGNOFF PASS.
 | ramp_valid_supply (project, R4) | valid above 1.4 V of supply | 1.469 V (tt) | ss_cold 1.492, ff_hot 1.475 | 5% | extracted |
 | ramp_output_high (project, R4) | data at least 0.9 of the supply before valid | 0.9995 (all three) | | met | extracted |
 | core_hysteresis (me_core) | 20 to 50 mV | 28.97 mV (ss_cold) | up to 37.04 | met | extracted |
-| model_agreement, model_frame | model within 0.1 us; 0 errors | not built | | pending | |
-| seq_bench, seq_reset, seq_* slack and routing | | not built | | pending | |
+| model_agreement | model's widths within 0.1 us of the transistors', every corner | **0.0941 us** (ff_hot) | tt 0.0552, ss_cold 0.0849 | **6%** | model against extracted |
+| model_frame | 0 errors, full frame with TRcal and 16 symbols, 400 mV, noise estimate on | 0 (all three) | | met | model |
+| seq_bench | 0 failures of the sequencer's self-checking bench | 0 (16,726 checks) | | met | RTL (Icarus) |
+| seq_reset | 0 unknown outputs after reset | 0 (422,901 samples) | | met | RTL (Icarus) |
+| seq_slow_setup, seq_slow_hold | slack at least 0, slow library, 5% derate | 9.340 ns, 0.671 ns | register to register setup 396.5 ns | met | routed (OpenROAD, OpenSTA) |
+| seq_fast_setup, seq_fast_hold | slack at least 0, fast library, 5% derate | 9.714 ns, **0.204 ns** | register to register setup 399.0 ns | met | routed (OpenROAD, OpenSTA) |
+| seq_routed | 0 detailed-route and antenna violations | 0 | | met | routed |
 
-Rows with less than 20% to spare: pulse_width (0.348 of 0.4 us at 0.8 V: falls are caught
+Rows with less than 20% to spare: model_agreement (0.0941 of 0.1 us at ff_hot: the model's lows
+there are 0.06 to 0.09 us shorter than the transistors'; The model, below), pulse_width (0.348 of 0.4 us at 0.8 V: falls are caught
 early and rises late, as avg lags env by 0.92 us and env's response to the carrier's amplitude
 is curved), offset_sigma (one sample of 30 carries most of it; not yet traced to its device),
 wake_time (18.36 of 20 us at ss_cold: 16.8 us of the sequencer's count is fixed by the plan's
@@ -92,6 +98,13 @@ the crossings. The plan asks that the level lie above the comparator's lowest wo
 the four crossings where it is under 1.4 V the comp bench, run 5 to 8 mV above the level, gives
 24.7 to 38.8 mV of hysteresis at the 0.1, 0.65 and 0.05 V common modes (doc/crossings.rst), so
 the comparator works there.
+
+Planted faults (patches in tests/faults/ that signoff applies to a copy; all four caught in the
+run named above): the comparator's cross-coupled pair drawn at the diode loads' size (alpha = 1),
+caught by hysteresis (3.82 mV at ff_hot); the input pair's dummy tied to inp in the core's layout,
+caught by LVS (signoff/me_core.toml); the low-pass's R2 drawn with a slipped unit (45.6 um for
+456 um), which moves the model's parameters, caught by model_frame (20 errors at each corner); the
+sequencer's terminal count one short, caught by seq_bench (429 failures).
 
 The frame at typical, 0.8 V peak and 400 mV peak (generated by `muster_edge/plot.py` from a fresh
 clone's `make frame` runs with an empty HOME, commit 3ee8949, the core extracted: 0 errors,
@@ -145,14 +158,18 @@ netlist on sky130_fd_sc_hd as SPICE, the PIE records, and a Python venv (spiceli
 matplotlib, pytest) in `build/venv`.
 
 The project needs these tools on the machine: **`signoff`** (the project's sign-off; read
-`signoff help`), ngspice 45 with XSPICE d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run`
+`signoff help`), ngspice 45 with XSPICE d_cosim and OSDI, OpenVAF, xschem, Magic, Netgen, KLayout,
+Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA and OpenROAD-flow-scripts in
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run`
 ends with one line; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`, printed by CI): the design is
 not signed off.
 
 Other targets: `make envdet` (the detector's table below), `make release_in_low` (review R6),
-`make crossings` (outside CI: doc/crossings.rst), `make layout`, `make pex`, `make plot`.
+`make crossings` (outside CI: doc/crossings.rst), `make model_streams` (symbol error against
+amplitude on the model, outside CI: doc/datasheet.rst), `make datasheet` (the datasheet's plots and
+tables from the last `make check`, the model_full runs and the streams), `make layout`, `make pex`,
+`make plot`.
 
 ## The envelope detector
 
@@ -191,6 +208,51 @@ at fs, -20 C, 1.6 V), env at 0.8 V at most 551 mV (ff, passives high), the bias 
 bg 0.37 to 1.77 us after pd (longest at sf, -20 C, 1.6 V) and the ripple on avg 0.74 to 1.64 mV
 (over the plan's 1 mV budget at 9 of them).
 
+## The model
+
+`model/muster_edge.va` (OpenVAF, compiled by `make`) works on the carrier's envelope: the
+detector's static curve with its droop (a slow amplitude A_s through tau_b; a share s_fast of an
+amplitude change reaches env at once), attack and decay; the low-pass with the share k_ft of env's
+fast moves that reaches avg through the comparator's input pair; the comparator as an input pole
+tau_1 and a continuous bistable state `tau_c dx/dt = tanh(g (vf - vos + vh/2 x)) - x`, without
+events; an inverter-like output and the glue's data and valid as continuous functions. The bench
+`model` (`model/bench.py`) takes every parameter from block runs at the same corner (transistors,
+the core extracted), writes them for that run only, then runs the model and the macro on one short
+record and the model alone on a full frame with TRcal and 16 symbols, the comparator's noise
+injected as a seeded trrandom source. Figures from the CI run named under Results (commit b4ccd28):
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| model_agreement: pw_diff_us (limit 0.1) | 0.0552 | 0.0849 | **0.0941** | model against transistors |
+| widths of low, high, low: transistors / model, us | 2.120 / 2.082, 4.122 / 4.177, 2.125 / 2.072 | 2.035 / 2.120, 4.180 / 4.146, 2.068 / 2.101 | 2.165 / 2.071, 4.115 / 4.183, 2.129 / 2.066 | |
+| model_frame: frame_errors (limit 0) | 0 | 0 | 0 | model, noise on |
+| the model frame's largest width error, us | 0.085 | 0.123 | 0.074 | model |
+| noise_uv, input-referred, 1 kHz to the detector's band | 195 | 184 | 251 | estimate from .noise |
+| CPU a symbol: transistors / model, s | 152 / 0.017 | 150 / 0.014 | 142 / 0.010 | one run each |
+| speedup_per_symbol | 8937 | 11090 | 14280 | |
+| s_fast, tau_b (ns), tau_att (ns), tau_dec (ns) | 0.90, 63, 79, 90 | 1.00, 77, 79, 146 | 0.70, 52, 50, 56 | fitted to the detector's run |
+| tau_lpf (ns), k_ft | 944, 0.10 | 1047, 0.06 | 821, 0.15 | fitted to avg against env |
+| V+ / V- (mV), g (1/V), tau_c / tau_1 (ns) | 16.10 / -16.06, 81, 544 / 233 | 14.48 / -14.48, 90, 419 / 420 | 17.68 / -17.68, 74, 544 / 106 | comparator runs |
+
+model_agreement has 6% to spare at ff_hot: the model's lows there are 0.06 to 0.09 us shorter than
+the transistors'. The comparator's step delays alone set g, tau_c and tau_1 only loosely (doc/
+failures.rst). The speedup is the ratio of the CPU time for each microsecond of record, the
+transistors' short record against the model's frame, in the same run; it holds the same for each
+symbol. Symbol error against amplitude on long streams of the model is in doc/datasheet.rst (`make
+model_streams`).
+
+## The sequencer
+
+`rtl/me_seq.sv` has a self-checking Icarus bench (`tb/me_seq_tb.sv`; every clock edge against the
+rule, arm at edge 26 and the release at edge 43 after a reset ends, the release with cmp low at the
+terminal count (review R6), resets by pd and by bias-good at every count, the clock stopped after
+the release) and a reset test (`tb/me_seq_reset_tb.sv`: inputs through X, then fails on any unknown
+output after the first reset). `flow/run.sh` takes it through the kit's stock OpenROAD flow
+(sky130hd, a 50 um square die, one thread) and times the routed netlist with OpenSTA at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, the flow's own SPEF
+extraction at both. The setup slacks are those of the 10 ns bound on the asynchronous inputs
+(cmp, pd, bg); register to register they are 396.5 ns (slow) and 399.0 ns (fast).
+
 ## The core's layout
 
 ![me_core layout](doc/me_core_layout.png)
@@ -208,38 +270,36 @@ clone's CI run named under Results).
 ## CPU time
 
 Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`), from three
-CI runs: the CI run on record for an earlier commit (b102368: the same benches, with the
-reference before its supply-good mend and the glue before its release latch; 8 runs at once on 8
-cores; whole CI 1807 s, with the ss_cold frames and one wake voided by the time reversal since
-mended); this design's run on a fresh clone on this machine before the fixed step (commit
-9af9ec6; 8 runs at once, with up to eight more runs beside it for its first hour; whole CI 6575
-s); and the run named under Results (commit 3ee8949, the fixed step; 8 runs at once, with another
-clone's `make frame`, two more frame runs, beside it for its first 100 minutes; whole CI 6688 s).
+CI runs: the CI run on record for an earlier commit (b102368: the same transistor benches, with
+the reference before its supply-good mend and the glue before its release latch; 8 runs at once
+on 8 cores; whole CI 1807 s, with the ss_cold frames and one wake voided by the time reversal
+since mended); the fresh clone's run of 3ee8949 on this machine (the fixed step; 8 runs at once,
+with another clone's `make frame`, two more frame runs, beside it for its first 100 minutes; whole
+CI 6688 s); and the run named under Results (commit b4ccd28, with the model, the sequencer's bench
+and flow and their faults; the same load beside it for its first 105 minutes; whole CI 7284 s).
 This machine ran the same decks about four times slower than the CI machine of the run on record
-(the carrier-off wake at tt: 8.7 s there, 25 s here). The CI run of c15ccac did not end within its
-7200 s on the CI machine.
+(the carrier-off wake at tt: 8.7 s there, 25 s here). The landing CI of the commit before this
+work's first (stop 9, on the CI machine) passed in 4087 s.
 
-| bench | budget a run | CI on record (b102368) | 9af9ec6, this machine | 3ee8949, this machine |
+| bench | budget a run | CI on record (b102368) | 3ee8949, this machine | b4ccd28, this machine |
 |---|---|---|---|---|
-| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 14.3 / 17.1 / 14.0 min | 66.3 / 71.6 / 59.5 min | 62.7 / 96.0 / 59.7 min |
-| frame at ss_cold | 15 min | 13.8 / 16.5 / 13.2 min (voided) | 60.9 / 71.8 / 62.3 min | 60.1 / 96.3 / 60.5 min |
-| frame at ff_hot | 15 min | not in the part of the log on record / 17.4 / not on record | 64.9 / 73.5 / 45.8 min | 63.7 / 97.3 / 35.2 min |
-| wake 400 mV / 0.8 V / carrier off | 5 min | 4.4 to 4.7 / 6.0 to 6.3 / 0.14 to 0.17 min | 12.9 to 15.4 / 17.2 to 20.6 / 0.4 to 0.7 min | 8.8 to 9.4 / 12.8 to 13.6 / 0.4 to 0.5 min |
-| power | 8 min | 11.5 / 12.7 min (tt / ff_hot) | 36.2 / 35.7 min | 20.5 / 18.7 min |
-| ramp | 5 min | 5.4 / 6.4 / 6.3 min | 16.7 / 21.5 / 17.3 min | 15.0 / 18.2 / 12.7 min |
-| comp (31 runs each with mismatch) | 20 s | not in the part of the log on record | 8.7 to 21.9 s | 18.7 to 31.3 s |
-| startup, refloop, core | 1 min, 10 s, - | under 3 s | under 6 s; core 10 s | under 6 s |
+| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 14.3 / 17.1 / 14.0 min | 62.7 / 96.0 / 59.7 min | 53.2 / 96.0 / 46.2 min |
+| frame at ss_cold | 15 min | 13.8 / 16.5 / 13.2 min (voided) | 60.1 / 96.3 / 60.5 min | 38.9 / 93.6 / 42.4 min |
+| frame at ff_hot | 15 min | not in the part of the log on record / 17.4 / not on record | 63.7 / 97.3 / 35.2 min | 46.4 / 86.4 / 42.4 min |
+| wake 400 mV / 0.8 V / carrier off | 5 min | 4.4 to 4.7 / 6.0 to 6.3 / 0.14 to 0.17 min | 8.8 to 9.4 / 12.8 to 13.6 / 0.4 to 0.5 min | 10.2 to 11.0 / 18.6 to 20.3 / 0.6 to 0.7 min |
+| power | 8 min | 11.5 / 12.7 min (tt / ff_hot) | 20.5 / 18.7 min | 23.9 / 24.6 min |
+| ramp | 5 min | 5.4 / 6.4 / 6.3 min | 15.0 / 18.2 / 12.7 min | 18.9 / 22.4 / 17.0 min |
+| comp (31 runs each with mismatch) | 20 s | not in the part of the log on record | 18.7 to 31.3 s | 10.4 to 30.5 s |
+| startup, refloop, core | 1 min, 10 s, - | under 3 s | under 6 s | under 9 s |
+| model (block runs, the macro's short record, the model) | 8 min | - | - | 9.5 to 9.9 min wall; ngspice CPU 7.3 min at tt (blocks 91 s, transistors 346 s, model 0.5 s) |
+| seq_tb | 30 s | - | - | 5.4 s |
+| seq_flow | 4 min | - | - | 3.5 min wall, 153 s CPU |
 
-The fixed step (doc/failures.rst) took the Newton iterations of a 4 us carrier deck at 400 mV
-from 124,000 to 74,000, and the power deck's carrier runs at trtol 7 after valid: frame runs at
-400 mV and 250 mV, wake with a carrier and power fell, under more load than before. At 0.8 V the
-step that keeps env within 1 mV (T/12) costs about what ngspice's own control did (143,000 against
-157,000 iterations on the cut deck), which had left env 8 mV low there, and the carrier-free wake
-of the frame now runs at that step too, so the 0.8 V frames, the longest runs, did not get
-shorter (96 to 97 minutes here beside the other clone's two frames). Every bench with a carrier
-is over its budget on this machine, so are the ramp (12.7 to 18.2 minutes against 5) and the comp
-runs (up to 31.3 s against 20), and CI (6688 s) is over its 45 minutes: signoff/pending, row
-cpu_budgets.
+Every bench with a carrier is over its budget on this machine, so are the ramp and the comp runs,
+and CI (7284 s) is over its 45 minutes: signoff/pending, row cpu_budgets, with three recorded
+attempts in doc/failures.rst. The model bench's CPU time is within its 8 minutes (its wall time,
+with 8 runs at once, is not); the flow's and the logic bench's are within theirs. The planted
+faults took 770 s of the run (the circuit fault reruns the model bench at each corner).
 
 ## Where things are
 
@@ -251,15 +311,16 @@ cpu_budgets.
 | `spice/me_seq_cosim.spice` | the sequencer's RTL through d_cosim (Icarus), with bridges and a kit buffer |
 | `layout/me_core.tcl`, `layout/merge_fingers.py`, `layout/plot.py` | the core's Magic script; the merge of the extracted fingers; the PNG |
 | `rtl/me_seq.sv`, `rtl/gates_to_spice.py` | the sequencer, and the generator of its gate netlist in the kit's port order |
+| `tb/me_seq_tb.sv`, `tb/me_seq_reset_tb.sv`, `tb/seq_tb.sh` | the sequencer's self-checking Icarus bench, its reset test, and the command bench seq_tb |
+| `flow/run.sh`, `flow/config.mk`, `flow/me_seq.sdc` | the sequencer through the kit's stock OpenROAD flow (sky130hd), timed at the slow and fast libraries with a 5% derate (bench seq_flow) |
+| `model/muster_edge.va`, `model/bench.py`, `model/stream.py` | the Verilog-A model (OpenVAF); its bench (parameters from block runs, the model against the macro, the full frame); long PIE streams on the model |
+| `doc/datasheet.rst`, `doc/plots.py` | the datasheet, and the generator of its plots and tables (ds_*.png, datasheet_*.rst) |
 | `benches/` | ngspice decks (frame, comp, core, wake, power, startup, ramp, envdet, release) and the refloop command |
 | `muster_edge/` | the measurement: PIE records, raw files, edges, widths, decoding, trip points, currents, posts, plots, the crossings' table |
-| `tests/` | the measurement's tests; `tests/cases/` synthetic records and their generator; `tests/faults/` the planted faults |
+| `tests/` | the measurement's and the model bench's tests; `tests/cases/` synthetic records and their generator; `tests/faults/` the planted faults |
 | `signoff/` | the two configurations, the locked limits' copies, the pending list |
 | `crossings/` | the corners beyond the three that the specification's ranges allow (for `make crossings`) |
 | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst` | the review table; the design failures met, with cause and fix; the crossings' figures |
-
-Not built yet (each stands in `signoff/pending`): the Verilog-A model, the sequencer's
-self-checking bench and OpenROAD flow, the two planted faults that need them, the datasheet.
 
 The design rests on two papers, cited, not copied: "On Off Keying Modulation/Demodulation and its
 Applications" (a master's thesis, section 3.3.1, Demodulator: the diode-connected NMOS envelope
