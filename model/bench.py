@@ -13,8 +13,8 @@ Block runs (transistors, this corner):
           amplitudes, then an 80% fall, a 2 us low and a rise, 0.5 us 10-90%, at 400 mV (a PIE low):
           env's static curve env_ss(A) (cycle means at the end of each level), and the Rb Cc droop
           (s_fast, tau_b) and the attack and decay time constants, fitted together by the model's
-          own equations to the cycle-mean env over the low (least squares on a grid);
-          The low-pass's tau_lpf and k_ft (the share of env's fast moves that reaches avg through
+          own equations to the cycle-mean env over the fall, the low and the rise (least squares on
+          a grid). The low-pass's tau_lpf and k_ft (the share of env's fast moves that reaches avg through
           the comparator's input pair) are fitted, by the model's equation, to avg against env in
           the same run (the fall, low and rise, and the microsecond before);
   lpf     me_lpf loaded by the core's input, a 40 mV step on env from an ideal source: the
@@ -26,8 +26,7 @@ Block runs (transistors, this corner):
           comparator's g, tau_c and input pole tau_1 are fitted to them (the model's own delays,
           integrated here);
   noise   me_core at cm, 5 mV past V+ (one stable state), .noise of the first stage's differential
-          output referred to the input and
-          integrated from 1 kHz to the detector's band 1/(2 pi min(tau_att, tau_dec)): noise_uv, an
+          output referred to the input and integrated from 1 kHz to the detector's band 1/(2 pi min(tau_att, tau_dec)): noise_uv, an
           estimate from .noise (ngspice has no periodic noise analysis and its devices are silent in
           a transient).
 Then:
@@ -37,13 +36,15 @@ Then:
           raises arm at 6 us and rel at 8 us (this bench judges widths after the release, not the
           wake: benches/wake.sp does);
           the model runs the same record, without noise (the transistors are silent in a transient).
-          pw_diff_us: the largest |model - transistor| width of data's two lows and the high between.
+          pw_diff_us: the largest |model - transistor| width of data's two lows and the high between
+          (a width missing on either side counts as its whole sent width).
   frame   the model alone on a full frame at 400 mV (delimiter, data-0, RTcal, TRcal and 16 data
           symbols, 80% depth, Tari 6.25 us), with the noise estimate injected at the comparator's
           input as a seeded trrandom source: frame_errors (symbols decoded wrong, missing or extra).
 Prints those figures, the parameters, and the CPU time of the model and of the transistors for each
-microsecond of record (speedup_per_symbol: their ratio, the same per symbol). Every figure named
-pw_diff_us, frame_errors, model_* and speedup comes from the model; noise_uv is the .noise estimate.
+symbol (their CPU time for each microsecond of record times the mean of data-0 and data-1, 8.6 us);
+speedup_per_symbol is their ratio. Every figure named pw_diff_us, frame_errors, model_* and speedup
+comes from the model; noise_uv is the .noise estimate.
 
     python3 model/bench.py [--full]     (--full: the static curve from 0 to 0.8 V, for long streams)
 
