@@ -28,6 +28,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from muster_edge.plot import cycle_mean  # noqa: E402
 from muster_edge.raw import Run  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -111,10 +112,7 @@ def wake(run, out, label):
 def current(run, out, label):
     r = Run(need(Path(run) / "spec/power/tt/power.raw"))
     t, i = r.time, -r["i(vdd)"]
-    period = 0.4e-6
-    area = np.concatenate(([0.0], np.cumsum((i[1:] + i[:-1]) / 2 * np.diff(t))))
-    grid = np.arange(t[0] + period, t[-1], 0.1e-6)
-    mean = (np.interp(grid, t, area) - np.interp(grid - period, t, area)) / period
+    grid, mean = cycle_mean(t, i, period=0.4e-6)
     fig, ax = plt.subplots(**SIZE)
     ax.semilogy(grid * 1e6, np.maximum(mean, 1e-12) * 1e6, label="supply current, mean over one 0.4 us clock period")
     ax2 = ax.twinx()
@@ -134,13 +132,9 @@ def model_short(run, out, label):
     tr = Run(need(Path(run) / "spec/model/tt/short.raw"))
     md = Run(need(Path(run) / "spec/model/tt/short_model.raw"))
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, **SIZE)
-    period = 1 / 860e6
     for name in ("env", "avg"):
-        v = tr[f"v(xdut.{name})"]
-        area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(tr.time))))
-        grid = np.arange(tr.time[0] + period, tr.time[-1], 10e-9)
-        top.plot(grid * 1e6, (np.interp(grid, tr.time, area) - np.interp(grid - period, tr.time, area)) / period,
-                 label=f"{name}, transistors (cycle mean)")
+        grid, mean = cycle_mean(tr.time, tr[f"v(xdut.{name})"])
+        top.plot(grid * 1e6, mean, label=f"{name}, transistors (cycle mean)")
         top.plot(md.time * 1e6, md[f"v({name})"], "--", label=f"{name}, model")
     top.set_ylabel("V")
     top.legend(fontsize=6, ncol=2)
