@@ -1,4 +1,4 @@
-comp: comparator trip points, hysteresis, offset and margin at three input common modes
+comp: comparator trip points, hysteresis, offset, margin and decision delay at three input common modes
 * Circuit: me_core (me_ref and me_comp, drawn: its extracted netlist) + me_clamp as in the macro, with
 * the macro's wire estimates between them. pd is high for the first 1 us and then held low through
 * 1 kohm (a wake from power-down); clk is held low through 1 kohm; arm and rel rise through 1 kohm at
@@ -17,14 +17,27 @@ comp: comparator trip points, hysteresis, offset and margin at three input commo
 * RC (about 0.55 us on vd) moves it by under 0.02 mV. Trip points are read on the stimulus vd: V- where cmp
 * falls through VDD/2 on the falling leg, V+ where it rises on the rising leg; first at cm1 = 0.1 V,
 * then at cm2 = 0.65 V (the top of the input range), then at cm3 = 0.05 V (the detector's idle level).
+* Then the decision delay: the source RC bypassed (r1, r2 altered to 1 ohm, c1, c2 to 1 fF), a second
+* transient with the same wake drives the comparator directly with steps (10 ns edges) past the trip
+* points that this same run has just measured (each mismatch sample its own), at cm1, cm2, cm3 in
+* turn: the common mode moves (tcm), vd goes to V- - 20 mV (the low state), then to V+ - 40 mV, then for
+* N = 5, 10, 20 mV: a rising step to V+ + N, held th, a falling step from there to V- - N, held th,
+* and back to V+ - 40 mV for tset. The delay is the time from a step's midpoint to cmp's VDD/2
+* crossing (rising or falling) inside that step's own hold (tcm 5 us, as the first transient's common
+* mode moves; tini 1 us, tset 1 us, th 2 us; largest time step 10 ns: 20 ns moved the delays by up to 4%,
+* 2 ns by under 0.5%).
 * Prints (mV): hyst_mv = V+ - V- at cm1, cm2, cm3; margin_mv = (V+ - V-)/2 - |(V+ + V-)/2| at cm1, cm2,
-* cm3; offset_mv = (V+ + V-)/2 at cm1. Every measure has its own name and window, so a failed
-* one leaves no old value behind: the lines that use it fail and the run is void.
+* cm3; offset_mv = (V+ + V-)/2 at cm1. Then (us), at cm1, cm2, cm3 in turn: decision_5mv_rise_us,
+* decision_5mv_fall_us, decision_10mv_rise_us, decision_10mv_fall_us, decision_20mv_rise_us,
+* decision_20mv_fall_us. Every measure has its own name and window, so a failed one leaves no old
+* value behind: the lines that use it fail and the run is void.
 .param amp_vd=36m vf=4m slope_fast=1 slope_slow=0.03 cm1=0.1 cm2=0.65 cm3=0.05
 .param tfast={(amp_vd+vf)/slope_fast*1e-3} tslow={(amp_vd-vf)/slope_slow*1e-3}
 .param ts1=10u t1a={ts1+tfast} t1b={t1a+tslow} t1c={t1b+tfast} t1d={t1c+tslow}
 .param ts2={t1d+20u} t2a={ts2+tfast} t2b={t2a+tslow} t2c={t2b+tfast} t2d={t2c+tslow}
 .param ts3={t2d+20u} t3a={ts3+tfast} t3b={t3a+tslow} t3c={t3b+tfast} t3d={t3c+tslow} tstop={t3d+2u}
+* the decision-delay transient: steps from tw (after arm), each common mode's block tblk long
+.param tw=10u te=10n tcm=5u tini=1u tset=1u th=2u tblk={tcm+tini+tset+3*(2*th+tset)} tstop2={tw+3*tblk}
 vdd VDD 0 {vdd}
 vcells vcells 0 {vdd}
 * pd, arm, rel, clk: logic inputs through 1 kohm with 5 ns edges
@@ -63,6 +76,7 @@ Cw_gclk gclk 0 5f
 xffd clk data  0 0 vcells vcells qd sky130_fd_sc_hd__dfxtp_1
 xffv clk valid 0 0 vcells vcells qv sky130_fd_sc_hd__dfxtp_1
 .csparam vh={vdd/2} ts1={ts1} t1b={t1b} t1d={t1d} ts2={ts2} t2b={t2b} t2d={t2d} ts3={ts3} t3b={t3b} t3d={t3d} tstop={tstop}
+.csparam cm1={cm1} cm2={cm2} cm3={cm3} tw={tw} te={te} tcm={tcm} tini={tini} tset={tset} th={th} tblk={tblk} tstop2={tstop2}
 .control
 set num_threads=1
 save v(inp_s) v(inn_s) v(cmp)
@@ -88,5 +102,102 @@ let margin_mv = 500*(vp3 - vm3) - 500*abs(vp3 + vm3)
 print margin_mv
 let offset_mv = 500*(vp1 + vm1)
 print offset_mv
+* ---- decision delay. The step levels, from this run's trip points: vd (half on each input) and cm.
+let vdo = vm1 - 0.02
+let v = vdo/2
+set lp = ( 0 $&v )
+let v = -vdo/2
+set ln = ( 0 $&v )
+set lc = ( 0 $&cm1 )
+let cmo = cm1
+let t = tw
+foreach k 1 2 3
+  let vpk = vp$k
+  let vmk = vm$k
+  let cmk = cm$k
+  * the common mode moves to cm_k over tcm; then vd goes to V- - 20 mV, which sets the low state
+  * whatever the move did to the latch
+  let t2 = t + tcm
+  let t1 = t2 + te
+  set lc = ( $lc $&t $&cmo $&t2 $&cmk )
+  let cmo = cmk
+  let vdn = vmk - 0.02
+  let v = vdo/2
+  let w = vdn/2
+  set lp = ( $lp $&t2 $&v $&t1 $&w )
+  let v = -vdo/2
+  let w = -vdn/2
+  set ln = ( $ln $&t2 $&v $&t1 $&w )
+  let vdo = vdn
+  let t = t + tcm + tini
+  * then V+ - 40 mV; then for N = 5, 10, 20 mV: V+ + N, V- - N, V+ - 40 mV
+  foreach lvl -40 5 -5 -40 10 -10 -40 20 -20 -40
+    if $lvl > 0
+      let vdn = vpk + $lvl*1e-3
+      let dt = th
+    else
+      if $lvl = -40
+        let vdn = vpk - 0.04
+        let dt = tset
+      else
+        let vdn = vmk + $lvl*1e-3
+        let dt = th
+      end
+    end
+    let t1 = t + te
+    let v = vdo/2
+    let w = vdn/2
+    set lp = ( $lp $&t $&v $&t1 $&w )
+    let v = -vdo/2
+    let w = -vdn/2
+    set ln = ( $ln $&t $&v $&t1 $&w )
+    let vdo = vdn
+    let t = t + dt
+  end
+end
+alter @vdp[pwl] = [ $lp ]
+alter @vdn[pwl] = [ $ln ]
+alter @vcm[pwl] = [ $lc ]
+alter r1 1
+alter r2 1
+alter c1 1f
+alter c2 1f
+tran 1n $&tstop2 0 10n
+* each step's midpoint to cmp through VDD/2 inside that step's hold (the step times as built above)
+foreach k 1 2 3
+  let ta = tw + ($k - 1)*tblk + tcm + tini + tset
+  let tb = ta + th
+  let tc = tb + th
+  meas tran r5c$k when v(cmp)=$&vh rise=1 from=$&ta to=$&tb
+  meas tran f5c$k when v(cmp)=$&vh fall=1 from=$&tb to=$&tc
+  let decision_5mv_rise_us = 1e6*(r5c$k - ta - te/2)
+  print decision_5mv_rise_us
+  unlet decision_5mv_rise_us
+  let decision_5mv_fall_us = 1e6*(f5c$k - tb - te/2)
+  print decision_5mv_fall_us
+  unlet decision_5mv_fall_us
+  let ta = tc + tset
+  let tb = ta + th
+  let tc = tb + th
+  meas tran r10c$k when v(cmp)=$&vh rise=1 from=$&ta to=$&tb
+  meas tran f10c$k when v(cmp)=$&vh fall=1 from=$&tb to=$&tc
+  let decision_10mv_rise_us = 1e6*(r10c$k - ta - te/2)
+  print decision_10mv_rise_us
+  unlet decision_10mv_rise_us
+  let decision_10mv_fall_us = 1e6*(f10c$k - tb - te/2)
+  print decision_10mv_fall_us
+  unlet decision_10mv_fall_us
+  let ta = tc + tset
+  let tb = ta + th
+  let tc = tb + th
+  meas tran r20c$k when v(cmp)=$&vh rise=1 from=$&ta to=$&tb
+  meas tran f20c$k when v(cmp)=$&vh fall=1 from=$&tb to=$&tc
+  let decision_20mv_rise_us = 1e6*(r20c$k - ta - te/2)
+  print decision_20mv_rise_us
+  unlet decision_20mv_rise_us
+  let decision_20mv_fall_us = 1e6*(f20c$k - tb - te/2)
+  print decision_20mv_fall_us
+  unlet decision_20mv_fall_us
+end
 .endc
 .end

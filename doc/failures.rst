@@ -390,3 +390,92 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        and searched in a loop; OpenVAF compiled it without a message, and the model's env came out
        0 V with eight points (three points had given the expected env).
      - The lookup written out segment by segment, without arrays; the streams were run again.
+   * - me_comp: sample 18 of the offset runs at -9.01 mV (extracted core, tt; offset sigma 2.369 mV
+       over 30 samples, the others within +-4.01 mV), not traced to its devices.
+     - Traced by finite differences on the nominal extracted core (tt, 0.1 V common mode, delvto
+       of one device raised 2 mV, the comp bench's first triangle): offset per mV of Vth MA1 +0.925,
+       MB1 -0.928, MD1 +0.725, ME1 -0.691, MF1 +0.745, MG1 -0.730. With sample 18's draws (MF1 -3.33,
+       MD1 -2.50, MG1 +2.78, ME1 +1.30, MA1 -1.73, MB1 +0.26 mV) that is MF1 -2.48, MG1 -2.03, MD1
+       -1.81, MA1 -1.60, ME1 -0.90, MB1 -0.24 mV, sum -9.06 mV against -9.01 simulated: every draw
+       pushes the same way, the loads carry 7.2 mV (MF1 and MG1 most, each a draw near 3 sigma of
+       its device), the pair 1.8 mV. The hand estimate's factor 1.65 (Id/gm of the pair over n Ut of
+       the loads) applies to one mirror's current ratio; each trip point sees one mirror and the
+       offset is their mean, so each load reaches the input at half of it, 0.69 to 0.75 (the ratio
+       is about 1.45 at the trip, not 1.65). With the kit's A/sqrt(W L) these sensitivities give an
+       expected sigma of 1.96 mV (schematic, tt): the first sizes sat at the 2.0 mV budget, and
+       sample 18 took the 30 draws to 2.37.
+     - New sizes (below): expected 1.73 mV from the same kind of sensitivities, 1.65 mV over 30
+       samples at tt (schematic, ``signoff sim signoff/muster_edge.toml comp --corner
+       tt,ss_cold,ff_hot --schematic --samples 30``).
+   * - me_comp: decision 0.95 us at 10 mV overdrive on the schematic at tt (1.52 us extracted), against
+       the plan's 0.5 us at every corner and common mode (comp bench with the decision steps).
+     - The rising latch node charges about 0.2 pF of load gate over the 0.37 V between the latch's
+       two levels (the low node collapses to about 20 mV) on the excess of its pair current over
+       what the cross device sinks, about 13% of the tail at 10 mV; the output path adds 0.1 us on
+       the schematic.
+     - A swing clamp MX1/MX2 (nfet_01v8 W=1 L=2 between x1 and x2, gate at vb from a bias stack of
+       four reference units into two diodes) holds the low node about 0.16 V under the high one;
+       nfet_01v8 loads (W=4 L=0.5 unit, six diode and ten cross fingers, alpha 10/6) carry the
+       matching on 2.6 times less gate area; seven tail units; pair pfet_01v8_lvt W=20 L=7.5; M7,
+       M8 nfet_01v8 W=7 L=0.5. Schematic: 0.254 to 0.300 us at 10 mV over tt, ss_cold, ff_hot and
+       the three common modes, at most 0.343 us over 30 samples a corner, 0.380 us at every
+       crossing; hysteresis 30.3 to 37.0 mV nominal, 25.4 to 42.3 mV over the samples. The clamp
+       takes about 43% of the width (56.7 mV without it at tt), so the width is the load ratio's
+       less the clamp's share, held by the bias's ratios (xschem/me_comp.sch). Not run: the
+       extracted core (the layout is drawn again from these sizes).
+   * - me_comp, speed attempts that missed (development decks, tail of seven units, schematic, tt):
+       sizing alone with lvt loads; nfet_01v8 loads without a clamp; a diode-connected lvt bridge as
+       the clamp.
+     - lvt loads: at an expected offset sigma of 1.8 mV or less the decision stayed at 0.82 us or
+       more (pair W=40 L=4 or W=60 L=2.7, nine diode units); the fastest, 0.53 us, had 2.0 mV
+       (five units). nfet_01v8 loads without a clamp: 0.57 us at 1.66 mV (W=3 L=1 units, four and six),
+       but their Vgs, 0.1 V above lvt, left the pair 0.05 V at fs, 85 C, 1.6 V, 0.05 V input, and
+       the width fell to 2 to 4 mV there (units W=2 and W=1, L=1.5). A diode-connected lvt bridge
+       (gate and drain on the high node, nfet_01v8 loads) conducts only past its own threshold with body effect: the low node
+       sat at 0.086 V, 0.57 to 0.52 us.
+     - The gate-biased clamp above, whose distance is set by current-density ratios of like
+       devices, and the loads' short wide unit with the pair at W/L 2.67 for the headroom.
+   * - me_comp clamp bias, first versions: two or three pfet_01v8 W=0.42 L=8 in series (53 or 35
+       nA), or four W=1 L=8, into load units under a long lvt diode: the width followed the lvt diode's size and the temperature
+       (top diode W=1 L=8: 29.2, 30.4, 27.0 mV at ss_cold, tt, ff_hot; W=0.6 L=12: 12 mV at ff_hot).
+     - The clamp's share of the width goes as exp(-Vc/(2 n Ut)); an lvt top diode against an
+       nfet_01v8 clamp device puts a Vt difference with its own temperature drift into Vc; the
+       narrow W=0.42 sources also scale with temperature unlike the tail's W=1 units.
+     - Four of the reference's unit (W=1 L=8) in series, about 35 nA; top diode nfet_01v8 W=5.5 L=2
+       like the clamp devices, bottom diode two load units: the width spans 30.3 to 37.0 mV over the
+       corners and 27.0 to 41.3 mV over the crossings, PTAT as without a clamp.
+   * - me_comp, other devices tried: native nfet_03v3_nvt (loads or clamp); the pair at W=18 L=9.
+     - The native device passes 60 nA at 2 to 48 mV of Vgs over the corners (W=2 L=0.9, the longest
+       of its model's bins), so it cannot turn a latch side off. The pair at W/L 2 gave 0.02 V more
+       headroom at fs but 305 fF on each input against 258 fF (AC at 1 MHz, tt).
+     - Not used; the pair at W=20 L=7.5 (259 to 270 fF at 0.1 V, 289 to 300 fF at 0.65 V, +5%).
+   * - comp bench, decision steps: at ff, 85 C, 1.40 V (the supply-good check of the crossings,
+       ``signoff sim crossings/macro.toml comp --corner ff_hot_1v6 --at vdd=1.40``) measure r5c3
+       failed and voided the run; the failed figure's line printed the previous common mode's value
+       before the error.
+     - The common mode moved from 0.65 to 0.05 V in 2 us under vd at V- - 20 mV; at that marginal
+       supply bg fell during the move, the glue preset the latch high, and the 5 mV rising step
+       found cmp already high. The let that failed left the vector of the same name in place.
+     - The common mode moves over 5 us, as in the first transient, and vd goes to V- - 20 mV after
+       the move, which sets the low state whatever the move did; each decision figure is unlet
+       after its print, so a failed one prints nothing. The run at 1.40 V then gives every figure.
+   * - me_comp at fs, 85 C, 1.35 V supply (the level where the reference reports good there), 0.05 V
+       input: width 11.9 mV (comp bench, ``--at vdd=1.35``, schematic; 24.7 mV with the first sizes,
+       extracted); 28.4 and 41.1 mV at 0.1 and 0.65 V.
+     - At low supply the pair's body (VDD) is nearer its source, the magnitude of its Vth and its Vsg fall, and the
+       nfet_01v8 loads' high node leaves it 0.078 V of headroom at 0.05 V input.
+     - Open (outside the 1.6 to 1.95 V range; the pair at W=18 L=9 gave 19.8 mV there for 18% more
+       input capacitance).
+   * - comp bench CPU with the decision steps: 10.4 s a run at tt on the schematic alone on the
+       machine, against 3.6 s for the triangles alone; 93 runs (31 at each corner, -j 4) 250 s
+       against 89 s.
+     - A second transient of 76 us at a largest step of 10 ns (20 ns moved the delays by up to 4%,
+       2 ns by under 0.5%); shorter holds saved 7% only.
+     - None: the step's accuracy was kept. Open against the plan's 20 s a run only where the machine
+       is loaded (README, CPU time).
+   * - Active current with the new comparator: the macro while counting draws 3.248 uA at tt on the
+       schematic (power bench, ``--schematic``), 2.908 uA with the first sizes, against the plan's
+       3.2 uA (limit 4 uA).
+     - Seven tail units (0.30 uA) and the clamp bias (35 nA).
+     - None yet: with the extracted core's 2.824 uA the same 0.34 uA gives about 3.16 uA (an
+       estimate; not run).

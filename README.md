@@ -89,7 +89,7 @@ layout fault caught). `signoff/pending` holds one row, cpu_budgets (CPU time, be
 Rows with less than 20% to spare: model_agreement (0.0941 of 0.1 us at ff_hot: the model's lows
 there are 0.06 to 0.09 us shorter than the transistors'; The model, below), pulse_width (0.348 of 0.4 us at 0.8 V: falls are caught
 early and rises late, as avg lags env by 0.92 us and env's response to the carrier's amplitude
-is curved), offset_sigma (one sample of 30 carries most of it; not yet traced to its device),
+is curved), offset_sigma (one sample of 30 carries most of it: all six of its draws push one way; doc/failures.rst),
 wake_time (18.36 of 20 us at ss_cold: 16.8 us of the sequencer's count is fixed by the plan's
 40 cycles at 2.5 MHz), and the project's ramp row (1.469 V against the comparator's 1.4 V). At the
 crossings the supply-good level falls to 1.343 V (fs, 85 C; startup bench, doc/crossings.rst),
