@@ -209,6 +209,17 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        0.18 um too close to an n-tap.
      - The script refuses two nets on one line (bn moved); rails painted first and sized from the
        resistor count; the well widened.
+   * - me_core layout with the comparator's floorplan computed from its sizes: Magic and KLayout
+       DRC, metal-3 area (met3.6) on the vbias vertical line at the present sizes; at scratch size
+       sets drawn against scratch schematics (DRC and LVS of ``signoff run`` with ``--only drc,lvs``),
+       metal-2 spacing (met2.2) between two vbias lines 0.3 apart (loads W 0.5 L 0.5) and in notches
+       between via pads on the pair's gate lines (pair L 1).
+     - The comparator's vbias gate line fell on the reference's vbias line (36.5), leaving the
+       vertical line one via tall, or 0.3 um beside it; a via's pads stand 0.06 um above and below a
+       0.26 um line, so a vertical line's via next to a finger's via on one line leaves a notch.
+     - A vertical line is at least 0.7 um tall; two lines of one net closer than 0.55 um are joined;
+       pads closer than 0.42 um on one line are bridged. DRC and LVS clean at eleven size sets
+       (present, the trial set, fallbacks for thin loads and pair, more units, longer tail).
    * - Frame and wake benches, CPU: a frame run took 19 to 29 minutes in the first circuit's CI.
      - The d_cosim sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 (measured: the
        detector and low-pass alone take about 6 steps a carrier period at trtol 7; the same with

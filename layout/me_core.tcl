@@ -10,21 +10,25 @@
 #
 # Wiring scheme: a transistor row has its gate contacts on one side (ori t: top, b: bottom) and its
 # source/drain columns on the other. Each terminal runs straight in metal 1 to the horizontal metal-2
-# line of its net (written below as a y for each net of each row), or into the metal-1 supply rail over
-# the row's tap. Rows and blocks join through vertical metal-3 lines at the x written for each net.
-# A metal-2 line is drawn from its leftmost to its rightmost connection.
+# line of its net (a y for each net of each row), or into the metal-1 supply rail over the row's tap.
+# Rows and blocks join through vertical metal-3 lines at the x written for each net. A metal-2 line is
+# drawn from its leftmost to its rightmost connection. The comparator's floorplan (every y and x of its
+# rows, lines and vertical lines, and the reference's place beside it) is computed from the sizes below,
+# so a change of a comparator size needs no other edit; the reference's rows are typed in, relative to
+# its axis XR.
 #
-# Matching: the comparator's input pair is two rows of four units of two fingers each (A on inp, B on
-# inn), ABBA above BAAB (common centroid), with a dummy finger at each row end; the diode and
-# cross-coupled loads are one row of equal W=2 L=1.5 fingers, drains alternating x1/x2, the two
-# sides mirror images of each other; the reference's mirror units sit in one row with dummies, its
-# K = 8 pair is M2A's fingers on both sides of M1, and its resistor is one row of equal segments.
+# Matching: the comparator's input pair is two rows of units of two fingers each (A on inp, B on inn),
+# ROW1 above ROW2 (ABBA above BAAB: common centroid), with a dummy finger at each row end; the diode and
+# cross-coupled loads are one row of equal fingers, drains alternating x1/x2, the two sides mirror
+# images of each other, each side's diodes spread among its cross-coupled fingers; the reference's
+# mirror units sit in one row with dummies, its K = 8 pair is M2A's fingers on both sides of M1, and its
+# resistor is one row of equal segments.
 
 # ---------------------------------------------------------------- sizes (um)
 # me_comp
 set W_PAIR 3.35; set L_PAIR 6                        ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
-set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units: W=26.8 nf=8 a side
-set W_LD 2;      set L_LD 1.5                        ;# load unit (MD1, ME1, MF1, MG1), lvt
+set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units (as many A as B in all)
+set W_LD 2;      set L_LD 1.5                        ;# load finger (MD1, ME1, MF1, MG1), lvt
 set NF_MD 7                                          ;# MD1, ME1: diode fingers a side
 set NF_MF 10                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
 set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 5      ;# MT1: fingers of the reference's unit
@@ -152,14 +156,16 @@ proc wire {name colnets gatenets sd g} {
 proc spine {net x ys} {
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
-    rect m3 [expr {$x - 0.19}] [expr {$lo - 0.165}] [expr {$x + 0.19}] [expr {$hi + 0.165}]
+    set e [expr {max(0.165, (0.7 - ($hi - $lo)) / 2.0)}]   ;# at least 0.7 tall (met3.6, area)
+    rect m3 [expr {$x - 0.19}] [expr {$lo - $e}] [expr {$x + 0.19}] [expr {$hi + $e}]
     foreach y $ys {
         via2 $x $y
         if {[israil $net $y]} { via1 $x $y } else { pin2 $net $x $y }
     }
 }
 
-# Draw every metal-2 line; refuse two nets on one line where they overlap.
+# Draw every metal-2 line; refuse two nets on one line where they overlap; two lines of one net closer
+# than that are joined (over their common span, or across the gap between their ends).
 proc draw_lines {} {
     global lines
     set spans {}
@@ -170,19 +176,146 @@ proc draw_lines {} {
         set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.14}]
         foreach other $spans {
             lassign $other n2 y2 l2 h2
-            if {$n2 ne $net && abs($y2 - $y) < 0.55 && $lo < $h2 + 0.2 && $l2 < $hi + 0.2} {
-                error "metal-2 lines of $net and $n2 collide near y=$y"
+            if {abs($y2 - $y) < 0.55 && $lo < $h2 + 0.2 && $l2 < $hi + 0.2} {
+                if {$n2 ne $net} { error "metal-2 lines of $net and $n2 collide near y=$y" }
+                lassign [lsort -real [list [expr {max($lo, $l2)}] [expr {min($hi, $h2)}]]] a b
+                rect m2 $a [expr {min($y, $y2) - 0.13}] $b [expr {max($y, $y2) + 0.13}]
             }
         }
         lappend spans [list $net $y $lo $hi]
         rect m2 $lo [expr {$y - 0.13}] $hi [expr {$y + 0.13}]
+        # vias' pads stand 0.06 above and below a line: two closer than 0.14 are bridged (met2.2 notch)
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a > 0.01 && $b - $a < 0.42} { rect m2 $a [expr {$y - 0.19}] $b [expr {$y + 0.19}] }
+        }
     }
 }
+
+# A device's diffusion length in x (as the generator draws it): nf fingers of l, contact columns between.
+proc dlen {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
+
+# Metal-2 lines 0.6 apart from y0, up (dir 1) or down (-1): one element of nets a line (a line may hold
+# nets that never meet in x). Returns a dict net -> y.
+proc ladder {y0 dir nets} {
+    set d [dict create]
+    set i 0
+    foreach line $nets {
+        foreach net $line { dict set d $net [q [expr {$y0 + $dir * 0.6 * $i}]] }
+        incr i
+    }
+    return $d
+}
+
+# Devices of a row packed from the edge x0, right (dir 1) or left (-1): name, length and the gap before
+# it for each. Returns a dict name -> x of its centre, and "end" -> the far edge of the last one.
+proc pack {x0 dir items} {
+    set d [dict create]
+    foreach {name len gap} $items {
+        set x0 [expr {$x0 + $dir * $gap}]
+        dict set d $name [expr {$x0 + $dir * $len / 2.0}]
+        set x0 [expr {$x0 + $dir * $len}]
+    }
+    dict set d end $x0
+    return $d
+}
+
+# The y of net in each of the dicts given.
+proc ys {net args} { return [lmap d $args { dict get $d $net }] }
 
 proc port {name layer x y} {
     cbox $x $y 0.1 0.1
     label $name c $layer
 }
+
+# ---------------------------------------------------------------- the comparator's floorplan
+# Rows, from the bottom: CA (NMOS, gates below: the preset switches, the second stage's inputs, the
+# buffer's pull-down side) hangs below the VSS rail at yVS, which it shares with the reference; CB (the
+# loads) stands on that rail; a VDD rail (yVL); CC and CD (the input pair); a VDD rail (yVU); CE (PMOS,
+# gates above: the tail, the second stage's mirror, the buffer's pull-up side). Metal-2 lines lie 0.6
+# apart, the first 0.7 from a row's diffusion on its source/drain side and 0.9 on its gate side, a rail
+# 0.9 from the nearest line (0.6 and 0.8 at yVL); a row's source/drain lines lie inside its diffusion
+# band where the band holds them 0.6 apart and 0.3 from its edges.
+set yVS 11.8
+set GAP 1.3                                   ;# between neighbouring devices of a row
+# row CA: diffusion tops at yA, gate lines under the widest device
+set caS [ladder [expr {$yVS - 0.9}] -1 {out {out2 bn} o1 {x1 x2}}]
+set yA [expr {[dict get $caS x1] - 0.7}]
+dict set caS VSS $yVS
+set caG [ladder [expr {$yA - max($W_MU, $W_MS, $W_M78) - 0.9}] -1 {{x1 x2} preset VSS VDD out2}]
+if {[dict get $caG out2] < -4.5} { error "row CA reaches the bottom rail" }
+# row CB: the loads, diffusion bottom at yB
+if {$W_LD >= 1.2} {
+    set yB [expr {$yVS + 1.1}]
+    set cbS [dict create x1 [q [expr {$yB + $W_LD / 4.0}]] x2 [q [expr {$yB + 3 * $W_LD / 4.0}]]]
+} else {
+    set cbS [ladder [expr {$yVS + 0.9}] 1 {x2 x1}]
+    set yB [expr {[dict get $cbS x1] + 0.7}]
+}
+dict set cbS VSS $yVS
+set cbG [ladder [expr {$yB + $W_LD + 0.9}] 1 {x1 x2}]
+set yVL [q [expr {[dict get $cbG x2] + 0.6}]]
+# rows CC (P1, gates below) and CD (P2, gates above): the input pair
+set p1G [ladder [expr {$yVL + 0.8}] 1 {inp inn tail}]
+set yP1 [expr {[dict get $p1G tail] + 0.9}]
+if {$W_PAIR >= 1.8} {
+    set yP2 [expr {$yP1 + $W_PAIR + 1.0}]
+    set p1S [dict create]
+    set p2S [dict create]
+    foreach n1 {tail x1 x2} n2 {x2 x1 tail} i {0.5 1.5 2.5} {
+        dict set p1S $n1 [q [expr {$yP1 + $W_PAIR * $i / 3.0}]]
+        dict set p2S $n2 [q [expr {$yP2 + $W_PAIR * $i / 3.0}]]
+    }
+} else {
+    set p1S [ladder [expr {$yP1 + $W_PAIR + 0.7}] 1 {tail x1 x2}]
+    set yP2 [expr {[dict get $p1S x2] + 2.5}]
+    set p2S [ladder [expr {$yP2 - 0.7}] -1 {tail x1 x2}]
+}
+set p2G [ladder [expr {$yP2 + $W_PAIR + 0.9}] 1 {tail inn inp}]
+set yVU [q [expr {[dict get $p2G inp] + 0.9}]]
+# row CE: diffusion bottoms at yE
+set ceS [ladder [expr {$yVU + 0.9}] 1 {tail o1 out2 bp out}]
+set yE [expr {[dict get $ceS out] + 0.7}]
+dict set ceS VDD $yVU
+set ceTop [expr {$yE + max($W_TAIL, $W_M910, $W_MU)}]
+set ceG [ladder [expr {$ceTop + 0.9}] 1 {vbias {o1 VSS} out2}]
+
+# x: the pair and the loads centred on the axis XC; row CA packed outward from the axis, M7 and M8 3.2
+# from it (the vertical lines x1, inp, tail, inn, x2 run between them); row CE packed outward from the
+# tail MT1, with room for the vertical lines out2 and o1 between MT1 and M9. Relative to XC first:
+set nfp [expr {2 * [string length $ROW1] + 2}]
+set lenP [dlen $L_PAIR $nfp]
+set lenLD [dlen $L_LD [expr {2 * ($NF_MD + $NF_MF)}]]
+set lenT [dlen $L_TAIL $NF_TAIL]
+set lenMS [dlen $L_MS 1]
+set cal [pack -3.2 -1 [list M7 [dlen $L_M78 1] 0 MS1 $lenMS $GAP MS3 $lenMS $GAP MU2 [dlen $L_MU 1] $GAP \
+    MU4 [dlen $L_MUS 1] $GAP]]
+set car [pack 3.2 1 [list M8 [dlen $L_M78 1] 0 MS2 $lenMS $GAP]]
+set cel [pack [expr {-$lenT / 2.0}] -1 [list MU1 [dlen $L_MU 1] $GAP MU3 [dlen $L_MUS 1] 0.4]]
+set cer [pack [expr {$lenT / 2.0}] 1 [list M9 [dlen $L_M910 1] 2.6 M10 [dlen $L_M910 1] 0.45]]
+set halfL [tcl::mathfunc::max [expr {-[dict get $cal end]}] [expr {-[dict get $cel end]}] [expr {$lenP / 2.0}] \
+    [expr {$lenLD / 2.0}]]
+set halfR [tcl::mathfunc::max [dict get $car end] [dict get $cer end] [expr {$lenP / 2.0}] [expr {$lenLD / 2.0}]]
+set XC [expr {ceil((2.2 + $halfL) * 10) / 10.0}]   ;# the comparator's axis: x1, inp left, x2, inn right
+set xDR [expr {$XC + $halfR}]                        ;# the right edge of its rightmost diffusion
+set XR [expr {ceil(($xDR + 4.4) * 10) / 10.0}]       ;# the reference's axis, beyond the comparator
+set xc [dict create]
+foreach d [list $cal $car $cel $cer] {
+    dict for {name x} $d { if {$name ne "end"} { dict set xc $name [expr {$XC + $x}] } }
+}
+# vertical lines: VSS at the left edge; out between MU2 and MS3; VDD, vbias and the reference's VDD
+# in the gap between the comparator's n-well (to XR - 2) and the reference
+set xVSS [expr {$XC - $halfL + 0.8}]
+set xOUT [expr {([dict get $xc MU2] + [dict get $xc MS3]) / 2.0}]
+set xOUT2 [expr {$XC + $lenT / 2.0 + 0.8}]
+set xO1 [expr {$XC + $lenT / 2.0 + 1.6}]
+set xVDD [expr {$xDR + 0.9}]
+set xVB [expr {$XR - 2.6}]
+# the supply-good stack (row RE) sits over the comparator: its gate line yMDg at least 0.6 above the
+# comparator's top line
+set yMD [q [expr {max(47.7, [dict get $ceG out2] + 1.5)}]]
+set yMDg [q [expr {$yMD - 0.9}]]
+puts "me_comp floorplan: XC $XC, right edge $xDR, XR $XR; yA $yA yB $yB yVL $yVL yP1 $yP1 yP2 $yP2 yVU $yVU yE $yE; top [dict get $ceG out2]; stack at $yMD"
 
 # ---------------------------------------------------------------- the cell
 file mkdir build/layout
@@ -192,12 +325,14 @@ load me_core
 snap internal
 
 # ---- supply rails (tap strips under metal 1) and n-wells, first, so that vertical lines find them
-rail VSS p 0.5 [expr {121.5 + 2 * $SEG_RES * 0.83 + 0.6}] -5.3 ;# below everything
-rail VSS p 0.5 119 11.8       ;# between the NMOS rows
-rail VDD n 0.5 67.5 17.1      ;# under the input pair
-rail VDD n 0.5 119 33.8       ;# between the PMOS rows
-rect nwell 0 16.4 68 39.4     ;# the comparator's PMOS
-rect nwell 68 24.0 120.4 42.1 ;# the reference's PMOS
+set xr0 [expr {$XR + 51.5}]   ;# the reference's first resistor segment
+rail VSS p 0.5 [expr {$xr0 + 2 * $SEG_RES * 0.83 + 0.6}] -5.3 ;# below everything
+rail VSS p 0.5 [expr {$XR + 49}] $yVS                        ;# between the NMOS rows
+rail VDD n 0.5 [expr {$xDR + 1.4}] $yVL                      ;# under the input pair
+rail VDD n 0.5 [expr {$xDR + 1.4}] $yVU                      ;# between the comparator's PMOS rows
+rail VDD n [expr {$XR - 1.7}] [expr {$XR + 49}] 33.8         ;# between the reference's PMOS rows
+rect nwell 0 [expr {$yVL - 0.7}] [expr {$XR - 2}] [expr {$ceTop + 0.6}] ;# the comparator's PMOS
+rect nwell [expr {$XR - 2}] 24.0 [expr {$XR + 50.4}] 42.1                ;# the reference's PMOS
 
 # ---- row RE, across the top: the reference's supply-good stack MD1..MD4 (hvt), one row of fingers
 # in series from VDD (left) to z (right), gates on VSS below, its right end over the reference's
@@ -209,9 +344,9 @@ rect nwell 68 24.0 120.4 42.1 ;# the reference's PMOS
 # stack (in its n-well), MZBN, MZLK and MF below them; z's wires stay inside the cluster, away from
 # vbias and bg, and only driven nets (zb) and gates' nets (n1, pdb) leave it.
 set wMD [expr {$NF_MD_STACK * ($L_MD + 0.29) + 0.29}]
-set xMDr [expr {70.0 + 49.6}]                 ;# the stack's right end (the reference's axis XR is 70)
+set xMDr [expr {$XR + 49.6}]                  ;# the stack's right end
 set xMDl [expr {$xMDr - $wMD}]
-mos MD pfet_01v8_hvt $W_MD $L_MD $NF_MD_STACK [expr {$xMDl + $wMD / 2.0}] 47.7 b
+mos MD pfet_01v8_hvt $W_MD $L_MD $NF_MD_STACK [expr {$xMDl + $wMD / 2.0}] $yMD b
 set mdTop [lindex $geo(MD) 3]
 set yMDz [q [expr {$mdTop + 0.7}]]           ;# z's line
 set yZBt [q [expr {$yMDz + 0.6}]]            ;# zb's line above the cluster's PMOS
@@ -219,19 +354,19 @@ set yMDv [q [expr {$yZBt + 0.8}]]            ;# the VDD rail
 set xZC [expr {$xMDr + 0.6}]                  ;# the cluster's left edge
 set xZCr [expr {$xZC + 9.0}]                  ;# its right edge
 rail VDD n [expr {$xMDl - 0.3}] [expr {$xZC + 3.6}] $yMDv
-rect nwell [expr {$xMDl - 0.8}] 47.0 [expr {$xZC + 4.1}] [expr {$yMDv + 0.7}]
+rect nwell [expr {$xMDl - 0.8}] [expr {$yMD - 0.7}] [expr {$xZC + 4.1}] [expr {$yMDv + 0.7}]
 wire MD [list VDD {*}[lrepeat [expr {$NF_MD_STACK - 1}] -] z] [lrepeat $NF_MD_STACK VSS] \
-    [dict create VDD $yMDv z $yMDz] [dict create VSS 46.8]
+    [dict create VDD $yMDv z $yMDz] [dict create VSS $yMDg]
 
 # cluster ZC. PMOS (gates below) in the stack's row; NMOS (gates above) with diffusion tops at 42.2 over
 # a VSS rail at 39.2. Gate lines between them: n1 43.2, pdb 43.8 (the reference's, extended), z 45.0,
-# zb 45.6 (the reference's, extended), VSS 46.8 (the stack's gate line). The z gate of MZBP and MZBN is
-# one x, so their gate stubs meet.
+# zb 45.6 (the reference's, extended), VSS at yMDg (the stack's gate line). The z gate of MZBP and MZBN
+# is one x, so their gate stubs meet.
 set yZN 42.2
 rail VSS p [expr {$xZC + 1.2}] $xZCr 39.2
 set zcP [dict create z $yMDz zb $yZBt VDD $yMDv]
 set zcN [dict create z 40.6 zb 40.0 VSS 39.2]
-set zcG [dict create n1 43.2 pdb 43.8 z 45.0 zb 45.6 VSS 46.8]
+set zcG [dict create n1 43.2 pdb 43.8 z 45.0 zb 45.6 VSS $yMDg]
 set xZg [expr {$xZC + 2.4}]                   ;# MZBP's and MZBN's gate
 foreach {name model w l x cols gate ori} [list \
         MZPU pfet_01v8     $W_S   $L_S  [expr {$xZC + 0.8}] {z VDD}  pdb b \
@@ -240,7 +375,7 @@ foreach {name model w l x cols gate ori} [list \
         MZLK nfet_01v8     $W_ZLK $L_LK [expr {$xZC + 4.4}] {z VSS}  VSS t \
         MF   nfet_01v8     $W_MF  $L_MF [expr {$xZC + 6.6}] {z VSS}  n1  t ] {
     if {$ori eq "b"} {
-        mos $name $model $w $l 1 $x 47.7 b
+        mos $name $model $w $l 1 $x $yMD b
         wire $name $cols [list $gate] $zcP $zcG
     } else {
         mos $name $model $w $l 1 $x [expr {$yZN - $w}] t
@@ -248,22 +383,17 @@ foreach {name model w l x cols gate ori} [list \
     }
 }
 
-# ================================================================ the comparator (me_comp), x 0..68
-set XC 34.0   ;# its axis: x1, inp on the left, x2, inn on the right
-
+# ================================================================ the comparator (me_comp), x 0 to XR - 2
 # ---- row CA: NMOS, gates below: preset switches, second stage's inputs, buffer's pull-down side
-set yA 8.4    ;# top of the row's diffusion
-set caS [dict create x1 9.1 x2 9.1 o1 9.7 out2 10.3 bn 10.3 out 10.9 VSS 11.8]
-set caG [dict create x1 3.5 x2 3.5 preset 2.9 VSS 2.3 VDD 1.7 out2 1.1]
-foreach {name model w l x cols gate} [list \
-        MU4 nfet_01v8     $W_MU  $L_MUS [expr {$XC - 16.5}] {VSS bn}   VDD \
-        MU2 nfet_01v8     $W_MU  $L_MU  [expr {$XC - 11}]   {bn out}   out2 \
-        MS3 nfet_01v8     $W_MS  $L_MS  [expr {$XC - 9}]    {VSS out2} preset \
-        MS1 nfet_01v8     $W_MS  $L_MS  [expr {$XC - 6.5}]  {VSS x1}   preset \
-        M7  nfet_01v8_lvt $W_M78 $L_M78 [expr {$XC - 4}]    {VSS o1}   x1 \
-        M8  nfet_01v8_lvt $W_M78 $L_M78 [expr {$XC + 4}]    {out2 VSS} x2 \
-        MS2 nfet_01v8     $W_MS  $L_MS  [expr {$XC + 6.5}]  {x2 VSS}   VSS ] {
-    mos $name $model $w $l 1 $x [expr {$yA - $w}] b
+foreach {name model w l cols gate} [list \
+        MU4 nfet_01v8     $W_MU  $L_MUS {VSS bn}   VDD \
+        MU2 nfet_01v8     $W_MU  $L_MU  {bn out}   out2 \
+        MS3 nfet_01v8     $W_MS  $L_MS  {VSS out2} preset \
+        MS1 nfet_01v8     $W_MS  $L_MS  {VSS x1}   preset \
+        M7  nfet_01v8_lvt $W_M78 $L_M78 {VSS o1}   x1 \
+        M8  nfet_01v8_lvt $W_M78 $L_M78 {out2 VSS} x2 \
+        MS2 nfet_01v8     $W_MS  $L_MS  {x2 VSS}   VSS ] {
+    mos $name $model $w $l 1 [dict get $xc $name] [expr {$yA - $w}] b
     wire $name $cols [list $gate] $caS $caG
 }
 
@@ -305,14 +435,12 @@ foreach s $side r $role {
 }
 puts "loads: drains $cols"
 puts "loads: roles  $role"
-set yB 12.9
 mos LOADS nfet_01v8_lvt $W_LD $L_LD $nf $XC $yB t
-wire LOADS $cols $gates [dict create x1 [expr {$yB + 0.55}] x2 [expr {$yB + 1.45}] VSS 11.8] \
-    [dict create x1 15.9 x2 16.5]
+wire LOADS $cols $gates $cbS $cbG
 
 # ---- rows CC, CD: the input pair in an n-well with a VDD tap on each side
-# Each row's source/drain lines lie inside its diffusion band (20.0 to 20.0 + W_PAIR, 25.7 to
-# 25.7 + W_PAIR), so every column meets its line by a via where it stands.
+# Each row's source/drain lines lie inside its diffusion band where it holds them (else between the
+# two rows, each row's own), so every column meets its line by a via where it stands.
 # One row: a dummy, then units of two fingers round a drain (A: inp to x1, B: inn to x2), sources
 # (tail) between units, a dummy; the dummies' gates and both their columns are on tail.
 proc pairrow {pattern} {
@@ -326,48 +454,44 @@ proc pairrow {pattern} {
     lappend gates tail
     return [list $cols $gates]
 }
-set nfp [expr {2 * [string length $ROW1] + 2}]
 lassign [pairrow $ROW1] cols gates
-mos P1 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC 20.0 b
-wire P1 $cols $gates [dict create tail 20.6 x1 21.7 x2 22.8] [dict create inp 17.9 inn 18.5 tail 19.1]
+mos P1 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC $yP1 b
+wire P1 $cols $gates $p1S $p1G
 lassign [pairrow $ROW2] cols gates
-mos P2 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC 25.7 t
-wire P2 $cols $gates [dict create x2 26.3 x1 27.4 tail 28.5] [dict create tail 31.7 inn 32.3 inp 32.9]
+mos P2 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC $yP2 t
+wire P2 $cols $gates $p2S $p2G
 
 # ---- row CE: the tail (fingers of the reference's unit), the second stage's mirror, buffer's top
-set yE 37.8
-set ceS [dict create VDD 33.8 tail 34.7 o1 35.3 out2 35.9 bp 36.5 out 37.1]
-set ceG [dict create vbias 39.8 o1 40.4 VSS 40.4 out2 41.0]
 set cols {}
 for {set c 0} {$c <= $NF_TAIL} {incr c} { lappend cols [expr {$c % 2 ? "VDD" : "tail"}] }
 mos MT1 pfet_01v8 $W_TAIL $L_TAIL $NF_TAIL $XC $yE t
 wire MT1 $cols [lrepeat $NF_TAIL vbias] $ceS $ceG
-foreach {name w l x cols gate} [list \
-        MU3 $W_MU   $L_MUS  [expr {$XC - 27.5}] {VDD bp}   VSS \
-        MU1 $W_MU   $L_MU   [expr {$XC - 22.5}] {bp out}   out2 \
-        M9  $W_M910 $L_M910 [expr {$XC + 23}]   {o1 VDD}   o1 \
-        M10 $W_M910 $L_M910 [expr {$XC + 25}]   {VDD out2} o1 ] {
-    mos $name pfet_01v8 $w $l 1 $x $yE t
+foreach {name w l cols gate} [list \
+        MU3 $W_MU   $L_MUS  {VDD bp}   VSS \
+        MU1 $W_MU   $L_MU   {bp out}   out2 \
+        M9  $W_M910 $L_M910 {o1 VDD}   o1 \
+        M10 $W_M910 $L_M910 {VDD out2} o1 ] {
+    mos $name pfet_01v8 $w $l 1 [dict get $xc $name] $yE t
     wire $name $cols [list $gate] $ceS $ceG
 }
 
-# ---- the comparator's vertical lines
-spine x1   [expr {$XC - 2}]    {3.5 9.1 13.45 15.9 21.7 27.4}
-spine x2   [expr {$XC + 2}]    {3.5 9.1 14.35 16.5 22.8 26.3}
-spine inp  [expr {$XC - 1}]    {17.9 32.9}
-spine inn  [expr {$XC + 1}]    {18.5 32.3}
-spine tail $XC                 {19.1 20.6 28.5 31.7 34.7}
-spine o1   [expr {$XC + 21.5}] {9.7 35.3 40.4}
-spine out2 [expr {$XC + 20.5}] {1.1 10.3 35.9 41.0}
-spine out  [expr {$XC - 10}]   {10.9 37.1}
-spine VSS  [expr {$XC - 31}]   {-5.3 2.3 11.8 40.4 46.8}
-spine VDD  [expr {$XC + 30}]   [list 1.7 17.1 33.8 $yMDv]
-pin2 preset 1.0 2.9
-spine vbias 67.0               {36.5 39.8}
+# ---- the comparator's vertical lines, and the reference's VDD (its rail to the stack's)
+spine x1   [expr {$XC - 2}] [ys x1 $caG $caS $cbS $cbG $p1S $p2S]
+spine x2   [expr {$XC + 2}] [ys x2 $caG $caS $cbS $cbG $p1S $p2S]
+spine inp  [expr {$XC - 1}] [ys inp $p1G $p2G]
+spine inn  [expr {$XC + 1}] [ys inn $p1G $p2G]
+spine tail $XC              [ys tail $p1G $p1S $p2S $p2G $ceS]
+spine o1   $xO1             [ys o1 $caS $ceS $ceG]
+spine out2 $xOUT2           [ys out2 $caG $caS $ceS $ceG]
+spine out  $xOUT            [ys out $caS $ceS]
+spine VSS  $xVSS            [list -5.3 [dict get $caG VSS] $yVS [dict get $ceG VSS] $yMDg]
+spine VDD  $xVDD            [list [dict get $caG VDD] $yVL $yVU $yMDv]
+spine VDD  [expr {$XR - 1.2}] [list 33.8 $yMDv]
+pin2 preset 1.0 [dict get $caG preset]
+spine vbias $xVB            [list 36.5 [dict get $ceG vbias]]
 
 
-# ================================================================ the reference (me_ref), x 70..135
-set XR 70.0
+# ================================================================ the reference (me_ref), right of XR - 2
 
 # ---- row RB: NMOS above the VSS rail: the K pair (M2A's fingers on both sides of M1), in-band lines
 # One half of M2A: a dummy, units of two fingers round a drain (vbias) with sources on vr, a dummy.
@@ -451,8 +575,7 @@ set nseg [expr {2 * $SEG_RES}]
 set lseg [expr {double($L_RES) / $SEG_RES}]
 set rc [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $W_RES l $lseg nx $nseg guard 0]
 set hb [expr {$lseg / 2.0 - 0.08}]   ;# the body's half length; a head runs 2.16 um beyond it
-set xr0 121.5                        ;# the first segment's x; segments 0.83 apart
-set pr 0.83
+set pr 0.83                          ;# segments 0.83 apart, the first at xr0
 set yr [q [expr {-4.4 + 2.16 + $hb}]] ;# bottom heads 0.9 um over the bottom VSS rail
 box values [q [expr {$xr0 + ($nseg - 1) * $pr / 2.0}]]um ${yr}um [q [expr {$xr0 + ($nseg - 1) * $pr / 2.0}]]um ${yr}um
 getcell $rc child 0 0
@@ -493,21 +616,21 @@ foreach {net ys} [list \
 spine vr $xr0 [list $yhead 13.6 18.5 24.8]
 # the cluster's vertical lines: z inside it; zb out to the reference's zb line (45.6); n1 in from the
 # mirror's n1 line (32.3), on to MF's gate and to MSN's line (38.3); VSS from its rail to the stack's
-# gate line (46.8)
+# gate line (yMDg)
 spine z   [expr {$xZC + 3.3}] [list 40.6 45.0 $yMDz]
 spine zb  [expr {$xZC + 1.35}] [list 40.0 45.6 $yZBt]
 spine n1  [expr {$xZC + 7.8}] {32.3 38.3 43.2}
-spine VSS [expr {$xZC + 8.6}] {39.2 46.8}
+spine VSS [expr {$xZC + 8.6}] [list 39.2 $yMDg]
 
 # ================================================================ finish
 draw_lines
-port VDD m1 1.0 33.8
-port VSS m1 1.0 11.8
-port inp m3 [expr {$XC - 1}] 21.0
-port inn m3 [expr {$XC + 1}] 29.0
-port out m3 [expr {$XC - 10}] 20.0
-port preset m2 1.0 2.9
-port vbias m3 67.0 38.0
+port VDD m1 1.0 $yVU
+port VSS m1 1.0 $yVS
+port inp m3 [expr {$XC - 1}] [expr {$yP1 + $W_PAIR / 2.0}]
+port inn m3 [expr {$XC + 1}] [expr {$yP2 + $W_PAIR / 2.0}]
+port out m3 $xOUT $yVS
+port preset m2 1.0 [dict get $caG preset]
+port vbias m3 $xVB [expr {(36.5 + [dict get $ceG vbias]) / 2.0}]
 port pd m3 $xs(pd) 20.0
 port bg m3 $xs(bg) 20.0
 select top cell
