@@ -218,7 +218,7 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        vertical line one via tall, or 0.3 um beside it; a via's pads stand 0.06 um above and below a
        0.26 um line, so a vertical line's via next to a finger's via on one line leaves a notch.
      - A vertical line is at least 0.7 um tall; two lines of one net closer than 0.55 um are joined;
-       pads closer than 0.42 um on one line are bridged. DRC and LVS clean at eleven size sets
+       pads closer than 0.42 um on one line are bridged. DRC and LVS clean at fourteen size sets
        (present, the trial set, fallbacks for thin loads and pair, more units, longer tail).
    * - Frame and wake benches, CPU: a frame run took 19 to 29 minutes in the first circuit's CI.
      - The d_cosim sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 (measured: the

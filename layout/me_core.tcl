@@ -20,19 +20,27 @@
 # Matching: the comparator's input pair is two rows of units of two fingers each (A on inp, B on inn),
 # ROW1 above ROW2 (ABBA above BAAB: common centroid), with a dummy finger at each row end; the diode and
 # cross-coupled loads are one row of equal fingers, drains alternating x1/x2, the two sides mirror
-# images of each other, each side's diodes spread among its cross-coupled fingers; the reference's
-# mirror units sit in one row with dummies, its K = 8 pair is M2A's fingers on both sides of M1, and its
-# resistor is one row of equal segments.
+# images of each other, each side's diodes spread among its cross-coupled fingers, with the clamp
+# bias's diode MV1 as fingers of the same unit at the row's two ends; the swing clamp's MX1 and MX2 are
+# mirror images on the axis; MQ1..MQ4 are units of the tail's pitch on the tail's gate line; the
+# reference's mirror units sit in one row with dummies, its K = 8 pair is M2A's fingers on both sides
+# of M1, and its resistor is one row of equal segments.
 
 # ---------------------------------------------------------------- sizes (um)
 # me_comp
-set W_PAIR 3.35; set L_PAIR 6                        ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
+set W_PAIR 2.5;  set L_PAIR 7.5                      ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
 set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units (as many A as B in all)
-set W_LD 2;      set L_LD 1.5                        ;# load finger (MD1, ME1, MF1, MG1), lvt
-set NF_MD 7                                          ;# MD1, ME1: diode fingers a side
-set NF_MF 10                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
-set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 5      ;# MT1: fingers of the reference's unit
-set W_M78 3.5;   set L_M78 1                         ;# M7, M8, lvt
+set MOD_LD nfet_01v8                                 ;# the loads' model (and MV1's)
+set W_LD 4;      set L_LD 0.75                       ;# load finger (MD1, ME1, MF1, MG1, MV1)
+set NF_MD 5                                          ;# MD1, ME1: diode fingers a side
+set NF_MF 8                                          ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
+set NF_MV1 2                                         ;# MV1: load fingers, half at each end of the loads' row
+set W_MX 1;      set L_MX 2                          ;# MX1, MX2: the swing clamp across x1 and x2
+set W_MV2 5.5;   set L_MV2 2                         ;# MV2: the clamp bias's diode on MV1
+set W_MQ 1;      set L_MQ 8;      set NF_MQ 4        ;# MQ1..MQ4: the clamp bias's units in series
+set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 7      ;# MT1: fingers of the reference's unit
+set MOD_M78 nfet_01v8                                ;# M7, M8's model
+set W_M78 7;     set L_M78 0.5                       ;# M7, M8
 set W_M910 1;    set L_M910 1                        ;# M9, M10
 set W_MS 0.42;   set L_MS 0.5                        ;# MS1, MS2, MS3
 set W_MU 0.42;   set L_MU 0.15;   set L_MUS 8        ;# MU1, MU2; MU3, MU4 (starving)
@@ -136,6 +144,7 @@ proc wire {name colnets gatenets sd g} {
         if {$y > $yb + 0.2 && $y < $yt - 0.2} {
             via1 $x $y                               ;# inside the band: straight onto the column
         } else {
+            if {$ori eq "t" ? $y > $yb : $y < $yt} { error "$name: the line of $net at $y is on the gate side" }
             set from [expr {$ori eq "t" ? $yb + 0.1 : $yt - 0.1}]
             set to [expr {$ori eq "t" ? $y - 0.13 : $y + 0.13}]
             rect m1 [expr {$x - 0.115}] [expr {min($from, $to)}] [expr {$x + 0.115}] [expr {max($from, $to)}]
@@ -145,6 +154,7 @@ proc wire {name colnets gatenets sd g} {
     }
     foreach x $fings net $gatenets {
         set y [dict get $g $net]
+        if {$ori eq "t" ? $y < $yt + 0.5 : $y > $yb - 0.5} { error "$name: the gate line of $net at $y is too near" }
         set to [expr {$ori eq "t" ? $y + 0.13 : $y - 0.13}]
         rect m1 [expr {$x - 0.1}] [expr {min($yg, $to)}] [expr {$x + 0.1}] [expr {max($yg, $to)}]
         via1 $x $y
@@ -229,32 +239,45 @@ proc port {name layer x y} {
 }
 
 # ---------------------------------------------------------------- the comparator's floorplan
-# Rows, from the bottom: CA (NMOS, gates below: the preset switches, the second stage's inputs, the
-# buffer's pull-down side) hangs below the VSS rail at yVS, which it shares with the reference; CB (the
-# loads) stands on that rail; a VDD rail (yVL); CC and CD (the input pair); a VDD rail (yVU); CE (PMOS,
-# gates above: the tail, the second stage's mirror, the buffer's pull-up side). Metal-2 lines lie 0.6
-# apart, the first 0.7 from a row's diffusion on its source/drain side and 0.9 on its gate side, a rail
-# 0.9 from the nearest line (0.6 and 0.8 at yVL); a row's source/drain lines lie inside its diffusion
-# band where the band holds them 0.6 apart and 0.3 from its edges.
-set yVS 11.8
+# Rows, from the bottom: CA (NMOS, gates below: the swing clamp MX1, MX2 on the axis, the second
+# stage's inputs, the preset switches, the buffer's pull-down side) hangs below its VSS rail at yVS;
+# CB (the loads, MV1's fingers at its ends, MV2) stands on that rail; a VDD rail (yVL); CC and CD (the
+# input pair); a VDD rail (yVU); CE (PMOS, gates above: the tail, the second stage's mirror, the
+# buffer's pull-up side); CQ (the clamp bias's stack MQ, gates below on CE's vbias line); a VDD rail
+# (yVT). Metal-2 lines lie 0.6 apart, the first 0.7 from a row's diffusion on its source/drain side
+# and 0.9 on its gate side, a rail 0.9 from the nearest line (0.6 and 0.8 at yVL); a row's
+# source/drain lines lie inside its diffusion band where the band holds them 0.6 apart and 0.3 from
+# its edges. yVS is 11.8 (the reference's VSS rail) unless row CA needs more depth above the bottom
+# rail at -5.3.
 set GAP 1.3                                   ;# between neighbouring devices of a row
 # row CA: diffusion tops at yA, gate lines under the widest device
-set caS [ladder [expr {$yVS - 0.9}] -1 {out {out2 bn} o1 {x1 x2}}]
-set yA [expr {[dict get $caS x1] - 0.7}]
+set caNS {out {out2 bn} o1 x1 x2}
+set caNG {{x1 x2} preset VSS VDD out2 vb}
+set wCA [expr {max($W_MU, $W_MS, $W_M78, $W_MX)}]
+set yVS [q [expr {max(11.8, -4.4 + 0.6 * ([llength $caNG] - 1) + 0.9 + $wCA + 0.7 + 0.6 * ([llength $caNS] - 1) + 0.9)}]]
+set caS [ladder [expr {$yVS - 0.9}] -1 $caNS]
+set yA [expr {[dict get $caS x2] - 0.7}]
 dict set caS VSS $yVS
-set caG [ladder [expr {$yA - max($W_MU, $W_MS, $W_M78) - 0.9}] -1 {{x1 x2} preset VSS VDD out2}]
-if {[dict get $caG out2] < -4.5} { error "row CA reaches the bottom rail" }
-# row CB: the loads, diffusion bottom at yB
-if {$W_LD >= 1.2} {
-    set yB [expr {$yVS + 1.1}]
-    set cbS [dict create x1 [q [expr {$yB + $W_LD / 4.0}]] x2 [q [expr {$yB + 3 * $W_LD / 4.0}]]]
+set caG [ladder [expr {$yA - $wCA - 0.9}] -1 $caNG]
+# row CB: every device's diffusion top at yCB; the lines in the band that they all share
+set wCB [expr {max($W_LD, $W_MV2)}]
+set wCBmin [expr {min($W_LD, $W_MV2)}]
+set cbNS {x1 x2 vm vb}
+if {$wCBmin >= 0.6 * [llength $cbNS]} {
+    set yCB [expr {$yVS + 1.1 + $wCB}]
+    set cbS [dict create]
+    set i 0.5
+    foreach net $cbNS {
+        dict set cbS $net [q [expr {$yCB - $wCBmin + $wCBmin * $i / [llength $cbNS]}]]
+        set i [expr {$i + 1}]
+    }
 } else {
-    set cbS [ladder [expr {$yVS + 0.9}] 1 {x2 x1}]
-    set yB [expr {[dict get $cbS x1] + 0.7}]
+    set cbS [ladder [expr {$yVS + 0.9}] 1 [lreverse $cbNS]]
+    set yCB [expr {[dict get $cbS [lindex $cbNS 0]] + 0.7 + $wCB}]
 }
 dict set cbS VSS $yVS
-set cbG [ladder [expr {$yB + $W_LD + 0.9}] 1 {x1 x2}]
-set yVL [q [expr {[dict get $cbG x2] + 0.6}]]
+set cbG [ladder [expr {$yCB + 0.9}] 1 {x1 x2 vm vb}]
+set yVL [q [expr {[dict get $cbG vb] + 0.6}]]
 # rows CC (P1, gates below) and CD (P2, gates above): the input pair
 set p1G [ladder [expr {$yVL + 0.8}] 1 {inp inn tail}]
 set yP1 [expr {[dict get $p1G tail] + 0.9}]
@@ -279,43 +302,55 @@ set yE [expr {[dict get $ceS out] + 0.7}]
 dict set ceS VDD $yVU
 set ceTop [expr {$yE + max($W_TAIL, $W_M910, $W_MU)}]
 set ceG [ladder [expr {$ceTop + 0.9}] 1 {vbias {o1 VSS} out2}]
+# row CQ: diffusion bottom at yQ, over CE's gate lines
+set yQ [expr {[dict get $ceG out2] + 0.9}]
+set cqS [ladder [expr {$yQ + $W_MQ + 0.7}] 1 {vb}]
+set yVT [q [expr {[dict get $cqS vb] + 0.9}]]
+dict set cqS VDD $yVT
 
-# x: the pair and the loads centred on the axis XC; row CA packed outward from the axis, M7 and M8 3.2
-# from it (the vertical lines x1, inp, tail, inn, x2 run between them); row CE packed outward from the
-# tail MT1, with room for the vertical lines out2 and o1 between MT1 and M9. Relative to XC first:
+# x: the pair, the loads and MQ centred on the axis XC; row CA packed outward from the axis; row CB
+# outward from the loads (MV1's halves 0.5 from them, MV2 right of MV1's right half); row CE outward
+# from the tail MT1, with room for the vertical lines out2, o1, vm and vb between MT1 and M9.
+# Relative to XC first:
 set nfp [expr {2 * [string length $ROW1] + 2}]
 set lenP [dlen $L_PAIR $nfp]
 set lenLD [dlen $L_LD [expr {2 * ($NF_MD + $NF_MF)}]]
+set lenV1 [dlen $L_LD [expr {$NF_MV1 / 2}]]
 set lenT [dlen $L_TAIL $NF_TAIL]
+set lenQ [dlen $L_MQ $NF_MQ]
 set lenMS [dlen $L_MS 1]
-set cal [pack -3.2 -1 [list M7 [dlen $L_M78 1] 0 MS1 $lenMS $GAP MS3 $lenMS $GAP MU2 [dlen $L_MU 1] $GAP \
-    MU4 [dlen $L_MUS 1] $GAP]]
-set car [pack 3.2 1 [list M8 [dlen $L_M78 1] 0 MS2 $lenMS $GAP]]
+set cal [pack -0.21 -1 [list MX1 [dlen $L_MX 1] 0 M7 [dlen $L_M78 1] 0.4 MS1 $lenMS $GAP MS3 $lenMS $GAP \
+    MU2 [dlen $L_MU 1] $GAP MU4 [dlen $L_MUS 1] $GAP]]
+set car [pack 0.21 1 [list MX2 [dlen $L_MX 1] 0 M8 [dlen $L_M78 1] 0.4 MS2 $lenMS $GAP]]
+set cbl [pack [expr {-$lenLD / 2.0}] -1 [list MV1L $lenV1 0.5]]
+set cbr [pack [expr {$lenLD / 2.0}] 1 [list MV1R $lenV1 0.5 MV2 [dlen $L_MV2 1] $GAP]]
+set xS0 [expr {max($lenT / 2.0, 2.4)}]        ;# where the vertical lines right of MT1 begin
 set cel [pack [expr {-$lenT / 2.0}] -1 [list MU1 [dlen $L_MU 1] $GAP MU3 [dlen $L_MUS 1] 0.4]]
-set cer [pack [expr {$lenT / 2.0}] 1 [list M9 [dlen $L_M910 1] 2.6 M10 [dlen $L_M910 1] 0.45]]
-set halfL [tcl::mathfunc::max [expr {-[dict get $cal end]}] [expr {-[dict get $cel end]}] [expr {$lenP / 2.0}] \
-    [expr {$lenLD / 2.0}]]
-set halfR [tcl::mathfunc::max [dict get $car end] [dict get $cer end] [expr {$lenP / 2.0}] [expr {$lenLD / 2.0}]]
+set cer [pack $xS0 1 [list M9 [dlen $L_M910 1] 4.2 M10 [dlen $L_M910 1] 0.45]]
+set halfL [tcl::mathfunc::max {*}[lmap e [list [dict get $cal end] [dict get $cbl end] [dict get $cel end]] \
+    { expr {-$e} }] [expr {$lenP / 2.0}] [expr {$lenQ / 2.0}]]
+set halfR [tcl::mathfunc::max [dict get $car end] [dict get $cbr end] [dict get $cer end] \
+    [expr {$lenP / 2.0}] [expr {$lenQ / 2.0}]]
 set XC [expr {ceil((2.2 + $halfL) * 10) / 10.0}]   ;# the comparator's axis: x1, inp left, x2, inn right
 set xDR [expr {$XC + $halfR}]                        ;# the right edge of its rightmost diffusion
 set XR [expr {ceil(($xDR + 4.4) * 10) / 10.0}]       ;# the reference's axis, beyond the comparator
 set xc [dict create]
-foreach d [list $cal $car $cel $cer] {
+foreach d [list $cal $car $cbl $cbr $cel $cer] {
     dict for {name x} $d { if {$name ne "end"} { dict set xc $name [expr {$XC + $x}] } }
 }
-# vertical lines: VSS at the left edge; out between MU2 and MS3; VDD, vbias and the reference's VDD
-# in the gap between the comparator's n-well (to XR - 2) and the reference
+# vertical lines: x1, inp, tail, inn, x2 on the axis; VSS at the left edge; out between MU2 and MS3;
+# out2, o1, vm, vb right of MT1; VDD, vbias and the reference's VDD in the gap between the
+# comparator's n-well (to XR - 2) and the reference
 set xVSS [expr {$XC - $halfL + 0.8}]
 set xOUT [expr {([dict get $xc MU2] + [dict get $xc MS3]) / 2.0}]
-set xOUT2 [expr {$XC + $lenT / 2.0 + 0.8}]
-set xO1 [expr {$XC + $lenT / 2.0 + 1.6}]
+foreach net {out2 o1 vm vb} k {1 2 3 4} { set xsc($net) [expr {$XC + $xS0 + 0.8 * $k}] }
 set xVDD [expr {$xDR + 0.9}]
 set xVB [expr {$XR - 2.6}]
-# the supply-good stack (row RE) sits over the comparator: its gate line yMDg at least 0.6 above the
-# comparator's top line
-set yMD [q [expr {max(47.7, [dict get $ceG out2] + 1.5)}]]
+# the supply-good stack (row RE) sits over the comparator: its n-well at least 1.27 above the
+# comparator's
+set yMD [q [expr {max(47.7, $yVT + 2.7)}]]
 set yMDg [q [expr {$yMD - 0.9}]]
-puts "me_comp floorplan: XC $XC, right edge $xDR, XR $XR; yA $yA yB $yB yVL $yVL yP1 $yP1 yP2 $yP2 yVU $yVU yE $yE; top [dict get $ceG out2]; stack at $yMD"
+puts "me_comp floorplan: XC $XC, right edge $xDR, XR $XR; yVS $yVS yA $yA yCB $yCB yVL $yVL yP1 $yP1 yP2 $yP2 yVU $yVU yE $yE yQ $yQ yVT $yVT; stack at $yMD"
 
 # ---------------------------------------------------------------- the cell
 file mkdir build/layout
@@ -327,12 +362,14 @@ snap internal
 # ---- supply rails (tap strips under metal 1) and n-wells, first, so that vertical lines find them
 set xr0 [expr {$XR + 51.5}]   ;# the reference's first resistor segment
 rail VSS p 0.5 [expr {$xr0 + 2 * $SEG_RES * 0.83 + 0.6}] -5.3 ;# below everything
-rail VSS p 0.5 [expr {$XR + 49}] $yVS                        ;# between the NMOS rows
+rail VSS p 0.5 [expr {$xDR + 1.4}] $yVS                      ;# between the comparator's NMOS rows
+rail VSS p [expr {$XR - 1.7}] [expr {$XR + 49}] 11.8         ;# between the reference's NMOS rows
 rail VDD n 0.5 [expr {$xDR + 1.4}] $yVL                      ;# under the input pair
 rail VDD n 0.5 [expr {$xDR + 1.4}] $yVU                      ;# between the comparator's PMOS rows
+rail VDD n 0.5 [expr {$xDR + 1.4}] $yVT                      ;# over MQ
 rail VDD n [expr {$XR - 1.7}] [expr {$XR + 49}] 33.8         ;# between the reference's PMOS rows
-rect nwell 0 [expr {$yVL - 0.7}] [expr {$XR - 2}] [expr {$ceTop + 0.6}] ;# the comparator's PMOS
-rect nwell [expr {$XR - 2}] 24.0 [expr {$XR + 50.4}] 42.1                ;# the reference's PMOS
+rect nwell 0 [expr {$yVL - 0.7}] [expr {$XR - 2}] [expr {$yVT + 0.7}] ;# the comparator's PMOS
+rect nwell [expr {$XR - 2}] 24.0 [expr {$XR + 50.4}] 42.1              ;# the reference's PMOS
 
 # ---- row RE, across the top: the reference's supply-good stack MD1..MD4 (hvt), one row of fingers
 # in series from VDD (left) to z (right), gates on VSS below, its right end over the reference's
@@ -384,15 +421,18 @@ foreach {name model w l x cols gate ori} [list \
 }
 
 # ================================================================ the comparator (me_comp), x 0 to XR - 2
-# ---- row CA: NMOS, gates below: preset switches, second stage's inputs, buffer's pull-down side
+# ---- row CA: NMOS, gates below: the clamp, second stage's inputs, preset switches, buffer's pull-down
+# side. MX1 and MX2 are mirror images about the axis, each with a column on x1 and one on x2.
 foreach {name model w l cols gate} [list \
-        MU4 nfet_01v8     $W_MU  $L_MUS {VSS bn}   VDD \
-        MU2 nfet_01v8     $W_MU  $L_MU  {bn out}   out2 \
-        MS3 nfet_01v8     $W_MS  $L_MS  {VSS out2} preset \
-        MS1 nfet_01v8     $W_MS  $L_MS  {VSS x1}   preset \
-        M7  nfet_01v8_lvt $W_M78 $L_M78 {VSS o1}   x1 \
-        M8  nfet_01v8_lvt $W_M78 $L_M78 {out2 VSS} x2 \
-        MS2 nfet_01v8     $W_MS  $L_MS  {x2 VSS}   VSS ] {
+        MU4 nfet_01v8 $W_MU  $L_MUS {VSS bn}   VDD \
+        MU2 nfet_01v8 $W_MU  $L_MU  {bn out}   out2 \
+        MS3 nfet_01v8 $W_MS  $L_MS  {VSS out2} preset \
+        MS1 nfet_01v8 $W_MS  $L_MS  {VSS x1}   preset \
+        M7  $MOD_M78  $W_M78 $L_M78 {VSS o1}   x1 \
+        MX1 nfet_01v8 $W_MX  $L_MX  {x1 x2}    vb \
+        MX2 nfet_01v8 $W_MX  $L_MX  {x2 x1}    vb \
+        M8  $MOD_M78  $W_M78 $L_M78 {out2 VSS} x2 \
+        MS2 nfet_01v8 $W_MS  $L_MS  {x2 VSS}   VSS ] {
     mos $name $model $w $l 1 [dict get $xc $name] [expr {$yA - $w}] b
     wire $name $cols [list $gate] $caS $caG
 }
@@ -401,7 +441,8 @@ foreach {name model w l cols gate} [list \
 # Drain columns alternate x1, x2; with n odd the row ends in a drain at each end (x1 left, x2 right),
 # with n even in a source. The x2 side is the mirror image of the x1 side. Among each side's fingers,
 # taken from the left, the diodes are spread evenly; a diode's gate is its own side's node, a
-# cross-coupled finger's the other side's.
+# cross-coupled finger's the other side's. MV1's fingers (the same unit, diodes on vm) stand at the
+# row's ends, half at each, mirror images; MV2 (the diode vb on vm) beyond the right half.
 set n [expr {$NF_MD + $NF_MF}]
 set nf [expr {2 * $n}]
 set dodd [expr {$n % 2}]
@@ -435,8 +476,17 @@ foreach s $side r $role {
 }
 puts "loads: drains $cols"
 puts "loads: roles  $role"
-mos LOADS nfet_01v8_lvt $W_LD $L_LD $nf $XC $yB t
+mos LOADS $MOD_LD $W_LD $L_LD $nf $XC [expr {$yCB - $W_LD}] t
 wire LOADS $cols $gates $cbS $cbG
+set h [expr {$NF_MV1 / 2}]
+set cols {}
+for {set c 0} {$c <= $h} {incr c} { lappend cols [expr {$c % 2 ? "VSS" : "vm"}] }
+mos MV1L $MOD_LD $W_LD $L_LD $h [dict get $xc MV1L] [expr {$yCB - $W_LD}] t
+wire MV1L $cols [lrepeat $h vm] $cbS $cbG
+mos MV1R $MOD_LD $W_LD $L_LD $h [dict get $xc MV1R] [expr {$yCB - $W_LD}] t
+wire MV1R [lreverse $cols] [lrepeat $h vm] $cbS $cbG
+mos MV2 nfet_01v8 $W_MV2 $L_MV2 1 [dict get $xc MV2] [expr {$yCB - $W_MV2}] t
+wire MV2 {vb vm} vb $cbS $cbG
 
 # ---- rows CC, CD: the input pair in an n-well with a VDD tap on each side
 # Each row's source/drain lines lie inside its diffusion band where it holds them (else between the
@@ -475,17 +525,25 @@ foreach {name w l cols gate} [list \
     wire $name $cols [list $gate] $ceS $ceG
 }
 
+# ---- row CQ: MQ1..MQ4, one row of fingers in series from VDD (left) to vb (right), gates below on
+# MT1's vbias line (the same unit and pitch as MT1, so their gate stubs never come closer than half a
+# finger)
+mos MQ pfet_01v8 $W_MQ $L_MQ $NF_MQ $XC $yQ b
+wire MQ [list VDD {*}[lrepeat [expr {$NF_MQ - 1}] -] vb] [lrepeat $NF_MQ vbias] $cqS $ceG
+
 # ---- the comparator's vertical lines, and the reference's VDD (its rail to the stack's)
 spine x1   [expr {$XC - 2}] [ys x1 $caG $caS $cbS $cbG $p1S $p2S]
 spine x2   [expr {$XC + 2}] [ys x2 $caG $caS $cbS $cbG $p1S $p2S]
 spine inp  [expr {$XC - 1}] [ys inp $p1G $p2G]
 spine inn  [expr {$XC + 1}] [ys inn $p1G $p2G]
 spine tail $XC              [ys tail $p1G $p1S $p2S $p2G $ceS]
-spine o1   $xO1             [ys o1 $caS $ceS $ceG]
-spine out2 $xOUT2           [ys out2 $caG $caS $ceS $ceG]
+spine o1   $xsc(o1)         [ys o1 $caS $ceS $ceG]
+spine out2 $xsc(out2)       [ys out2 $caG $caS $ceS $ceG]
+spine vm   $xsc(vm)         [ys vm $cbS $cbG]
+spine vb   $xsc(vb)         [ys vb $caG $cbS $cbG $cqS]
 spine out  $xOUT            [ys out $caS $ceS]
 spine VSS  $xVSS            [list -5.3 [dict get $caG VSS] $yVS [dict get $ceG VSS] $yMDg]
-spine VDD  $xVDD            [list [dict get $caG VDD] $yVL $yVU $yMDv]
+spine VDD  $xVDD            [list [dict get $caG VDD] $yVL $yVU $yVT $yMDv]
 spine VDD  [expr {$XR - 1.2}] [list 33.8 $yMDv]
 pin2 preset 1.0 [dict get $caG preset]
 spine vbias $xVB            [list 36.5 [dict get $ceG vbias]]
