@@ -220,6 +220,21 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - A vertical line is at least 0.7 um tall; two lines of one net closer than 0.55 um are joined;
        pads closer than 0.42 um on one line are bridged. DRC and LVS clean at fourteen size sets
        (present, the trial set, fallbacks for thin loads and pair, more units, longer tail).
+   * - me_core layout at the comparator's new sizes, first drawing: LVS, MA1 and MB1 W=40 in the
+       layout against W=20 in the schematic.
+     - The pair's unit (W=5 nf=2) was taken for one finger; W_PAIR is a finger's width.
+     - W_PAIR 2.5. LVS then matched 77 devices.
+   * - me_core layout at the new sizes, once LVS matched: wiring on x1 42.2 fF and on x2 41.0 fF,
+       12.8 fF of it from x1 to x2; tail to x1 4.5 fF against tail to x2 1.8 fF, vm to x2 3.7 fF
+       against vm to x1 1.6 fF, o1 to x1 1.1 fF against o1 to x2 0.2 fF (sums of the extracted
+       capacitors of build/layout/me_core.pex.spice).
+     - In both pair rows x1's line lay beside tail's and x2's beside the gap; in the loads' row vm's
+       line and vm's gate line lay beside x2's only; the clamp's outer x1 columns stood next to
+       M7's drain (o1) and M8's (out2).
+     - tail's line between x1's and x2's in both pair rows (x1's below in each), vm's between them
+       in the loads' band and vm's gate line last, M7's and M8's sources turned to the clamp, x1
+       beside o1 and x2 beside out2 in row CA: x1 42.6 fF, x2 42.9 fF, 10.4 fF from x1 to x2.
+       Nine size sets of the new circuit, the planted fault's among them, DRC and LVS clean.
    * - Frame and wake benches, CPU: a frame run took 19 to 29 minutes in the first circuit's CI.
      - The d_cosim sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 (measured: the
        detector and low-pass alone take about 6 steps a carrier period at trtol 7; the same with

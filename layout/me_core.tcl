@@ -31,9 +31,9 @@
 set W_PAIR 2.5;  set L_PAIR 7.5                      ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
 set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units (as many A as B in all)
 set MOD_LD nfet_01v8                                 ;# the loads' model (and MV1's)
-set W_LD 4;      set L_LD 0.75                       ;# load finger (MD1, ME1, MF1, MG1, MV1)
-set NF_MD 5                                          ;# MD1, ME1: diode fingers a side
-set NF_MF 8                                          ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
+set W_LD 4;      set L_LD 0.5                        ;# load finger (MD1, ME1, MF1, MG1, MV1)
+set NF_MD 6                                          ;# MD1, ME1: diode fingers a side
+set NF_MF 10                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
 set NF_MV1 2                                         ;# MV1: load fingers, half at each end of the loads' row
 set W_MX 1;      set L_MX 2                          ;# MX1, MX2: the swing clamp across x1 and x2
 set W_MV2 5.5;   set L_MV2 2                         ;# MV2: the clamp bias's diode on MV1
@@ -251,18 +251,18 @@ proc port {name layer x y} {
 # rail at -5.3.
 set GAP 1.3                                   ;# between neighbouring devices of a row
 # row CA: diffusion tops at yA, gate lines under the widest device
-set caNS {out {out2 bn} o1 x1 x2}
+set caNS {out o1 x1 x2 {out2 bn}}             ;# x1 beside M7's o1, x2 beside M8's out2
 set caNG {{x1 x2} preset VSS VDD out2 vb}
 set wCA [expr {max($W_MU, $W_MS, $W_M78, $W_MX)}]
 set yVS [q [expr {max(11.8, -4.4 + 0.6 * ([llength $caNG] - 1) + 0.9 + $wCA + 0.7 + 0.6 * ([llength $caNS] - 1) + 0.9)}]]
 set caS [ladder [expr {$yVS - 0.9}] -1 $caNS]
-set yA [expr {[dict get $caS x2] - 0.7}]
+set yA [expr {[dict get $caS out2] - 0.7}]
 dict set caS VSS $yVS
 set caG [ladder [expr {$yA - $wCA - 0.9}] -1 $caNG]
 # row CB: every device's diffusion top at yCB; the lines in the band that they all share
 set wCB [expr {max($W_LD, $W_MV2)}]
 set wCBmin [expr {min($W_LD, $W_MV2)}]
-set cbNS {x1 x2 vm vb}
+set cbNS {x1 vm x2 vb}                       ;# vm between x1 and x2: each meets it alike
 if {$wCBmin >= 0.6 * [llength $cbNS]} {
     set yCB [expr {$yVS + 1.1 + $wCB}]
     set cbS [dict create]
@@ -276,23 +276,24 @@ if {$wCBmin >= 0.6 * [llength $cbNS]} {
     set yCB [expr {[dict get $cbS [lindex $cbNS 0]] + 0.7 + $wCB}]
 }
 dict set cbS VSS $yVS
-set cbG [ladder [expr {$yCB + 0.9}] 1 {x1 x2 vm vb}]
-set yVL [q [expr {[dict get $cbG vb] + 0.6}]]
-# rows CC (P1, gates below) and CD (P2, gates above): the input pair
+set cbG [ladder [expr {$yCB + 0.9}] 1 {x1 x2 vb vm}]  ;# vm's last: only MV1's gates, at the row's ends, reach it
+set yVL [q [expr {[dict get $cbG vm] + 0.6}]]
+# rows CC (P1, gates below) and CD (P2, gates above): the input pair; in each row tail's line lies between
+# x1's and x2's, x1's below (next to P1's gates, away from P2's), so that x1 and x2 meet the same
 set p1G [ladder [expr {$yVL + 0.8}] 1 {inp inn tail}]
 set yP1 [expr {[dict get $p1G tail] + 0.9}]
 if {$W_PAIR >= 1.8} {
     set yP2 [expr {$yP1 + $W_PAIR + 1.0}]
     set p1S [dict create]
     set p2S [dict create]
-    foreach n1 {tail x1 x2} n2 {x2 x1 tail} i {0.5 1.5 2.5} {
+    foreach n1 {x1 tail x2} n2 {x1 tail x2} i {0.5 1.5 2.5} {
         dict set p1S $n1 [q [expr {$yP1 + $W_PAIR * $i / 3.0}]]
         dict set p2S $n2 [q [expr {$yP2 + $W_PAIR * $i / 3.0}]]
     }
 } else {
-    set p1S [ladder [expr {$yP1 + $W_PAIR + 0.7}] 1 {tail x1 x2}]
+    set p1S [ladder [expr {$yP1 + $W_PAIR + 0.7}] 1 {x1 tail x2}]
     set yP2 [expr {[dict get $p1S x2] + 2.5}]
-    set p2S [ladder [expr {$yP2 - 0.7}] -1 {tail x1 x2}]
+    set p2S [ladder [expr {$yP2 - 0.7}] -1 {x1 tail x2}]
 }
 set p2G [ladder [expr {$yP2 + $W_PAIR + 0.9}] 1 {tail inn inp}]
 set yVU [q [expr {[dict get $p2G inp] + 0.9}]]
@@ -422,16 +423,17 @@ foreach {name model w l x cols gate ori} [list \
 
 # ================================================================ the comparator (me_comp), x 0 to XR - 2
 # ---- row CA: NMOS, gates below: the clamp, second stage's inputs, preset switches, buffer's pull-down
-# side. MX1 and MX2 are mirror images about the axis, each with a column on x1 and one on x2.
+# side. MX1 and MX2 are mirror images about the axis, each with a column on x1 and one on x2; M7 and M8
+# turn their sources to them.
 foreach {name model w l cols gate} [list \
         MU4 nfet_01v8 $W_MU  $L_MUS {VSS bn}   VDD \
         MU2 nfet_01v8 $W_MU  $L_MU  {bn out}   out2 \
         MS3 nfet_01v8 $W_MS  $L_MS  {VSS out2} preset \
         MS1 nfet_01v8 $W_MS  $L_MS  {VSS x1}   preset \
-        M7  $MOD_M78  $W_M78 $L_M78 {VSS o1}   x1 \
+        M7  $MOD_M78  $W_M78 $L_M78 {o1 VSS}   x1 \
         MX1 nfet_01v8 $W_MX  $L_MX  {x1 x2}    vb \
         MX2 nfet_01v8 $W_MX  $L_MX  {x2 x1}    vb \
-        M8  $MOD_M78  $W_M78 $L_M78 {out2 VSS} x2 \
+        M8  $MOD_M78  $W_M78 $L_M78 {VSS out2} x2 \
         MS2 nfet_01v8 $W_MS  $L_MS  {x2 VSS}   VSS ] {
     mos $name $model $w $l 1 [dict get $xc $name] [expr {$yA - $w}] b
     wire $name $cols [list $gate] $caS $caG
@@ -440,7 +442,7 @@ foreach {name model w l cols gate} [list \
 # ---- row CB: the loads, one row of 2n equal fingers (n = NF_MD + NF_MF a side), sources on VSS.
 # Drain columns alternate x1, x2; with n odd the row ends in a drain at each end (x1 left, x2 right),
 # with n even in a source. The x2 side is the mirror image of the x1 side. Among each side's fingers,
-# taken from the left, the diodes are spread evenly; a diode's gate is its own side's node, a
+# taken from the left, the diodes are first spread evenly; a diode's gate is its own side's node, a
 # cross-coupled finger's the other side's. MV1's fingers (the same unit, diodes on vm) stand at the
 # row's ends, half at each, mirror images; MV2 (the diode vb on vm) beyond the right half.
 set n [expr {$NF_MD + $NF_MF}]
@@ -460,15 +462,36 @@ for {set f 0} {$f < $nf} {incr f} {
     set a [lindex $cols $f]
     lappend side [expr {$a eq "VSS" ? [lindex $cols [expr {$f + 1}]] : $a}]
 }
-set role [lrepeat $nf F]
-set k 0
-for {set f 0} {$f < $nf} {incr f} {
-    if {[lindex $side $f] ne "x1"} continue
-    if {($k + 1) * $NF_MD / $n > $k * $NF_MD / $n} {
-        lset role $f D
-        lset role [expr {$nf - 1 - $f}] D
+set x1f {}
+set isD {}
+foreach f [lsearch -all $side x1] {
+    lappend isD [expr {([llength $x1f] + 1) * $NF_MD / $n > [llength $x1f] * $NF_MD / $n}]
+    lappend x1f $f
+}
+# Then, so that each mirror (MD1 with MG1, ME1 with MF1) has one centroid, diodes move one place along
+# their side while that brings the x1 side's diode centroid nearer the mirror of its cross-coupled one.
+proc ccerr {x1f isD nf nd nc} {
+    set e 0.0
+    foreach f $x1f d $isD { set e [expr {$e + ($f - ($nf - 1) / 2.0) / ($d ? $nd : $nc)}] }
+    return [expr {abs($e)}]
+}
+while 1 {
+    set best {}
+    set eb [expr {[ccerr $x1f $isD $nf $NF_MD $NF_MF] - 1e-9}]
+    foreach k [lsearch -all $isD 1] {
+        foreach m [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$m < 0 || $m >= $n || [lindex $isD $m]} continue
+            set try [lreplace [lreplace $isD $k $k 0] $m $m 1]
+            set e [ccerr $x1f $try $nf $NF_MD $NF_MF]
+            if {$e < $eb} { set eb $e; set best $try }
+        }
     }
-    incr k
+    if {$best eq {}} break
+    set isD $best
+}
+set role [lrepeat $nf F]
+foreach f $x1f d $isD {
+    if {$d} { lset role $f D; lset role [expr {$nf - 1 - $f}] D }
 }
 set gates {}
 foreach s $side r $role {
