@@ -1,7 +1,8 @@
 # muster-edge: build and check.
 #   make          build everything the benches use (netlists, the drawn core, sequencer, stimulus, venv)
 #   make frame    the main job: decode the standard frame at typical, print symbols and widths,
-#                 plot rf envelope, env, avg and data (build/frame/frame.png)
+#                 plot rf envelope, env, avg and data (build/frame/frame_tt_AMP.png)
+#   make frame_250, make frame_200   the same at 250 mV (three corners) and 200 mV (tt), outside CI
 #   make test     the measurement's own tests
 #   make layout   the drawn core me_core (Magic): build/layout/me_core.gds and .mag
 #   make plot     doc/me_core_layout.png from that GDS
@@ -19,7 +20,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist rtl model model_streams datasheet stim venv frame test check envdet layout pex plot crossings release_in_low clean
+.PHONY: all netlist rtl model model_streams datasheet stim venv frame frame_250 frame_200 test check envdet layout pex plot crossings release_in_low clean
 all: netlist layout pex rtl model stim venv
 
 netlist: $(NETLISTS) build/xschem/me_core.spice
@@ -93,16 +94,41 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PY) -m pytest -q tests
 
-# The main job: the frame at typical, on transistors, at 400 mV and 0.8 V peak (two runs at once).
-FRAME_RUNS := build/signoff/muster_edge.sim.frame/spec/frame
-frame: all
-	signoff sim signoff/muster_edge.toml frame --corner tt --at amp=0.4,0.8 -j 2
+# Frames on transistors: one `signoff sim` call, then for each run the post's figures (symbol_errors,
+# pw_error_us, the decoded lows and the misses), what the slicer sees at each edge (env - avg's extreme
+# and its time past +-16 mV, env's step: muster_edge/swing.py) and a plot build/frame/frame_CORNER_AMP.png.
+# $(call frame_runs,OUT,CORNERS,AMPS,JOBS): CORNERS comma-separated, AMPS space-separated. A post that
+# fails (a decoded low still running at the run's end) is reported and the other runs still shown; the
+# recipe then fails. FRAME_FLAGS adds options to the call (`make frame_250 FRAME_FLAGS=--schematic`
+# simulates the core from its schematic, and the plots say so).
+comma := ,
+empty :=
+space := $(empty) $(empty)
+FRAME_FLAGS ?=
+FRAME_SOURCE = $(if $(findstring --schematic,$(FRAME_FLAGS)),every block schematic,core extracted$(comma) other blocks schematic)
+define frame_runs
+	signoff sim signoff/muster_edge.toml frame --corner $(2) --at amp=$(subst $(space),$(comma),$(strip $(3))) -j $(4) $(FRAME_FLAGS) --out $(1)
 	@mkdir -p build/frame
-	for amp in 0.4 0.8; do \
-	  echo "== frame at tt, $$amp V peak"; \
-	  $(PY) -m muster_edge.post frame $(FRAME_RUNS)/tt_amp_$$amp || exit 1; \
-	  $(PY) -m muster_edge.plot frame $(FRAME_RUNS)/tt_amp_$$amp build/frame/frame_$$amp.png $$amp || exit 1; \
-	done
+	status=0; for c in $(subst $(comma), ,$(2)); do for amp in $(3); do run=$(1)/spec/frame/$${c}_amp_$$amp; \
+	  echo "== frame at $$c, $$amp V peak ($(FRAME_SOURCE))"; \
+	  $(PY) -m muster_edge.post frame $$run || status=1; \
+	  $(PY) -m muster_edge.swing $$run || status=1; \
+	  $(PY) -m muster_edge.plot frame $$run build/frame/frame_$${c}_$$amp.png $$amp "$(FRAME_SOURCE)" || status=1; \
+	done; done; exit $$status
+endef
+
+# The main job: the frame at typical, on transistors, at 400 mV and 0.8 V peak (two runs at once).
+frame: all
+	$(call frame_runs,build/signoff/muster_edge.sim.frame,tt,0.4 0.8,2)
+
+# Below the specification's 400 mV (outside CI, recorded in the README): the stretch row's 250 mV at
+# the three corners (`signoff run` judges decode_250mv; this prints each run's lows, misses and edges),
+# and 200 mV at tt. Each run takes 40 to 60 minutes on this machine.
+frame_250: all
+	$(call frame_runs,build/frame_250,$(CORNERS),0.25,3)
+
+frame_200: all
+	$(call frame_runs,build/frame_200,tt,0.2,1)
 
 # Long PIE streams on the model (recorded in doc/datasheet.rst, not in CI): the model's parameters at
 # each corner with the static curve from 0 to 0.8 V (bench model_full), then symbol errors against

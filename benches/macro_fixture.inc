@@ -3,13 +3,17 @@
 * (source named vdd: the only one measured), pd's source pdsrc, .params amp and tclk (the clock's
 * start) and the analysis.
 *
-* Carrier: a generator of peak amp at 860 MHz (the band's low edge: most ripple), keyed by the
-* envelope, through Rs = 50 ohm into the rectifier node's C_rf = 0.5 pF; the generator's peak is
-* raised by |1 + j w Rs C_rf| = 1.0091 at 860 MHz so that rf's peak, without the detector's load, is amp
-* (the frame deck prints the loaded peak, rf_peak_mv).
-bcar gen 0 v = {amp*1.0091} * v(mod) * sin(2*3.14159265358979*860e6*time)
-rs   gen rf 50
-crf  rf 0 0.5p
+* Carrier: a generator of peak amp at fcar = 860 MHz (the band's low edge: most ripple), keyed by the
+* envelope, through Rs = rgen = 50 ohm into the rectifier node's C_rf = cnode = 0.5 pF. These three
+* parameters are the only place where the carrier is typed: the decks that include this file take
+* their time step from fcar. The generator's peak is raised by kgen = |1 + j w Rs C_rf| (1.00908 at
+* 860 MHz) so that rf's peak, without the detector's load, is amp (the frame deck prints the loaded
+* peak, rf_peak_mv).
+.param fcar=860e6 rgen=50 cnode=0.5p
+.param kgen={sqrt(1 + (2*3.14159265358979*fcar*rgen*cnode)*(2*3.14159265358979*fcar*rgen*cnode))}
+bcar gen 0 v = {amp*kgen} * v(mod) * sin(2*3.14159265358979*{fcar}*time)
+rs   gen rf {rgen}
+crf  rf 0 {cnode}
 * The 2.5 MHz clock and pd through 1 kohm with 5 ns edges. The clock is the tag's logic on the
 * macro's supply: its level follows v(vdd) (a unit pulse times the supply, so a ramped supply gets a
 * clock of its own level), and it starts at tclk, which each deck sets: 0.15 us where the supply is

@@ -12,13 +12,13 @@ wake: power-down released with a flat carrier (amp = 0.4 V by default; 0.8 V, or
 vmod mod 0 pwl(0 0 0.1u 0 0.725u 1)
 vdd  vdd 0 {vdd}
 vpd  pdsrc 0 pwl(0 {vdd} 0.9975u {vdd} 1.0025u 0)
-* Time step: with a carrier, fixed by its cap as in frame.sp (a sixth of the carrier's period at
+* Time step: with a carrier, fixed by its cap as in frame.sp (a sixth of the carrier's period 1/fcar at
 * 400 mV peak and under, T/12 at 0.8 V) with truncation-error control held loose (trtol 30, also for
 * the XSPICE bridges through xtrtol); with none (amp = 0), ngspice's truncation-error control at its
 * analog default trtol = 7, capped at 20 ns for the logic's edges.
 * The tolerance is set in .control below (amp reaches it through .csparam).
 .csparam amp={amp}
-.tran 0.1n 27u 0 {amp > 0 ? 1/(6*860e6)*min(1, 0.4/amp) : 20n}
+.tran 0.1n 27u 0 {amp > 0 ? 1/(6*fcar)*min(1, 0.4/amp) : 20n}
 .save v(pd) v(data) v(valid) v(vdd) v(xdut.env) v(xdut.avg) v(xdut.arm) v(xdut.cmp)
 .control
 set num_threads=1

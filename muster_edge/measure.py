@@ -201,3 +201,59 @@ def settled_time(t, ok, after):
         return after
     k = bad[-1]
     return float(t[k + 1]) if k + 1 < len(t) else None
+
+
+def cycle_mean(t, v, period, step=10e-9):
+    """v averaged over one period ending at each point of a uniform grid `step` apart (times in s),
+    from one period after the run's start to its end: the carrier's ripple taken out of a node."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if period <= 0 or step <= 0:
+        raise MeasureError(f"cycle mean: period {period} and step {step} must be positive")
+    if t[-1] - t[0] <= period:
+        raise MeasureError(f"cycle mean: the run ({t[-1] - t[0]:.4g} s) is not longer than one period ({period:.4g} s)")
+    area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))))
+    grid = np.arange(t[0] + period, t[-1], step)
+    return grid, (np.interp(grid, t, area) - np.interp(grid - period, t, area)) / period
+
+
+def edge_swings(t, env, avg, edges, level):
+    """What the slicer sees at each edge of a record: env - avg's extreme and its time past a trip level.
+
+    t, env, avg: the envelope and its delayed average, carrier ripple already taken out (cycle_mean);
+    edges: [(start, direction, stop)], each edge's window from the record's edge start (the envelope
+    leaving its level) to the next edge's start, direction -1 for a fall, +1 for a rise; level: the
+    trip point's magnitude (V). For each edge returns a dict: `extreme` (env - avg's lowest value in a
+    fall's window, its highest in a rise's, V), `t_extreme` (s after start), `past` (how long the one
+    stretch of the window that holds the extreme stays past the trip point on the edge's side, s; 0
+    when the extreme does not reach it), `step` (env's move in the window: from its value at start to
+    its extreme on the edge's side, V, positive). A window that leaves the run is refused.
+    """
+    t, env, avg = (np.asarray(x, float) for x in (t, env, avg))
+    found = []
+    for start, direction, stop in edges:
+        if direction not in (-1, +1):
+            raise MeasureError(f"edge swing: direction {direction} is neither -1 nor +1")
+        check_window(t, start, stop, "edge swing")
+        inside = np.nonzero((t >= start) & (t <= stop))[0]
+        if len(inside) < 2:
+            raise MeasureError(f"edge swing: fewer than two points from {start:.4g} to {stop:.4g} s")
+        side = direction * (env[inside] - avg[inside])  # positive on the edge's side
+        k = int(np.argmax(side))
+        extreme = direction * side[k]
+        past = 0.0
+        if side[k] > level:
+            lo = k
+            while lo > 0 and side[lo - 1] > level:
+                lo -= 1
+            hi = k
+            while hi < len(side) - 1 and side[hi + 1] > level:
+                hi += 1
+            tw = t[inside]
+            # the crossing times, interpolated where the stretch ends inside the window
+            t_in = tw[lo] if lo == 0 else np.interp(level, [side[lo - 1], side[lo]], [tw[lo - 1], tw[lo]])
+            t_out = tw[hi] if hi == len(side) - 1 else np.interp(level, [side[hi + 1], side[hi]], [tw[hi + 1], tw[hi]])
+            past = float(t_out - t_in)
+        env0 = float(np.interp(start, t, env))
+        step = float(np.max(direction * (env[inside] - env0)))
+        found.append({"extreme": float(extreme), "t_extreme": float(t[inside][k] - start), "past": past, "step": step})
+    return found

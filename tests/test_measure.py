@@ -268,3 +268,89 @@ def test_trip_points_refuse_swapped_inputs():
     t, vd, out = triangle(0.016, -0.014, invert=True)
     with pytest.raises(MeasureError):
         measure.trip_points(t, vd, out, 0.9)
+
+
+# ---- what the slicer sees at an edge (muster_edge.swing)
+
+def test_cycle_mean_takes_out_a_carrier_ripple():
+    period = 1 / 860e6
+    t = np.arange(0, 200 * period, period / 40)
+    v = 0.1 + 0.02 * np.sin(2 * np.pi * t / period) + 1e5 * t  # a ramp of 0.1 V/us under the ripple
+    grid, m = measure.cycle_mean(t, v, period)
+    # the mean over the period ending at each point is the ramp half a period back
+    assert np.max(np.abs(m - (0.1 + 1e5 * (grid - period / 2)))) < 1e-5
+
+
+def test_cycle_mean_refuses_a_run_shorter_than_a_period():
+    with pytest.raises(MeasureError, match="period"):
+        measure.cycle_mean([0.0, 1e-9], [0.0, 0.0], 1 / 860e6)
+
+
+def _triangle(t, centre, half, height):
+    return height * np.clip(1 - np.abs(t - centre) / half, 0, None)
+
+
+def _swing_record(fall_mv, rise_mv):
+    """env - avg: a triangular dip of fall_mv (1 us half-width) 2 us into a fall's window (2 to 8 us)
+    and a bump of rise_mv (0.5 us half-width) 2 us into a rise's window (8 to 14 us); avg at 50 mV."""
+    t = np.arange(0, 16e-6, 1e-9)
+    avg = np.full_like(t, 0.05)
+    diff = _triangle(t, 4e-6, 1e-6, -fall_mv * 1e-3) + _triangle(t, 10e-6, 0.5e-6, rise_mv * 1e-3)
+    return t, avg + diff, avg
+
+
+@pytest.mark.parametrize("fall_mv, rise_mv", [(30.0, 20.0), (20.0, 30.0)])
+def test_edge_swings_known_extremes_and_times_in_both_orders(fall_mv, rise_mv):
+    t, env, avg = _swing_record(fall_mv, rise_mv)
+    fall, rise = measure.edge_swings(t, env, avg, [(2e-6, -1, 8e-6), (8e-6, +1, 14e-6)], 16e-3)
+    assert fall["extreme"] == pytest.approx(-fall_mv * 1e-3, abs=1e-6)
+    assert rise["extreme"] == pytest.approx(rise_mv * 1e-3, abs=1e-6)
+    assert fall["t_extreme"] == pytest.approx(2e-6, abs=2e-9)
+    assert rise["t_extreme"] == pytest.approx(2e-6, abs=2e-9)
+    # a triangle of height h and half-width w stays past 16 mV for 2 w (1 - 16/h)
+    assert fall["past"] == pytest.approx(2e-6 * (1 - 16 / fall_mv), abs=3e-9)
+    assert rise["past"] == pytest.approx(1e-6 * (1 - 16 / rise_mv), abs=3e-9)
+    assert fall["step"] == pytest.approx(fall_mv * 1e-3, abs=1e-6)
+    assert rise["step"] == pytest.approx(rise_mv * 1e-3, abs=1e-6)
+
+
+def test_edge_swings_on_the_wrong_side_find_no_time_past():
+    # the rise's bump read as a fall (a swapped edge): its extreme is 0, never past the trip point
+    t, env, avg = _swing_record(30.0, 20.0)
+    (swapped,) = measure.edge_swings(t, env, avg, [(8e-6, -1, 14e-6)], 16e-3)
+    assert swapped["extreme"] == pytest.approx(0.0, abs=1e-9)
+    assert swapped["past"] == 0.0
+
+
+def test_edge_swings_short_of_the_trip_point_count_no_time():
+    t, env, avg = _swing_record(12.0, 20.0)
+    fall, _ = measure.edge_swings(t, env, avg, [(2e-6, -1, 8e-6), (8e-6, +1, 14e-6)], 16e-3)
+    assert fall["extreme"] == pytest.approx(-12e-3, abs=1e-6)
+    assert fall["past"] == 0.0
+
+
+def test_edge_swings_refuse_a_window_past_the_run():
+    t, env, avg = _swing_record(30.0, 20.0)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.edge_swings(t, env, avg, [(14e-6, +1, 17e-6)], 16e-3)
+
+
+def test_swing_fails_on_a_missing_raw_file(tmp_path):
+    from muster_edge import swing
+    assert swing.main([str(tmp_path)]) == 1
+
+
+def test_swing_on_a_frame_with_a_known_low_pass(capsys):
+    """tests/cases/swing_frame.raw: env = 50 mV + 50 mV x the record, avg = env through 0.92 us; the
+    delimiter's fall leaves env - avg at -29.03 mV, 0.625 us into it, with env's step 40 mV."""
+    from muster_edge import swing
+    rows = swing.swings(Run(os.path.join(CASES, "swing_frame.raw")), 16e-3)
+    assert len(rows) == 2 * len(pie.FRAME.lows)
+    name, direction, t50, first = rows[0]
+    assert direction == -1 and t50 == pytest.approx(29.0e-6, abs=2e-9)
+    # the cycle means' 10 ns grid can miss the cusp at the ramp's end by up to 10 ns x 32 mV/us
+    assert first["extreme"] == pytest.approx(-29.03e-3, abs=0.35e-3)
+    assert first["t_extreme"] == pytest.approx(0.625e-6, abs=15e-9)
+    assert first["step"] == pytest.approx(40e-3, abs=0.35e-3)  # the same grid at the ramp's start
+    assert all((s["extreme"] < 0) == (d < 0) for _, d, _, s in rows)
+    assert swing.main([os.path.join(CASES, "swing_frame.raw")[:-len("/swing_frame.raw")]]) == 1  # no frame.raw there

@@ -81,6 +81,28 @@ def release_case(name, lows, valid_at, arm_at, pd_at=26 * US):
                  "v(xdut.arm)": list(np.interp(grid, arm_t, arm_v)), "v(vdd)": [VDD] * len(grid)})
 
 
+def swing_case(name, tau=0.92 * US, env_idle=0.05, env_gain=0.05, step=5e-9):
+    """A frame run for muster_edge/swing.py: env follows the record's envelope at once,
+    env = env_idle + env_gain * mod (so an 80% step is 40 mV), and avg is env through a first-order
+    low-pass of time constant tau. Known answer at the delimiter's fall (after a long high, avg
+    settled): a 0-100% ramp of 0.625 us at slope s = 40 mV / 0.625 us leaves env - avg at
+    -s tau (1 - exp(-0.625 us / tau)) = -29.03 mV at the ramp's end (0.625 us after the fall's start);
+    every fall's extreme is negative and every rise's positive."""
+    import numpy as np
+    record = pie.FRAME
+    end = (record.end + 1) * US
+    env_pts = record.envelope()
+    grid = np.arange(0.0, end, step)
+    mod = np.interp(grid, [t * US for t, _ in env_pts] + [end], [v for _, v in env_pts] + [1.0])
+    env = env_idle + env_gain * mod
+    a = np.exp(-step / tau)
+    avg = np.empty_like(env)
+    avg[0] = env[0]
+    for k in range(1, len(env)):  # exact for a linear env between samples (first-order hold)
+        avg[k] = env[k] - (env[k] - env[k - 1]) * tau / step * (1 - a) - (env[k - 1] - avg[k - 1]) * a
+    write(name, {"time": list(grid), "v(mod)": list(mod), "v(xdut.env)": list(env), "v(xdut.avg)": list(avg)})
+
+
 def crossing_runs():
     """A `signoff sim --out` folder of two benches for muster_edge/crossings.py (tests/cases/crossings/):
     comp at tt (three hyst_mv values, one margin) and at fs_hot_1v6 (a void run: no figure, an error
@@ -151,6 +173,7 @@ def main():
 
     crossing_runs()
     fingers()
+    swing_case("swing_frame.raw")
 
     # Power: pd high to 10 us, valid at 30 us, run to 40 us; the supply source delivers 5 nA in
     # power-down, then 2.0 uA while counting and 1.0 uA after valid (so counting is the worst),

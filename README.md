@@ -146,7 +146,8 @@ tag's own faster clock. The macro draws 2.8 uA while it counts and 2.3 uA after 
 
 ```
 make frame    # the main job: build, then decode the standard frame at typical (400 mV and 0.8 V
-              # peak) on transistors, print the decoded symbols and widths, plot build/frame/frame_AMP.png
+              # peak) on transistors, print the decoded symbols and widths and what the slicer sees
+              # at each edge, plot build/frame/frame_tt_AMP.png
 make check    # everything CI runs: build, the measurement's tests, then signoff run on each
               # configuration in signoff/ (.ci/run calls it, and prints how long each part took)
 ```
@@ -165,7 +166,9 @@ ends with one line; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF 
 everything that failed is on the pending list (`signoff/pending`, printed by CI): the design is
 not signed off.
 
-Other targets: `make envdet` (the detector's table below), `make release_in_low` (review R6),
+Other targets: `make envdet` (the detector's table below), `make frame_250` and `make frame_200`
+(outside CI: the frame at 250 mV peak at the three corners and at 200 mV at tt, printed as `make
+frame` prints its runs; `FRAME_FLAGS=--schematic` runs the core from its schematic), `make release_in_low` (review R6),
 `make crossings` (outside CI: doc/crossings.rst), `make model_streams` (symbol error against
 amplitude on the model, outside CI: doc/datasheet.rst), `make datasheet` (the datasheet's plots and
 tables from the last `make check`, the model_full runs and the streams), `make layout`, `make pex`,
@@ -316,7 +319,7 @@ faults took 770 s of the run (the circuit fault reruns the model bench at each c
 | `model/muster_edge.va`, `model/bench.py`, `model/stream.py` | the Verilog-A model (OpenVAF); its bench (parameters from block runs, the model against the macro, the full frame); long PIE streams on the model |
 | `doc/datasheet.rst`, `doc/plots.py` | the datasheet, and the generator of its plots and tables (ds_*.png, datasheet_*.rst) |
 | `benches/` | ngspice decks (frame, comp, core, wake, power, startup, ramp, envdet, release) and the refloop command |
-| `muster_edge/` | the measurement: PIE records, raw files, edges, widths, decoding, trip points, currents, posts, plots, the crossings' table |
+| `muster_edge/` | the measurement: PIE records, raw files, edges, widths, decoding, trip points, currents, posts, plots, the crossings' table, env - avg at each edge of a frame (`swing.py`) |
 | `tests/` | the measurement's and the model bench's tests; `tests/cases/` synthetic records and their generator; `tests/faults/` the planted faults |
 | `signoff/` | the two configurations, the locked limits' copies, the pending list |
 | `crossings/` | the corners beyond the three that the specification's ranges allow (for `make crossings`) |
