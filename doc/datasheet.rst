@@ -139,7 +139,9 @@ or extra, so a point can count more errors than symbols sent. The model decodes 
 it fails at tt and ff_hot and decodes all 2000 symbols at ss_cold. The transistors' frame at 250
 mV, 80% depth (the stretch row decode_250mv, CI run of b4ccd28) fails at all three corners (7, 6
 and 7 errors at tt, ss_cold and ff_hot): the model's parameters come from a fall and rise at 400
-mV, and at 250 mV ss_cold it is optimistic.
+mV, and at 250 mV ss_cold it is optimistic. What the comparator sees there, edge by edge, and the
+250 mV and 200 mV frames with the comparator redrawn for speed (schematic) are in the README (Below
+400 mV).
 
 .. image:: ds_symbol_error.png
 

@@ -390,3 +390,42 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        and searched in a loop; OpenVAF compiled it without a message, and the model's env came out
        0 V with eight points (three points had given the expected env).
      - The lookup written out segment by segment, without arrays; the streams were run again.
+   * - The frame at 250 mV peak (stretch row decode_250mv) and at 200 mV, extracted core: 7, 6
+       and 7 symbol errors at tt, ss_cold and ff_hot at 250 mV (ss_cold decodes the delimiter, then
+       data-0's low never ends, so its post gives no pulse width), 7 at 200 mV, tt (``signoff sim
+       signoff/muster_edge.toml frame --corner tt,ss_cold,ff_hot --at amp=0.25 -j 3 --out
+       build/f250_pre`` and ``--corner tt --at amp=0.2 --out build/f200_pre``, commit befc4a0).
+     - The comparator decides too late for what the detector gives there. On the one-cycle means of
+       env and avg (``python3 -m muster_edge.swing``), env - avg reaches -31.0 / -35.5 / -26.0 mV
+       on the delimiter's fall (tt / ss_cold / ff_hot) and +32.1 / +35.2 / +27.7 mV on the weakest
+       edge, the rise after a 2 us low, where it stays past 16 mV for 0.73 / 0.76 / 0.56 us (past
+       the corner's own trip point, 16.1 / 14.5 / 17.7 mV: 0.72 / 0.86 / 0.46 us); at 200 mV, tt,
+       -23.0 mV and +23.7 mV for 0.42 us. The comparator takes 1.52 us at 10 mV past a trip point
+       (extracted, tt). Its schematic alone is optimistic here: a replay of the recorded env into
+       the core, the low-pass and the glue (development deck, no carrier) decodes the 250 mV frame
+       at ss_cold from the schematic, and fails it as the extracted core does once the drawn core's
+       extracted wire capacitances are added to the schematic.
+     - The comparator redrawn for speed on its own branch (about 0.3 us at 10 mV, schematic)
+       decodes 250 mV at every corner (pulse width 0.092 to 0.116 us) and 200 mV at tt (0.115 us)
+       with every block from its schematic (``--schematic``, ``--out build/f250_final_pre`` and
+       ``build/f200_final_pre``). Open until its layout is drawn and the frame run on it.
+   * - me_envdet, more env at small carriers for the 250 mV frame: R1 250 kohm with C1 5 x 5 um
+       (183 kohm and 8.8 x 8.8 um) and Rb 150 kohm (200 kohm). The model's agreement with the
+       transistors at ss_cold went from 0.085 to 0.105 us against 0.1 us (``signoff sim
+       signoff/muster_edge.toml model --corner tt,ss_cold,ff_hot -j 3``; tt 0.052, ff_hot 0.074),
+       and to 0.108 us with R1 250 kohm and Rb 200 kohm.
+     - On the short record at 400 mV, ss_cold, the model's first low came out 2.170 us against the
+       transistors' 2.065 us (2.120 against 2.035 before): the model's fitted detector (s_fast 0.95,
+       tau_att 63 ns, tau_dec 115 ns) lags the larger R1's env where M1 barely conducts.
+     - Not committed. What the change gives, from runs of the benches on that schematic in a working
+       copy (the comparator of befc4a0, extracted): env - avg on the weakest edge at 250 mV +37.8 /
+       +41.7 / +33.0 mV (+32.1 / +35.2 / +27.7), the envdet bench's 400 mV step 102.9 / 101.4 /
+       101.9 mV (80.0 / 77.6 / 79.6), and 97.4 mV at fs, -20 C, 1.6 V (74.5); with the redrawn
+       comparator's schematic and the drawn core's wire capacitances the replay decodes 200 mV at tt
+       (5 errors without it). Rows it left met: decode and pulse_width at 400 mV and 0.8 V (at most
+       0.317 us, ff_hot, 0.8 V; 0.348 before), the wake rows with the carrier off, at 400 mV and at
+       0.8 V (17.15 to 18.36 us, data at least 0.998 of the supply), active and power-down current
+       (2.824 uA, 0.672 nA at tt; unchanged), env at 0.8 V at most 575 mV (ff, 85 C, passives high),
+       R1 C_env 76.1 ns at tt; the plan's budgets for the ripple on avg (2.29 mV at ff_hot) and R2's
+       load (11.6 to 12.0% against 10%) move the wrong way. It waits for a model whose detector
+       follows it at ss_cold.

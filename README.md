@@ -62,7 +62,7 @@ layout fault caught). `signoff/pending` holds one row, cpu_budgets (CPU time, be
 | decode_typical | 0 symbol errors at 400 mV, tt | 0 | | met | extracted |
 | decode | 0 errors at 400 mV and 0.8 V, every corner | 0 (all six runs) | | met | extracted |
 | pulse_width | at most 0.4 us | **0.348 us** (tt, 0.8 V) | ff_hot 0.3387, ss_cold 0.3104 at 0.8 V; 0.1442 / 0.0915 / 0.1739 at 400 mV (tt / ss_cold / ff_hot) | **13%**; the plan's 0.3 us budget missed at 0.8 V | extracted |
-| decode_250mv (stretch) | 0 errors at 250 mV | 7 (tt, ff_hot), 6 (ss_cold: its post found a decoded low still running at the run's end, so the row has no value there) | | unmet, printed | extracted |
+| decode_250mv (stretch) | 0 errors at 250 mV | 7 (tt, ff_hot), 6 (ss_cold: its post found a decoded low still running at the run's end, so the row has no value there) | 0 at every corner with the comparator redrawn for speed, from its schematic (Below 400 mV) | unmet, printed | extracted |
 | hysteresis | 20 to 50 mV | 28.92 mV (ss_cold) | up to 37.11 (ff_hot); three common modes 0.1, 0.65, 0.05 V | 45% over the floor | extracted |
 | offset_sigma | at most 2.5 mV, 30 samples at tt | **2.369 mV** | sample 18 alone carries most of it (-9.01 mV at tt, -9.09 at ss_cold, -8.87 at ff_hot); the next largest -4.01 mV | **5%**; the plan's 1.5 mV budget missed | extracted |
 | hysteresis_margin | at least 0 in every sample | 4.96 mV (ss_cold, sample 18) | 270 values, 4.96 to 19.06 | met | extracted |
@@ -210,6 +210,59 @@ crossings (doc/crossings.rst, envdet bench, extracted core) the step is 74.5 to 
 at fs, -20 C, 1.6 V), env at 0.8 V at most 551 mV (ff, passives high), the bias 0.68 to 1.04 uA,
 bg 0.37 to 1.77 us after pd (longest at sf, -20 C, 1.6 V) and the ripple on avg 0.74 to 1.64 mV
 (over the plan's 1 mV budget at 9 of them).
+
+## Below 400 mV: the 250 mV and 200 mV frames
+
+The specification's stretch row asks for zero errors at 250 mV peak (decode_250mv); `make frame_250`
+runs that frame at the three corners and `make frame_200` the same frame at 200 mV at tt (outside CI;
+a run takes 18 to 45 minutes on this machine). Besides the post's figures they print what the
+slicer sees at each edge of the record (`python3 -m muster_edge.swing RUN`, on one-cycle means of env
+and avg): env - avg's extreme on the edge's side, how long it stays past +-16 mV (the trip points near
+tt; past the corner's own 16.1 / 14.5 / 17.7 mV at tt / ss_cold / ff_hot in brackets) and env's
+step. The weakest edge is the rise after a 2 us low, where avg has not come down yet.
+
+| circuit (frame bench) | corner, peak | symbol errors | pulse width, us | delimiter's fall, mV | weakest rise, mV | rise past 16 mV, us | env step, mV |
+|---|---|---|---|---|---|---|---|
+| as committed: comparator of befc4a0, core extracted | tt, 250 mV | 7 (every symbol) | | -31.0 | +32.1 | 0.73 (0.72) | 48.6 |
+| | ss_cold, 250 mV | 6 (the delimiter decoded, then data-0's low never ends: no pulse width) | | -35.5 | +35.2 | 0.76 (0.86) | 51.3 |
+| | ff_hot, 250 mV | 7 | | -26.0 | +27.7 | 0.56 (0.46) | 45.4 |
+| | tt, 200 mV | 7 | | -23.0 | +23.7 | 0.42 | 36.1 |
+| the comparator redrawn for speed (its own branch, c2f3ce9), every block schematic | tt, 250 mV | **0** | 0.113 | -28.5 | +30.9 | 0.69 | 49.3 |
+| | ss_cold, 250 mV | **0** | 0.116 | -33.2 | +35.5 | 0.84 (0.97) | 52.1 |
+| | ff_hot, 250 mV | **0** | 0.092 | -23.9 | +26.2 | 0.51 (0.41) | 46.0 |
+| | tt, 200 mV | **0** | 0.115 | | | | |
+| detector tried (not committed): R1 250 kohm, C1 5 x 5 um, Rb 150 kohm; comparator of befc4a0, extracted | tt, 250 mV | 1 (RTcal) | 0.857 | -38.4 | +37.8 | 0.96 | 60.5 |
+| | ss_cold, 250 mV | 0 | 0.545 | -43.6 | +41.7 | 1.09 (1.20) | 62.7 |
+| | ff_hot, 250 mV | 6 (the delimiter decoded, then a low never ends) | | -32.4 | +33.0 | 0.78 (0.67) | 57.9 |
+| | tt, 200 mV | 7 | | -28.4 | +28.2 | 0.67 | 44.7 |
+| that detector and the redrawn comparator, every block schematic | tt, 250 mV | **0** | 0.127 | -35.1 | +36.8 | 1.00 | 60.5 |
+| | ss_cold, 250 mV | **0** | 0.126 | -40.3 | +41.6 | 1.21 (1.37) | 63.6 |
+| | ff_hot, 250 mV | **0** | 0.119 | -29.6 | +31.6 | 0.79 (0.67) | 57.1 |
+| | tt, 200 mV | **0** | 0.134 | -26.4 | +27.2 | 0.62 | 45.0 |
+
+Runs: `signoff sim signoff/muster_edge.toml frame --corner tt,ss_cold,ff_hot --at amp=0.25 -j 3` and
+`--corner tt --at amp=0.2`, with `--out build/f250_pre` and `build/f200_pre` (commit befc4a0, as
+committed), `f250_final_pre` and `f200_final_pre` (the comparator's schematic from its branch copied
+in for the run, `--schematic`: its layout is not drawn yet), `f250_r1` and `f200_r1` (the detector
+tried) and `f250_final`, `f200_final` (both). The comparator of befc4a0 decides in 1.52 us at 10 mV
+past a trip point (extracted, tt), so it misses edges that stay 0.5 to 1 us past it; the redrawn one
+decides in about 0.3 us at 10 mV on its schematic, keeps the trip points near +-16 mV, and decodes
+250 mV at every corner and 200 mV at tt from its schematic with the committed detector. That is not
+yet the drawn core: a replay of a run's recorded env into the core, low-pass and glue (a development
+deck without the carrier or the detector, so without the comparator's kickback onto env; it puts
+the decoded edges within 20 ns of the frame runs' and the pulse widths 0.03 us wider) decoded the 250
+mV frame at ss_cold from the schematic of the befc4a0 comparator, which the extracted core does not,
+and failed it as the extracted core does once the drawn core's extracted wire capacitances were
+added to the schematic. With those wire capacitances on the redrawn comparator's schematic, the
+replay decodes 250 mV at every corner (pulse widths 0.15 to 0.25 us), and 200 mV at tt only with the
+detector tried (5 errors with the committed one). The detector tried raises env's step on the
+delimiter's fall at 250 mV by 22 to 28% and every edge's swing with it (its 400 mV step: 101 to 103
+mV against 78 to 80), with no row missed in the frame at 400 mV and 0.8 V (0 errors, pulse width at
+most 0.317 us against 0.348), the wake, the supply current or the envelope's ceiling (546 mV at
+ff_hot, 575 at ff, 85 C, passives high), at a cost to two of the plan's budgets (ripple on avg 1.38 /
+0.80 / 2.29 mV against 1.13 / 0.64 / 1.93; R2's load on an edge 11.6 to 12.0% against 10%). It is
+not committed because the model no longer follows the transistors within 0.1 us at ss_cold
+(model_agreement 0.105 us against 0.085; doc/failures.rst).
 
 ## The model
 
