@@ -491,7 +491,8 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - At low supply the pair's body (VDD) is nearer its source, the magnitude of its Vth and its Vsg fall, and the
        nfet_01v8 loads' high node leaves it 0.078 V of headroom at 0.05 V input.
      - Open (outside the 1.6 to 1.95 V range; the pair at W=18 L=9 gave 19.8 mV there for 18% more
-       input capacitance).
+       input capacitance). With the second pass's sizes (alpha 3, pair W=24 L=6.5): 22.2 mV at
+       0.05 V, 29.6 and 34.3 mV at 0.1 and 0.65 V (the same command, extracted core).
    * - comp bench CPU with the decision steps: 10.4 s a run at tt on the schematic alone on the
        machine, against 3.6 s for the triangles alone; 93 runs (31 at each corner, -j 4) 250 s
        against 89 s.
@@ -503,5 +504,83 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        schematic (power bench, ``--schematic``), 2.908 uA with the first sizes, against the plan's
        3.2 uA (limit 4 uA).
      - Seven tail units (0.30 uA) and the clamp bias (35 nA).
-     - None yet: with the extracted core's 2.824 uA the same 0.34 uA gives about 3.16 uA (an
-       estimate; not run).
+     - Measured on the extracted core (power bench, tt): 3.2025 uA, against the 3.2 budget. Six tail
+       units (second pass, below): 3.008 uA while counting, 2.547 uA after valid, 0.673 nA in
+       power-down (``signoff sim signoff/muster_edge.toml power --corner tt``, extracted core).
+   * - me_comp, drawn at the sizes of c2f3ce9 (extracted core, ``signoff sim
+       signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot --samples 30``): decision at 10 mV
+       0.48 to 0.65 us over the corners and common modes against the 0.5 us budget (0.25 to 0.30 us
+       on the schematic); offset sigma 2.07, 2.10, 2.04 mV against 2.0; hysteresis 27.3 to 46.2 mV
+       over the samples against 22 to 45; 3.2025 uA while counting against 3.2.
+     - Decision: the output path, not the latch. Scratch copies of the run's netlist with wire
+       capacitors removed: out2's alone (28.3 fF, its vertical line ran the comparator's whole
+       height from M8 to the mirror M10 and the buffer over the tail) took 10 mV from 0.588 to 0.355
+       us at tt; x1's and x2's (42.6 fF each) to 0.514. Offset: expected 1.81 mV from the extracted
+       core's sensitivities (the loads reach the input at 0.69 to 0.82 mV per mV of Vth, weak
+       inversion against the pair's moderate), 1.73 on the schematic; the fixed draws land on other
+       devices once extraction renumbers them. Hysteresis: PTAT width (29.6 to 37.4 mV nominal)
+       plus a 2.3 mV sigma, mostly the loads and MV1 (4 um2).
+     - Second pass (xschem/me_comp.sch, layout/me_core.tcl): the output path drawn in row CA beside
+       M8 (PMOS in an n-well island), out2 7.1 fF and o1 7.3 fF; the pair as an AB/BA quad (inp 23 fF
+       against 44); alpha 18/6 with the clamp taking 69% of the width, which regenerates faster at
+       the same load area and keeps the width flat over temperature (MV1 W=12 L=2); six tail units;
+       pair W=24 L=6.5; M7, M8 W=14 nf=2; M9, M10 W=1 L=0.5; starving L=4; MX W=2 L=4, MV2 L=4;
+       MS4 (below). Extracted core: 10 mV 0.376 to 0.442 us nominal (ss_cold worst), at most 0.536
+       us over 30 samples a corner; offset sigma 1.44, 1.47, 1.42 mV (expected 1.50 mV at tt);
+       hysteresis 32.0 to 34.5 mV nominal, 28.0 to 40.5 over the samples; margin at least 12.3 mV;
+       3.008 uA while counting (same commands, power bench at tt).
+   * - me_comp second pass, attempts that missed (development decks on copies of the extracted
+       netlist, wire capacitors of the redrawn nets scaled to estimates, then the drawn core).
+     - Loads 1.5 or 1.7 times the area at alpha 2 (8 + 16 or 9 + 18 units a side): expected offset
+       1.61 or 1.56 mV but 0.57 or 0.63 us at 10 mV at ss_cold with six tail units (x1 and x2 at 0.8
+       of their wire, out2 and o1 at 0.2 and 0.3), 0.45 us even with no wire capacitance on those
+       four nets: the loads' gates are most of each latch node's 190 fF. The pair at W/L 6 to 13.5
+       at the same area (faster, less offset from the loads) left 10 to 4 mV of width at 0.05 V input
+       at fs, hot, 1.6 V. A seventh tail unit as fingers of
+       W=0.93 (6.5 units): another model bin, 0.1 uA more while counting, 3.145 uA estimated. M7, M8
+       as nfet_01v8_lvt: 0.2 to 0.5 uA more with out high (the off side conducts at the clamp's
+       level) and 1.2 to 1.9 us at tt; at L=0.15 or 0.25 0.66 to 1.05 us at ss_cold against 0.51;
+       as W=3.5 fingers (nf=4) 0.035 us slower (another model bin, less current at the latch's
+       level). A mirror ratio of 0.5 to 2: one edge faster, the other
+       slower. MV1 as two or four load units with alpha 3: the width rose from 31 to 36 or 30 to 38
+       mV from ss_cold to ff_hot (one unit 32.6 to 34.7, W=4 L=2 fell 35.9 to 30.8). A lower width
+       target (30 or 31 mV) made no decision faster. The first drawing of the final sizes: out2 9.2
+       fF and o1 9.3 fF with the output path's gate lines under M7 and M8 (0.452 us at ss_cold).
+     - The sizes and drawing above: alpha 3 with a strong clamp and the cross devices' area for the
+       offset, the pair at W/L 3.69 for headroom (28.9 mV of width at 0.05 V input at fs, hot,
+       1.6 V, extracted, against 25.8 before), the output path's gate lines under its own shallow
+       devices (out2 6.9 fF, 0.436 us at ss_cold, before MS4 and the larger mirror below).
+   * - me_comp second pass, not met or not run: the decision at 10 mV over the crossings reaches
+       0.545 us (ff_pass_high: the reference's current with high resistors) and 0.509 us (fs_hot_1v6)
+       (``signoff sim crossings/macro.toml comp --corner`` each crossing, extracted core), and the
+       worst mismatch sample 0.536 us at ss_cold; both are printed, not judged (the budget is 0.5 us
+       nominal at the three corners).
+     - The tail follows the reference's current, which falls with the resistor's corner; the
+       samples' spread of the decision follows the second stage's mirror and the latch's mismatch.
+     - Open. Run with the final sizes: comp (three corners, 30 samples, and every crossing), wake
+       (three corners, carrier off, 0.4 and 0.8 V), power and frame at tt (400 and 250 mV: no symbol
+       error, widths within 0.123 and 0.131 us), me_core.toml. Not run: the frame, ramp, startup,
+       refloop, envdet and model benches at ss_cold and ff_hot, the crossings' core, wake and frame
+       runs, and the whole ``signoff run signoff/muster_edge.toml``.
+   * - me_comp second pass, before MS4: the wake bench (``signoff sim signoff/muster_edge.toml wake
+       --corner tt,ss_cold``, extracted core) printed no valid_us at either corner with the carrier
+       off, at 0.4 or at 0.8 V: cmp fell 0.85 us after arm (tt, carrier off) and stayed low at count
+       40, so the release never came. The frame at tt still decoded (its carrier comes on before the
+       delimiter and raised cmp).
+     - In preset MS1 holds x1 low, and the clamp MX1/MX2 (gate vb at 0.97 V, W/L 0.5) tied x2 to it:
+       both latch nodes sat at 5 and 9 mV, so the latch was let go balanced and the release's
+       kickback through the pair (env - avg -3 mV on the 1 pF and 2 pF sources) set its state. The
+       strong clamp of alpha 3 made it the wrong state; the sizes before relied on the same balance.
+     - MS4 (nfet_01v8 W=0.42 L=0.5, vb to VSS, gate preset): the clamp is off in preset, x2 stands at
+       its diode's level (0.47 V at tt) and the latch is let go in the out-high state; vb returns in
+       about 3.7 us on the clamp bias's 35 nA, the width falling from about 100 mV to 32 meanwhile.
+       Wake bench: valid 17.55 to 18.36 us at tt, ss_cold and ff_hot, carrier off, 0.4 and 0.8 V;
+       cmp high at count 40 in every run; the power bench's counting current fell to 3.008 uA.
+   * - me_comp second pass: the second stage's mirror at W=0.5 L=0.5 (11.7 mV Vth sigma a device)
+       left one sample of 30 at 0.70 us at 10 mV, falling, at ss_cold (comp bench, 30 samples,
+       extracted core; the others at most 0.52 us).
+     - The mirror's mismatch moves out2's balance against the latch: 20, 40 and 60 mV between M9 and
+       M10 took the falling decision from 0.43 to 0.48, 0.57 and 0.72 us at ss_cold (development
+       decks on the extracted core).
+     - M9, M10 at W=1 L=0.5: 0.003 us more nominal; the next 30 samples (another drawing, another
+       numbering of the devices) at most 0.536 us. Not traced to that sample's draws.

@@ -18,32 +18,32 @@
 # its axis XR.
 #
 # Matching: the comparator's input pair is two rows of units of two fingers each (A on inp, B on inn),
-# ROW1 above ROW2 (ABBA above BAAB: common centroid), with a dummy finger at each row end; the diode and
-# cross-coupled loads are one row of equal fingers, drains alternating x1/x2, the two sides mirror
-# images of each other, each side's diodes spread among its cross-coupled fingers, with the clamp
-# bias's diode MV1 as fingers of the same unit at the row's two ends; the swing clamp's MX1 and MX2 are
-# mirror images on the axis; MQ1..MQ4 are units of the tail's pitch on the tail's gate line; the
+# ROW1 under ROW2 (AB under BA: a common-centroid quad), with a dummy finger at each row end; the diode
+# and cross-coupled loads are one row of equal fingers, drains alternating x1/x2, the two sides mirror
+# images of each other, each side's diodes spread among its cross-coupled fingers; the swing clamp's
+# MX1 and MX2 are mirror images on the axis, and so are MS1 and MS2, M7 and M8; MQ1..MQ4 are units of
+# the tail's pitch on the tail's gate line; the
 # reference's mirror units sit in one row with dummies, its K = 8 pair is M2A's fingers on both sides
 # of M1, and its resistor is one row of equal segments.
 
 # ---------------------------------------------------------------- sizes (um)
 # me_comp
-set W_PAIR 2.5;  set L_PAIR 7.5                      ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
-set ROW1 ABBA;   set ROW2 BAAB                       ;# the two rows of units (as many A as B in all)
-set MOD_LD nfet_01v8                                 ;# the loads' model (and MV1's)
-set W_LD 4;      set L_LD 0.5                        ;# load finger (MD1, ME1, MF1, MG1, MV1)
+set W_PAIR 6;    set L_PAIR 6.5                      ;# MA1 (A), MB1 (B): units of two fingers of W_PAIR
+set ROW1 AB;     set ROW2 BA                         ;# the two rows of units (a common-centroid quad)
+set MOD_LD nfet_01v8                                 ;# the loads' model
+set W_LD 4;      set L_LD 0.5                        ;# load finger (MD1, ME1, MF1, MG1)
 set NF_MD 6                                          ;# MD1, ME1: diode fingers a side
-set NF_MF 10                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
-set NF_MV1 2                                         ;# MV1: load fingers, half at each end of the loads' row
-set W_MX 1;      set L_MX 2                          ;# MX1, MX2: the swing clamp across x1 and x2
-set W_MV2 5.5;   set L_MV2 2                         ;# MV2: the clamp bias's diode on MV1
+set NF_MF 18                                         ;# MF1, MG1: cross-coupled fingers a side (alpha = NF_MF/NF_MD)
+set W_MV1 4;     set L_MV1 2;     set NF_MV1 3       ;# MV1: the clamp bias's diode on VSS, fingers of W_MV1
+set W_MX 2;      set L_MX 4                          ;# MX1, MX2: the swing clamp across x1 and x2
+set W_MV2 3.35;  set L_MV2 4                         ;# MV2: the clamp bias's diode on MV1
 set W_MQ 1;      set L_MQ 8;      set NF_MQ 4        ;# MQ1..MQ4: the clamp bias's units in series
-set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 7      ;# MT1: fingers of the reference's unit
+set W_TAIL 1;    set L_TAIL 8;    set NF_TAIL 6      ;# MT1: fingers of the reference's unit
 set MOD_M78 nfet_01v8                                ;# M7, M8's model
-set W_M78 7;     set L_M78 0.5                       ;# M7, M8
-set W_M910 1;    set L_M910 1                        ;# M9, M10
+set W_M78 7;     set L_M78 0.5;   set NF_M78 2       ;# M7, M8: fingers of W_M78
+set W_M910 1;    set L_M910 0.5                      ;# M9, M10
 set W_MS 0.42;   set L_MS 0.5                        ;# MS1, MS2, MS3
-set W_MU 0.42;   set L_MU 0.15;   set L_MUS 8        ;# MU1, MU2; MU3, MU4 (starving)
+set W_MU 0.42;   set L_MU 0.15;   set L_MUS 4        ;# MU1, MU2; MU3, MU4 (starving)
 # me_ref
 set W_UNIT 1;    set L_UNIT 8                        ;# M3, M4: the unit PMOS
 set W_CT 0.42;   set L_CT 8                          ;# MCT1, MCT2, MGD1, MGD2
@@ -239,29 +239,35 @@ proc port {name layer x y} {
 }
 
 # ---------------------------------------------------------------- the comparator's floorplan
-# Rows, from the bottom: CA (NMOS, gates below: the swing clamp MX1, MX2 on the axis, the second
-# stage's inputs, the preset switches, the buffer's pull-down side) hangs below its VSS rail at yVS;
-# CB (the loads, MV1's fingers at its ends, MV2) stands on that rail; a VDD rail (yVL); CC and CD (the
-# input pair); a VDD rail (yVU); CE (PMOS, gates above: the tail, the second stage's mirror, the
-# buffer's pull-up side); CQ (the clamp bias's stack MQ, gates below on CE's vbias line); a VDD rail
-# (yVT). Metal-2 lines lie 0.6 apart, the first 0.7 from a row's diffusion on its source/drain side
-# and 0.9 on its gate side, a rail 0.9 from the nearest line (0.6 and 0.8 at yVL); a row's
-# source/drain lines lie inside its diffusion band where the band holds them 0.6 apart and 0.3 from
-# its edges. yVS is 11.8 (the reference's VSS rail) unless row CA needs more depth above the bottom
-# rail at -5.3.
+# Rows, from the bottom: CA (gates below: the swing clamp MX1, MX2 on the axis, the preset switches
+# MS1, MS2 and the second stage's inputs M7, M8 beside them, then right of M8 the whole output path:
+# MS3, the second stage's mirror M9, M10 and the buffer's pull-up side MU3, MU1 in an n-well island of
+# their own, the buffer's pull-down side MU2, MU4; last the clamp bias's preset switch MS4) hangs
+# below its VSS rail at yVS; CB (the loads, MV1 and MV2 beyond them) stands on that rail; a VDD rail
+# (yVL); CC and CD (the input pair); a VDD rail (yVU); CE (PMOS, gates above: the tail); CQ (the clamp
+# bias's stack MQ, gates below on CE's vbias line); a VDD rail (yVT). So o1 and out2 stay inside row
+# CA, a few um long. Metal-2 lines lie 0.6 apart, the first 0.7 from a row's diffusion on its
+# source/drain side and 0.9 on its gate side, a rail 0.9 from the nearest line (0.6 and 0.8 at yVL); a
+# row's source/drain lines lie inside its diffusion band where the band holds them 0.6 apart and 0.3
+# from its edges. yVS is 11.8 (the reference's VSS rail) unless row CA needs more depth above the
+# bottom rail at -5.3.
 set GAP 1.3                                   ;# between neighbouring devices of a row
 # row CA: diffusion tops at yA, gate lines under the widest device
-set caNS {out o1 x1 x2 {out2 bn}}             ;# x1 beside M7's o1, x2 beside M8's out2
-set caNG {{x1 x2} preset VSS VDD out2 vb}
-set wCA [expr {max($W_MU, $W_MS, $W_M78, $W_MX)}]
+set caNS {out2 {x1 bn} VDD {x2 bp} o1 {out vb}} ;# the island's VDD line between x1's and x2's
+set caNG {{x1 x2} vb preset VSS VDD}
+set caNGi {out2 o1}                           ;# under the output path's shallow devices only
+set wCA [expr {max($W_MU, $W_MS, $W_M78, $W_MX, $W_M910)}]
+set wCAi [expr {max($W_MU, $W_M910)}]
 set yVS [q [expr {max(11.8, -4.4 + 0.6 * ([llength $caNG] - 1) + 0.9 + $wCA + 0.7 + 0.6 * ([llength $caNS] - 1) + 0.9)}]]
 set caS [ladder [expr {$yVS - 0.9}] -1 $caNS]
-set yA [expr {[dict get $caS out2] - 0.7}]
+set yA [expr {$yVS - 0.9 - 0.6 * ([llength $caNS] - 1) - 0.7}]
 dict set caS VSS $yVS
 set caG [ladder [expr {$yA - $wCA - 0.9}] -1 $caNG]
+set caGi [ladder [expr {$yA - $wCAi - 0.9}] -1 $caNGi]
+foreach net {preset VSS VDD} { dict set caGi $net [dict get $caG $net] }
 # row CB: every device's diffusion top at yCB; the lines in the band that they all share
-set wCB [expr {max($W_LD, $W_MV2)}]
-set wCBmin [expr {min($W_LD, $W_MV2)}]
+set wCB [expr {max($W_LD, $W_MV2, $W_MV1)}]
+set wCBmin [expr {min($W_LD, $W_MV2, $W_MV1)}]
 set cbNS {x1 vm x2 vb}                       ;# vm between x1 and x2: each meets it alike
 if {$wCBmin >= 0.6 * [llength $cbNS]} {
     set yCB [expr {$yVS + 1.1 + $wCB}]
@@ -276,8 +282,8 @@ if {$wCBmin >= 0.6 * [llength $cbNS]} {
     set yCB [expr {[dict get $cbS [lindex $cbNS 0]] + 0.7 + $wCB}]
 }
 dict set cbS VSS $yVS
-set cbG [ladder [expr {$yCB + 0.9}] 1 {x1 x2 vb vm}]  ;# vm's last: only MV1's gates, at the row's ends, reach it
-set yVL [q [expr {[dict get $cbG vm] + 0.6}]]
+set cbG [ladder [expr {$yCB + 0.9}] 1 {x1 vm x2 vb}]  ;# vm's line (run on over the loads) between x1's and x2's
+set yVL [q [expr {[dict get $cbG vb] + 0.6}]]
 # rows CC (P1, gates below) and CD (P2, gates above): the input pair; in each row tail's line lies between
 # x1's and x2's, x1's below (next to P1's gates, away from P2's), so that x1 and x2 meet the same
 set p1G [ladder [expr {$yVL + 0.8}] 1 {inp inn tail}]
@@ -298,53 +304,54 @@ if {$W_PAIR >= 1.8} {
 set p2G [ladder [expr {$yP2 + $W_PAIR + 0.9}] 1 {tail inn inp}]
 set yVU [q [expr {[dict get $p2G inp] + 0.9}]]
 # row CE: diffusion bottoms at yE
-set ceS [ladder [expr {$yVU + 0.9}] 1 {tail o1 out2 bp out}]
-set yE [expr {[dict get $ceS out] + 0.7}]
+set ceS [ladder [expr {$yVU + 0.9}] 1 {tail}]
+set yE [expr {[dict get $ceS tail] + 0.7}]
 dict set ceS VDD $yVU
-set ceTop [expr {$yE + max($W_TAIL, $W_M910, $W_MU)}]
-set ceG [ladder [expr {$ceTop + 0.9}] 1 {vbias {o1 VSS} out2}]
-# row CQ: diffusion bottom at yQ, over CE's gate lines
-set yQ [expr {[dict get $ceG out2] + 0.9}]
+set ceTop [expr {$yE + $W_TAIL}]
+set ceG [ladder [expr {$ceTop + 0.9}] 1 {vbias}]
+# row CQ: diffusion bottom at yQ, over CE's gate line
+set yQ [expr {[dict get $ceG vbias] + 0.9}]
 set cqS [ladder [expr {$yQ + $W_MQ + 0.7}] 1 {vb}]
 set yVT [q [expr {[dict get $cqS vb] + 0.9}]]
 dict set cqS VDD $yVT
 
-# x: the pair, the loads and MQ centred on the axis XC; row CA packed outward from the axis; row CB
-# outward from the loads (MV1's halves 0.5 from them, MV2 right of MV1's right half); row CE outward
-# from the tail MT1, with room for the vertical lines out2, o1, vm and vb between MT1 and M9.
-# Relative to XC first:
+# x: the pair, the loads, MT1 and MQ centred on the axis XC; row CA packed outward from the axis, the
+# n-well island (its tap TAPI, then M10, M9, MU3, MU1) 1.3 from the NMOS on either side; row CB
+# outward from the loads (MV1, then MV2, right of them). Relative to XC first:
 set nfp [expr {2 * [string length $ROW1] + 2}]
 set lenP [dlen $L_PAIR $nfp]
 set lenLD [dlen $L_LD [expr {2 * ($NF_MD + $NF_MF)}]]
-set lenV1 [dlen $L_LD [expr {$NF_MV1 / 2}]]
 set lenT [dlen $L_TAIL $NF_TAIL]
 set lenQ [dlen $L_MQ $NF_MQ]
 set lenMS [dlen $L_MS 1]
-set cal [pack -0.21 -1 [list MX1 [dlen $L_MX 1] 0 M7 [dlen $L_M78 1] 0.4 MS1 $lenMS $GAP MS3 $lenMS $GAP \
-    MU2 [dlen $L_MU 1] $GAP MU4 [dlen $L_MUS 1] $GAP]]
-set car [pack 0.21 1 [list MX2 [dlen $L_MX 1] 0 M8 [dlen $L_M78 1] 0.4 MS2 $lenMS $GAP]]
-set cbl [pack [expr {-$lenLD / 2.0}] -1 [list MV1L $lenV1 0.5]]
-set cbr [pack [expr {$lenLD / 2.0}] 1 [list MV1R $lenV1 0.5 MV2 [dlen $L_MV2 1] $GAP]]
-set xS0 [expr {max($lenT / 2.0, 2.4)}]        ;# where the vertical lines right of MT1 begin
-set cel [pack [expr {-$lenT / 2.0}] -1 [list MU1 [dlen $L_MU 1] $GAP MU3 [dlen $L_MUS 1] 0.4]]
-set cer [pack $xS0 1 [list M9 [dlen $L_M910 1] 4.2 M10 [dlen $L_M910 1] 0.45]]
-set halfL [tcl::mathfunc::max {*}[lmap e [list [dict get $cal end] [dict get $cbl end] [dict get $cel end]] \
-    { expr {-$e} }] [expr {$lenP / 2.0}] [expr {$lenQ / 2.0}]]
-set halfR [tcl::mathfunc::max [dict get $car end] [dict get $cbr end] [dict get $cer end] \
-    [expr {$lenP / 2.0}] [expr {$lenQ / 2.0}]]
+set lenM78 [dlen $L_M78 $NF_M78]
+set cal [pack -0.21 -1 [list MX1 [dlen $L_MX 1] 0 MS1 $lenMS 0.4 M7 $lenM78 0.4]]
+set car [pack 0.21 1 [list MX2 [dlen $L_MX 1] 0 MS2 $lenMS 0.4 M8 $lenM78 0.4 MS3 $lenMS 0.4 \
+    TAPI 0.5 $GAP M10 [dlen $L_M910 1] 0.8 M9 [dlen $L_M910 1] 0.8 MU3 [dlen $L_MUS 1] 0.4 \
+    MU1 [dlen $L_MU 1] 0.4 MU2 [dlen $L_MU 1] $GAP MU4 [dlen $L_MUS 1] 0.4 MS4 $lenMS $GAP]]
+set cbl [dict create end [expr {-$lenLD / 2.0}]]
+set cbr [pack [expr {$lenLD / 2.0}] 1 [list MV1 [dlen $L_MV1 $NF_MV1] $GAP MV2 [dlen $L_MV2 1] $GAP]]
+set halfL [tcl::mathfunc::max {*}[lmap e [list [dict get $cal end] [dict get $cbl end]] { expr {-$e} }] \
+    [expr {$lenP / 2.0}] [expr {$lenQ / 2.0}] [expr {$lenT / 2.0}]]
+set halfR [tcl::mathfunc::max [dict get $car end] [dict get $cbr end] \
+    [expr {$lenP / 2.0}] [expr {$lenQ / 2.0}] [expr {$lenT / 2.0}]]
 set XC [expr {ceil((2.2 + $halfL) * 10) / 10.0}]   ;# the comparator's axis: x1, inp left, x2, inn right
 set xDR [expr {$XC + $halfR}]                        ;# the right edge of its rightmost diffusion
 set XR [expr {ceil(($xDR + 4.4) * 10) / 10.0}]       ;# the reference's axis, beyond the comparator
 set xc [dict create]
-foreach d [list $cal $car $cbl $cbr $cel $cer] {
+foreach d [list $cal $car $cbl $cbr] {
     dict for {name x} $d { if {$name ne "end"} { dict set xc $name [expr {$XC + $x}] } }
 }
-# vertical lines: x1, inp, tail, inn, x2 on the axis; VSS at the left edge; out between MU2 and MS3;
-# out2, o1, vm, vb right of MT1; VDD, vbias and the reference's VDD in the gap between the
+# vertical lines: x1, inp, tail, inn, x2 on the axis; VSS at the left edge; row CA's own short ones
+# (out2 over M10, o1 over M9, out between MU1 and MU2); vm between MV1 and MV2; vb right of the
+# pair's and the tail's rows, over MV1; VDD, vbias and the reference's VDD in the gap between the
 # comparator's n-well (to XR - 2) and the reference
 set xVSS [expr {$XC - $halfL + 0.8}]
-set xOUT [expr {([dict get $xc MU2] + [dict get $xc MS3]) / 2.0}]
-foreach net {out2 o1 vm vb} k {1 2 3 4} { set xsc($net) [expr {$XC + $xS0 + 0.8 * $k}] }
+set xOUT [expr {([dict get $xc MU1] + [dict get $xc MU2]) / 2.0}]
+set xsc(out2) [dict get $xc M10]
+set xsc(o1) [dict get $xc M9]
+set xsc(vm) [expr {$XC + $lenLD / 2.0 + $GAP + [dlen $L_MV1 $NF_MV1] + $GAP / 2.0}]
+set xsc(vb) [expr {$XC + max($lenP, $lenT, $lenQ) / 2.0 + 0.8}]
 set xVDD [expr {$xDR + 0.9}]
 set xVB [expr {$XR - 2.6}]
 # the supply-good stack (row RE) sits over the comparator: its n-well at least 1.27 above the
@@ -422,29 +429,47 @@ foreach {name model w l x cols gate ori} [list \
 }
 
 # ================================================================ the comparator (me_comp), x 0 to XR - 2
-# ---- row CA: NMOS, gates below: the clamp, second stage's inputs, preset switches, buffer's pull-down
-# side. MX1 and MX2 are mirror images about the axis, each with a column on x1 and one on x2; M7 and M8
-# turn their sources to them.
-foreach {name model w l cols gate} [list \
-        MU4 nfet_01v8 $W_MU  $L_MUS {VSS bn}   VDD \
-        MU2 nfet_01v8 $W_MU  $L_MU  {bn out}   out2 \
-        MS3 nfet_01v8 $W_MS  $L_MS  {VSS out2} preset \
-        MS1 nfet_01v8 $W_MS  $L_MS  {VSS x1}   preset \
-        M7  $MOD_M78  $W_M78 $L_M78 {o1 VSS}   x1 \
-        MX1 nfet_01v8 $W_MX  $L_MX  {x1 x2}    vb \
-        MX2 nfet_01v8 $W_MX  $L_MX  {x2 x1}    vb \
-        M8  $MOD_M78  $W_M78 $L_M78 {VSS out2} x2 \
-        MS2 nfet_01v8 $W_MS  $L_MS  {x2 VSS}   VSS ] {
-    mos $name $model $w $l 1 [dict get $xc $name] [expr {$yA - $w}] b
-    wire $name $cols [list $gate] $caS $caG
+# ---- row CA, gates below: the clamp, the preset switches, the second stage's inputs, and right of M8
+# the output path: MS3, the island's PMOS (M10, M9, MU3, MU1), the buffer's pull-down side (MU2, MU4);
+# last the clamp bias's preset switch MS4 (vb to VSS).
+# MX1 and MX2 are mirror images about the axis, each with a column on x1 and one on x2, and so are
+# MS1 and MS2, and M7 and M8.
+foreach {name model w l nf cols gates} [list \
+        MX1 nfet_01v8 $W_MX   $L_MX   1       {x1 x2}        vb \
+        MS1 nfet_01v8 $W_MS   $L_MS   1       {VSS x1}       preset \
+        M7  $MOD_M78  $W_M78  $L_M78  $NF_M78 {VSS o1 VSS}   {x1 x1} \
+        MX2 nfet_01v8 $W_MX   $L_MX   1       {x2 x1}        vb \
+        MS2 nfet_01v8 $W_MS   $L_MS   1       {x2 VSS}       VSS \
+        M8  $MOD_M78  $W_M78  $L_M78  $NF_M78 {VSS out2 VSS} {x2 x2} \
+        MS3 nfet_01v8 $W_MS   $L_MS   1       {out2 VSS}     preset \
+        M10 pfet_01v8 $W_M910 $L_M910 1       {out2 VDD}     o1 \
+        M9  pfet_01v8 $W_M910 $L_M910 1       {VDD o1}       o1 \
+        MU3 pfet_01v8 $W_MU   $L_MUS  1       {VDD bp}       VSS \
+        MU1 pfet_01v8 $W_MU   $L_MU   1       {bp out}       out2 \
+        MU2 nfet_01v8 $W_MU   $L_MU   1       {out bn}       out2 \
+        MU4 nfet_01v8 $W_MU   $L_MUS  1       {bn VSS}       VDD \
+        MS4 nfet_01v8 $W_MS   $L_MS   1       {VSS vb}       preset ] {
+    mos $name $model $w $l $nf [dict get $xc $name] [expr {$yA - $w}] b
+    wire $name $cols $gates $caS [expr {$name in {M10 M9 MU3 MU1 MU2 MU4} ? $caGi : $caG}]
 }
+# the island's n-well and its VDD tap (a column of n-tap left of M10, its metal 1 up to the VDD line)
+set xT [dict get $xc TAPI]
+set yT1 [expr {$yA - max($W_M910, $W_MU)}]
+rect nwell [expr {$xT - 0.65}] [expr {$yT1 - 1.0}] [expr {[dict get $xc MU1] + [dlen $L_MU 1] / 2.0 + 0.6}] [expr {$yA + 0.4}]
+rect nsd [expr {$xT - 0.25}] $yT1 [expr {$xT + 0.25}] $yA
+rect nsc [expr {$xT - 0.085}] [expr {$yT1 + 0.08}] [expr {$xT + 0.085}] [expr {$yA - 0.08}]
+rect li [expr {$xT - 0.17}] $yT1 [expr {$xT + 0.17}] $yA
+rect mcon [expr {$xT - 0.085}] [expr {$yT1 + 0.08}] [expr {$xT + 0.085}] [expr {$yA - 0.08}]
+rect m1 [expr {$xT - 0.15}] $yT1 [expr {$xT + 0.15}] [expr {[dict get $caS VDD] + 0.13}]
+via1 $xT [dict get $caS VDD]
+pin2 VDD $xT [dict get $caS VDD]
 
 # ---- row CB: the loads, one row of 2n equal fingers (n = NF_MD + NF_MF a side), sources on VSS.
 # Drain columns alternate x1, x2; with n odd the row ends in a drain at each end (x1 left, x2 right),
 # with n even in a source. The x2 side is the mirror image of the x1 side. Among each side's fingers,
 # taken from the left, the diodes are first spread evenly; a diode's gate is its own side's node, a
-# cross-coupled finger's the other side's. MV1's fingers (the same unit, diodes on vm) stand at the
-# row's ends, half at each, mirror images; MV2 (the diode vb on vm) beyond the right half.
+# cross-coupled finger's the other side's. MV1 (the diode vm on VSS) and MV2 (the diode vb on vm)
+# beyond the row's right end; vm's two lines run on over the loads, between x1's and x2's.
 set n [expr {$NF_MD + $NF_MF}]
 set nf [expr {2 * $n}]
 set dodd [expr {$n % 2}]
@@ -501,15 +526,15 @@ puts "loads: drains $cols"
 puts "loads: roles  $role"
 mos LOADS $MOD_LD $W_LD $L_LD $nf $XC [expr {$yCB - $W_LD}] t
 wire LOADS $cols $gates $cbS $cbG
-set h [expr {$NF_MV1 / 2}]
 set cols {}
-for {set c 0} {$c <= $h} {incr c} { lappend cols [expr {$c % 2 ? "VSS" : "vm"}] }
-mos MV1L $MOD_LD $W_LD $L_LD $h [dict get $xc MV1L] [expr {$yCB - $W_LD}] t
-wire MV1L $cols [lrepeat $h vm] $cbS $cbG
-mos MV1R $MOD_LD $W_LD $L_LD $h [dict get $xc MV1R] [expr {$yCB - $W_LD}] t
-wire MV1R [lreverse $cols] [lrepeat $h vm] $cbS $cbG
+for {set c 0} {$c <= $NF_MV1} {incr c} { lappend cols [expr {($NF_MV1 - $c) % 2 ? "VSS" : "vm"}] }
+mos MV1 nfet_01v8 $W_MV1 $L_MV1 $NF_MV1 [dict get $xc MV1] [expr {$yCB - $W_MV1}] t
+wire MV1 $cols [lrepeat $NF_MV1 vm] $cbS $cbG
 mos MV2 nfet_01v8 $W_MV2 $L_MV2 1 [dict get $xc MV2] [expr {$yCB - $W_MV2}] t
-wire MV2 {vb vm} vb $cbS $cbG
+wire MV2 {vm vb} vb $cbS $cbG
+set xLL [expr {$XC - $lenLD / 2.0 + 0.145}]   ;# the loads' leftmost column
+pin2 vm $xLL [dict get $cbS vm]
+pin2 vm $xLL [dict get $cbG vm]
 
 # ---- rows CC, CD: the input pair in an n-well with a VDD tap on each side
 # Each row's source/drain lines lie inside its diffusion band where it holds them (else between the
@@ -534,19 +559,11 @@ lassign [pairrow $ROW2] cols gates
 mos P2 pfet_01v8_lvt $W_PAIR $L_PAIR $nfp $XC $yP2 t
 wire P2 $cols $gates $p2S $p2G
 
-# ---- row CE: the tail (fingers of the reference's unit), the second stage's mirror, buffer's top
+# ---- row CE: the tail (fingers of the reference's unit)
 set cols {}
 for {set c 0} {$c <= $NF_TAIL} {incr c} { lappend cols [expr {$c % 2 ? "VDD" : "tail"}] }
 mos MT1 pfet_01v8 $W_TAIL $L_TAIL $NF_TAIL $XC $yE t
 wire MT1 $cols [lrepeat $NF_TAIL vbias] $ceS $ceG
-foreach {name w l cols gate} [list \
-        MU3 $W_MU   $L_MUS  {VDD bp}   VSS \
-        MU1 $W_MU   $L_MU   {bp out}   out2 \
-        M9  $W_M910 $L_M910 {o1 VDD}   o1 \
-        M10 $W_M910 $L_M910 {VDD out2} o1 ] {
-    mos $name pfet_01v8 $w $l 1 [dict get $xc $name] $yE t
-    wire $name $cols [list $gate] $ceS $ceG
-}
 
 # ---- row CQ: MQ1..MQ4, one row of fingers in series from VDD (left) to vb (right), gates below on
 # MT1's vbias line (the same unit and pitch as MT1, so their gate stubs never come closer than half a
@@ -560,13 +577,13 @@ spine x2   [expr {$XC + 2}] [ys x2 $caG $caS $cbS $cbG $p1S $p2S]
 spine inp  [expr {$XC - 1}] [ys inp $p1G $p2G]
 spine inn  [expr {$XC + 1}] [ys inn $p1G $p2G]
 spine tail $XC              [ys tail $p1G $p1S $p2S $p2G $ceS]
-spine o1   $xsc(o1)         [ys o1 $caS $ceS $ceG]
-spine out2 $xsc(out2)       [ys out2 $caG $caS $ceS $ceG]
+spine o1   $xsc(o1)         [ys o1 $caS $caGi]
+spine out2 $xsc(out2)       [ys out2 $caS $caGi]
 spine vm   $xsc(vm)         [ys vm $cbS $cbG]
-spine vb   $xsc(vb)         [ys vb $caG $cbS $cbG $cqS]
-spine out  $xOUT            [ys out $caS $ceS]
-spine VSS  $xVSS            [list -5.3 [dict get $caG VSS] $yVS [dict get $ceG VSS] $yMDg]
-spine VDD  $xVDD            [list [dict get $caG VDD] $yVL $yVU $yVT $yMDv]
+spine vb   $xsc(vb)         [ys vb $caG $caS $cbS $cbG $cqS]
+spine out  $xOUT            [ys out $caS]
+spine VSS  $xVSS            [list -5.3 [dict get $caG VSS] $yVS $yMDg]
+spine VDD  $xVDD            [list [dict get $caG VDD] [dict get $caS VDD] $yVL $yVU $yVT $yMDv]
 spine VDD  [expr {$XR - 1.2}] [list 33.8 $yMDv]
 pin2 preset 1.0 [dict get $caG preset]
 spine vbias $xVB            [list 36.5 [dict get $ceG vbias]]
@@ -709,7 +726,7 @@ port VDD m1 1.0 $yVU
 port VSS m1 1.0 $yVS
 port inp m3 [expr {$XC - 1}] [expr {$yP1 + $W_PAIR / 2.0}]
 port inn m3 [expr {$XC + 1}] [expr {$yP2 + $W_PAIR / 2.0}]
-port out m3 $xOUT $yVS
+port out m3 $xOUT [dict get $caS out]
 port preset m2 1.0 [dict get $caG preset]
 port vbias m3 $xVB [expr {(36.5 + [dict get $ceG vbias]) / 2.0}]
 port pd m3 $xs(pd) 20.0

@@ -258,33 +258,39 @@ extraction at both. The setup slacks are those of the 10 ns bound on the asynchr
 ![me_core layout](doc/me_core_layout.png)
 
 me_comp and me_ref as one cell (`make plot`: `$PYTHON_EXE layout/plot.py build/layout/me_core.gds
-doc/me_core_layout.png`). The comparator (left half), from the bottom: the swing clamp MX1, MX2 on
-the axis between the second stage's M7 and M8 (mirror images, M7's and M8's sources turned to
-them), with the preset switches and the buffer's pull-down side; the loads, one row of equal
-W=4 L=0.5 fingers, the x2 side the mirror image of the x1 side, each side's diodes among its
+doc/me_core_layout.png`). The comparator (left part), from the bottom: the swing clamp MX1, MX2 on
+the axis, the preset switches MS1, MS2 and the second stage's inputs M7, M8 beside them (mirror
+images), then right of M8 the whole output path: MS3, the second stage's mirror M9, M10 and the
+buffer's pull-up side MU3, MU1 in an n-well island of their own (with its own tap), the buffer's
+pull-down side MU2, MU4 and the clamp bias's preset switch MS4, all on short lines of row CA, the
+output path's gate lines under its shallow devices only; the loads, one row of equal W=4 L=0.5
+fingers (6 diode and 18 cross-coupled a side), the x2 side the mirror image of the x1 side, each side's diodes among its
 cross-coupled fingers, moved from an even spread until each mirror (MD1 with MG1, ME1 with MF1) has
-one centroid, with the clamp bias's MV1 as fingers of the same unit at the row's two ends and MV2
-beyond; the input pair in common centroid (ABBA over BAAB, a dummy at each row end); the tail with
-the second stage's mirror and the buffer's pull-up side; the clamp bias's four series units MQ1..MQ4
-over the tail, on its gate line. The reference beside it (mirrors and start-up, right), its
-resistor units (far right, serpentine), the supply-good stack across the top. Every y and x of the
-comparator's rows, lines and vertical lines follows from the sizes at the top of
-`layout/me_core.tcl`, so a size needs no other edit; scratch size sets drawn against scratch
-schematics passed DRC and LVS (doc/failures.rst). In the pair's rows tail's line runs between x1's
-and x2's, and in the loads' row vm's between them, so that x1 and x2 meet the same wires.
+one centroid, with the clamp bias's MV1 and MV2 beyond its right end; the input pair as a
+common-centroid quad (units of two W=6 fingers, AB over BA, a dummy at each row end), so x1's,
+x2's, inp's and inn's lines in it run from the axis to one unit only; the tail; the clamp bias's
+four series units MQ1..MQ4 over the tail, on its gate line. The reference beside it (mirrors and
+start-up, right), its resistor units (far right, serpentine), the supply-good stack across the top.
+Every y and x of the comparator's rows, lines and vertical lines follows from the sizes at the top
+of `layout/me_core.tcl`, so a size needs no other edit. In the pair's rows tail's line runs
+between x1's and x2's, in the loads' row vm's two lines (run on over the whole row), and in row CA
+the island's VDD line, so that x1 and x2 meet the same wires.
 
 `signoff run signoff/me_core.toml` on this script with the comparator's schematic of commit
-c2f3ce9 (extracted core): SIGNOFF PASS: DRC no violation (KLayout's deck and Magic's full rules),
-LVS 77 devices and 9 ports matched, `core_hysteresis` 29.58 to 37.42 mV over the three corners and
-three common modes (tt 32.16 to 34.08, ss_cold 29.58 to 31.26, ff_hot 34.92 to 37.42; limit 20 to
-50 mV), 8756.7 um2, 1016.1 fF of wiring extracted, the planted layout fault (a dummy of the input
-pair on inp) caught by LVS. Wiring capacitance on each net (the sum of the extracted capacitors on
-it in build/layout/me_core.pex.spice, same run): x1 42.6 fF and x2 42.9 fF, of which 10.4 fF from
-x1 to x2 (51.0 and 52.7 fF in the previous drawing of the previous sizes, extracted the same way);
-inp 44.1 fF and inn 45.4 fF (39.7 and 40.6 fF before). The planted circuit fault
-(tests/faults/comp_cross_equal_diode.patch: MF1 and MG1 at the diodes' size in both views) took
-the core's hysteresis to 3.44 to 4.67 mV on the same bench (a scratch run of `signoff run` with a
-scratch schematic and layout of those sizes, LVS matched).
+COMMIT_A (extracted core): SIGNOFF PASS: DRC no violation (KLayout's deck and Magic's full rules),
+LVS 78 devices and 9 ports matched, `core_hysteresis` 32.00 to 34.44 mV over the three corners and
+three common modes (tt 32.30 to 33.75, ss_cold 33.29 to 34.44, ff_hot 32.00 to 33.44; limit 20 to
+50 mV), 7732.6 um2 (8756.7 before), 927.9 fF of wiring extracted (1016.1 before), the planted
+layout fault (a dummy of the input pair on inp) caught by LVS. Wiring capacitance on each net (the
+sum of the extracted capacitors on it in build/layout/me_core.pex.spice, same run): out2 7.1 fF and
+o1 7.3 fF (28.3 and 14.2 fF in the previous drawing, whose out2 ran the comparator's whole height
+to the mirror and buffer over the tail); x1 50.8 fF and x2 54.0 fF, of which 13.1 fF from x1 to x2
+(42.6, 42.9 and 10.4 fF before: the loads' row is 1.5 times as long, the pair's rows shorter); inp
+23.0 fF and inn 23.0 fF (44.1 and 45.4 fF before). The planted circuit fault
+(tests/faults/comp_cross_equal_diode.patch: MF1 and MG1 at the diodes' size in both views, alpha =
+1) took the comparator's hysteresis to 1.88 to 4.00 mV on the comp bench at the three corners (a
+scratch copy of the project with the patch applied, `make netlist layout pex`, then `signoff sim
+signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot --samples 0`).
 
 ## CPU time
 
