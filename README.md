@@ -277,7 +277,7 @@ between x1's and x2's, in the loads' row vm's two lines (run on over the whole r
 the island's VDD line, so that x1 and x2 meet the same wires.
 
 `signoff run signoff/me_core.toml` on this script with the comparator's schematic of commit
-COMMIT_A (extracted core): SIGNOFF PASS: DRC no violation (KLayout's deck and Magic's full rules),
+511a5f9 (extracted core): SIGNOFF PASS: DRC no violation (KLayout's deck and Magic's full rules),
 LVS 78 devices and 9 ports matched, `core_hysteresis` 32.00 to 34.44 mV over the three corners and
 three common modes (tt 32.30 to 33.75, ss_cold 33.29 to 34.44, ff_hot 32.00 to 33.44; limit 20 to
 50 mV), 7732.6 um2 (8756.7 before), 927.9 fF of wiring extracted (1016.1 before), the planted
