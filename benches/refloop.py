@@ -18,8 +18,10 @@ and prints:
 vbias carries, besides the comparator's tail inside the core, the detector's one-unit tap (a unit
 PMOS, drain held at 0.6 V) and the macro's wire estimate (8 fF); the comparator's inputs sit at
 0.1 V, its preset and pd are low. M3 is found by its connections, not its name: the PMOS whose gate
-is the port vbias and whose drain is an NMOS diode's drain (M1); the comparator's tail, also gated
-by vbias, drives no diode. Standard library only; exits non-zero on any failure.
+is the port vbias and whose drain is an NMOS diode's drain (M1), where that diode's node also gates
+an NMOS whose drain (or, as extracted, source) is vbias (M2, which closes the loop). The comparator's tail, also gated by
+vbias, drives no diode; its clamp bias (a PMOS chain gated by vbias into the NMOS diode MV1) drives
+a diode whose node gates no NMOS on vbias. Standard library only; exits non-zero on any failure.
 """
 
 import math
@@ -64,7 +66,10 @@ def find_m3(cards, vbias):
             if "fet" in model:
                 mos.append((k, words[1:5], model))
     diodes = {d for _, (d, g, s, b), model in mos if "nfet" in model and d == g}
-    found = [k for k, (d, g, s, b), model in mos if "pfet" in model and g == vbias and d in diodes and d != vbias]
+    # an extracted netlist may list a symmetric device's drain and source either way round
+    closing = {g for _, (d, g, s, b), model in mos if "nfet" in model and vbias in (d, s)}
+    found = [k for k, (d, g, s, b), model in mos
+             if "pfet" in model and g == vbias and d in diodes and d in closing and d != vbias]
     if len(found) != 1:
         fail(f"expected one PMOS from vbias into an NMOS diode (M3), found {len(found)}")
     return found[0]

@@ -623,3 +623,31 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        decks on the extracted core).
      - M9, M10 at W=1 L=0.5: 0.003 us more nominal; the next 30 samples (another drawing, another
        numbering of the devices) at most 0.536 us. Not traced to that sample's draws.
+   * - refloop, CI run of 8f4a3c7 (``signoff run signoff/muster_edge.toml``): ref_stability gave
+       no value at any corner; the bench stopped with "expected one PMOS from vbias into an NMOS
+       diode (M3), found 2".
+     - benches/refloop.py finds M3 (where it breaks the reference's loop) by its connections: a
+       PMOS gated by vbias whose drain is an NMOS diode. The comparator's clamp bias (MQ1..MQ4,
+       gated by vbias, into the diode MV1) has the same connections.
+     - M3 is the one whose diode's node also gates an NMOS with vbias on its drain or, as the
+       extraction may list a symmetric device, its source (M2, which closes the loop). ``signoff
+       sim signoff/muster_edge.toml refloop --corner tt,ss_cold,ff_hot`` (extracted core): loop
+       gain -9.541 / -9.364 / -9.652 dB, branch 142.48 / 110.18 / 187.88 nA, broken and unbroken
+       equal.
+   * - model bench, CI run of 8f4a3c7: model_agreement 4.25 us at ss_cold (the short record's
+       first low missing on transistors: cmp stayed high through it), 0.234 us at tt (that low
+       1.84 us on transistors, 2.07 on the model), 0.033 us at ff_hot.
+     - The short record's stand-in sequencer raised rel 2 us after arm, and its first low came 3 us
+       after arm. Since MS4 the comparator's clamp is off in preset and vb returns after it on the
+       clamp bias's 35 nA; until then the latch's width is larger than the 55 mV that the low
+       gives. Time from the end of preset to vb at 90 / 95 / 99% of its level (a copy of the
+       model bench's short deck, vb saved, extracted core): 2.95 / 3.21 / 3.68 us at tt, 4.19 /
+       4.54 / 5.39 us at ss_cold, 2.03 / 2.24 / 2.63 us at ff_hot. me_seq releases 16 clock
+       periods (6.4 us) after arm, so in the macro vb is back 1.0 us before the release at
+       ss_cold; the stand-in's 2 us were not the sequencer's.
+     - The stand-in raises rel 6.4 us after arm, as me_seq does from count 24 to count 40, and the
+       short record's lows and the model frame start 4.4 us later (model/bench.py). ``signoff sim
+       signoff/muster_edge.toml model --corner tt,ss_cold,ff_hot``: pw_diff_us 0.0459 / 0.0636 /
+       0.0334 us, the model frame 0 errors at each. The clamp's return is not run at the
+       crossings; a slower return would show as a missed first low in the wake and frame benches,
+       whose first low comes after valid.

@@ -31,9 +31,11 @@ Block runs (transistors, this corner):
           a transient).
 Then:
   short   the macro (spice/muster_edge.spice, core extracted) on one short record at 400 mV: pd
-          falls at 0.1 us, the carrier comes on at 0.5 us, a 2 us low at 9 us, a 4.25 us high and a
-          second 2 us low, 2.25 us of carrier after it. The sequencer is replaced by a stand-in that
-          raises arm at 6 us and rel at 8 us (this bench judges widths after the release, not the
+          falls at 0.1 us, the carrier comes on at 0.5 us, a 2 us low at 13.4 us, a 4.25 us high and
+          a second 2 us low, 2.25 us of carrier after it. The sequencer is replaced by a stand-in that
+          raises arm at 6 us and rel 16 clock periods (6.4 us) later, at 12.4 us, as me_seq does from
+          count 24 to count 40 (the comparator's clamp bias returns within that time after preset:
+          see xschem/me_comp.sch, MS4); this bench judges widths after the release, not the
           wake: benches/wake.sp does);
           the model runs the same record, without noise (the transistors are silent in a transient).
           pw_diff_us: the largest |model - transistor| width of data's two lows and the high between
@@ -73,7 +75,7 @@ T_CAR = 1 / CARRIER
 AMP = 0.4  # the records' peak
 FRAME_BITS = "1011000111010010"  # 16 data symbols, eight of each
 TRCAL = 2.0  # TRcal in RTcal
-ARM_US, REL_US = 6.0, 8.0  # the short record's stand-in sequencer
+ARM_US, REL_US = 6.0, 12.4  # the stand-in sequencer: rel 16 periods of the 2.5 MHz clock after arm
 GB_MIN = 3.0  # the model latch's least loop gain g vh/2
 PD_US, ON_US = 0.1, 0.5
 
@@ -556,20 +558,20 @@ def run_noise(cm, vp, fhi):
 # ---------------------------------------------------------------- the records
 
 def short_record():
-    """(time s, envelope share) corners of the short record: on at 0.5 us, lows 9-11 and 15.25-17.25 us
+    """(time s, envelope share) corners of the short record: on at 0.5 us, lows 13.4-15.4 and 19.65-21.65 us
     (at ss_cold the detector's bias settles about 4.5 us after pd falls, avg about 4 us later)."""
     half = 0.625 / 2
-    lows = [(9.0, 11.0), (15.25, 17.25)]
+    lows = [(13.4, 15.4), (19.65, 21.65)]
     pts = [(0, 0), (ON_US, 0), (ON_US + 0.625, 1.0)]
     for a, b in lows:
         pts += [(a - half, 1.0), (a + half, 0.2), (b - half, 0.2), (b + half, 1.0)]
-    end = 19.5
+    end = 23.9
     pts.append((end, 1.0))
     return [(t * 1e-6, v) for t, v in pts], lows, end
 
 
 def frame_record():
-    return pie.frame(pie.Pie(trcal=TRCAL), FRAME_BITS, start=ON_US, lead=8.0, tail=4.0)
+    return pie.frame(pie.Pie(trcal=TRCAL), FRAME_BITS, start=ON_US, lead=REL_US - ON_US + 0.5, tail=4.0)
 
 
 MACRO = """model bench, short: the macro on transistors, one short record at {amp} V peak
