@@ -649,5 +649,4 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        short record's lows and the model frame start 4.4 us later (model/bench.py). ``signoff sim
        signoff/muster_edge.toml model --corner tt,ss_cold,ff_hot``: pw_diff_us 0.0459 / 0.0636 /
        0.0334 us, the model frame 0 errors at each. The clamp's return is not run at the
-       crossings; a slower return would show as a missed first low in the wake and frame benches,
-       whose first low comes after valid.
+       crossings, and no row judges it (the frame bench's delimiter comes about 19 us after arm).
