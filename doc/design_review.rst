@@ -4,7 +4,8 @@ Design review
 The plan's review (faults R1 to R12, found by reading the specification, the plan and the limits
 before any circuit), the later cases (S1 to S3, from a second reading of the plan, nothing
 simulated), the review of the detector change (T1 to T4, by hand from the kit's model cards, after
-the first circuit) and the design changes made since (D1 to D11). Each row gives the failing case, its
+the first circuit), the review of the comparator's decision delay and the working range (U1 to U5,
+from the extracted core's runs on commit befc4a0) and the design changes made since (D1 to D12). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Covered" stands only
 where that test or run exists and passes in CI; otherwise the row says what is open.
 
@@ -225,6 +226,54 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        env800_mv 436 / 355 / 522 at tt / ss_cold / ff_hot (envdet bench, extracted core). At ff_hot_1v6 (ff, 85 C, 1.6 V): x_min_mv
        -456, path_ua 2.57, jx_na 33.6, env800_mv 536; at the 14 crossings x_min_mv -451 to
        -512, path_ua 1.17 to 2.73, env800_mv at most 551 (doc/crossings.rst). Covered.
+   * - U1
+     - 150 ns at 10 mV overdrive was out of reach: the comparator decided 1.52 us after a 10 mV
+       step (befc4a0, tt, extracted), so the 250 mV frame's delimiter (env - avg -26 mV for about
+       0.5 us) went undecided (7 errors at tt), and the rise after a 2 us edge's low was missed.
+       100 ns needs an 8.8 uA tail or an eighth of the load area.
+     - blocks decode_250mv; active_current or offset_sigma if forced
+     - Budget from what the front end delivers: at every corner and common mode 0.5 us at 10 mV,
+       rising and falling; offset sigma at most 2.0 mV (30 samples, tt); hysteresis 22 to 45 mV in
+       every sample; the macro at most 3.2 uA at tt while counting. Met by D12 with the levers
+       named: the latch's swing (the clamp), the tail (six units, within the 0.38 uA free), the
+       load area against the offset (alpha 3, loads W 4 L 0.5 units), the output path.
+       Sample 18's -9 mV (befc4a0): all six draws pushed one way (doc/failures.rst).
+     - Covered: the comp bench prints decision_5mv, decision_10mv and decision_20mv, rising and
+       falling, at the 0.1, 0.65 and 0.05 V common modes and every corner (printed, not rows; the
+       figures are in the README's results); offset_sigma_budget and hysteresis_samples (project
+       rows, 30 samples) and active_current in CI; decode_250mv at the three corners in CI.
+   * - U2
+     - The whole PIE range on the 0.92 us average: on an edge of slope s, env - avg reaches at most
+       s tau (1 - k_ft), so the standard's slowest edges (up to 0.33 Tari at Tari 25 us) are not
+       seen at all, however fast the comparator.
+     - false claim in the datasheet
+     - The working range measured and stated: the edge-time limit at 250 mV, 400 mV and 0.8 V,
+       the whole range mapped on the model.
+     - Open: covered by the working-range work that follows (spot records on transistors at each
+       corner, the model's map); nothing of it is run here, and the datasheet states the range
+       only at the specification's frame (0.5 us edges, Tari 6.25 us).
+   * - U3
+     - The rise after a short PW low is the weaker edge (avg has not come down): a missed rise is
+       the first failure and leaves data low until the next delimiter.
+     - risks decode on any slower edge
+     - The edge-time limit judged by the rise after the shortest PW low at each corner, with the
+       offset's worst sample at tt.
+     - Open: covered by the working-range work that follows; not run here.
+   * - U4
+     - Two new configurations (the drawn front and the drawn top) each need their own locked
+       limits; without them every landing's lock check fails.
+     - blocks CI
+     - Their limits are locked before the drawing step starts.
+     - Covered for the two configurations that exist: the lock check in CI passes for
+       muster_edge and me_core. Open for the drawn front and top, which are not started and have
+       no configuration yet.
+   * - U5
+     - CPU: a Tari 25 us frame on transistors carries about three times the specification frame's
+       carrier (about 290 minutes at 0.8 V on a slow machine), and the drawing step adds runs to CI.
+     - risks CI's limit
+     - The whole range on the model only; transistors get short spot records.
+     - Open: covered by the working-range work that follows. CI's printed bench times are in the
+       README (CPU time).
    * - D1
      - Design change: the sequencer's clock was gated by pd alone, so its flip-flops were clocked
        (in reset) from the moment the supply rose, and the gate-level ramp run cost about 2 s of CPU
@@ -243,6 +292,7 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        widths suffer less than the delay.
      - frame ``pulse_width`` in CI: 0.348 us worst (tt, 0.8 V; CI run of 3ee8949), 13% under
        the 0.4 us limit, over the plan's 0.3 us budget.
+       Superseded by U1 and D12: the comparator redrawn for 0.5 us at 10 mV.
    * - D3
      - Design change: the comparator's input is 0.25 pF, not 50 fF: env's and avg's time constants
        were 50% long.
@@ -303,3 +353,16 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - bg 1.43 us after pd at ss_cold, extracted (3.39 us before); supply-good level 1.439 /
        1.464 / 1.443 V at tt / ss_cold / ff_hot (startup bench, extracted).
      - startup, wake and the crossings.
+   * - D12
+     - Design change: me_comp's second pass (U1): a swing clamp MX1/MX2 between the latch nodes
+       (gate vb from its own bias, MQ1..MQ4 into MV1, MV2) holds the low node about 0.11 V under
+       the high one; cross-coupled to diode ratio 3; six tail units; the pair pfet_01v8_lvt W 24
+       L 6.5 as an AB/BA quad; the output path drawn short; MS4 turns the clamp off in preset, so
+       the latch is let go in its out-high state. vb returns in 3.7 us at tt and 5.4 us at ss_cold
+       after preset ends, inside the sequencer's 6.4 us from arm to release (doc/failures.rst).
+       The model bench's stand-in sequencer releases 6.4 us after arm, as me_seq does.
+     - change
+     - xschem/me_comp.sch, layout/me_core.tcl, the four planted faults regenerated for the new
+       drawing; model/bench.py; benches/refloop.py finds M3 by the loop it closes.
+     - comp bench (decision delays printed, offset_sigma_budget and hysteresis_samples rows), wake,
+       power, model, refloop and frame benches in CI; me_core SIGNOFF PASS in CI.

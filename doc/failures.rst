@@ -374,7 +374,7 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        then starts from near the middle and comes early (the model's cmp rose 0.27 us before the
        transistors', its fall within 4 ns).
      - An input pole tau_1 ahead of the bistable state, and the latch's loop gain g vh/2 held at 3
-       or more (its states beyond |x| = 0.99, as the transistor latch switches its whole tail);
+       or more (its states beyond ``|x| = 0.99``, as the transistor latch switches its whole tail);
        the fit also matches 40 mV steps held only 1.5 us. At tt pw_diff_us fell to 0.072; at
        ff_hot a fit with tau_1 of 27 ns (the step delays alone leave g, tau_c and tau_1 loosely
        set) gave 0.170, and 0.118 with the short-hold steps added (the transistors' delays after
