@@ -123,7 +123,7 @@ frame: all
 
 # Below the specification's 400 mV (outside CI, recorded in the README): the stretch row's 250 mV at
 # the three corners (`signoff run` judges decode_250mv; this prints each run's lows, misses and edges),
-# and 200 mV at tt. Each run takes 40 to 60 minutes on this machine.
+# and 200 mV at tt. Each run took about 10 minutes on this machine (commit 8f4a3c7, six runs at once).
 frame_250: all
 	$(call frame_runs,build/frame_250,$(CORNERS),0.25,3)
 

@@ -45,7 +45,7 @@ Pins
        a flip-flop's D pin
    * - valid
      - output
-     - high once data follows the carrier (17.2 to 18.4 us after pd falls, bench wake)
+     - high once data follows the carrier (17.55 to 18.36 us after pd falls, bench wake, CI run of 503003c)
 
 Operating conditions
 --------------------
@@ -61,7 +61,7 @@ Results
 
 Every row of the specification and of the project, with its limit, worst figure, where it falls,
 its range over the corners and its status, as ``signoff run signoff/muster_edge.toml`` printed it
-(spec/table.md) in the CI run of commit b4ccd28: ``.ci/run`` on a fresh clone with an empty HOME,
+(spec/table.md) in the CI run of commit 503003c: ``.ci/run`` on a fresh clone with an empty HOME,
 which ended SIGNOFF PASS for both configurations, with the four planted faults caught. The margin
 of each row is its worst figure against its limit; README, Results, gives it row by row. "met on the schematic" is signoff's
 wording for a configuration whose detector, low-pass and glue are schematics; the core in those
@@ -84,7 +84,7 @@ the core extracted):
 .. image:: ds_env_curve.png
 
 The standard frame at 400 mV peak, tt, on transistors (core extracted; ``make frame`` on a fresh
-clone of commit b4ccd28, 0 symbol errors, pw_error_us 0.1442):
+clone of commit 21f8533, 0 symbol errors, pw_error_us 0.1233):
 
 .. image:: frame_tt_0.4.png
 
@@ -111,7 +111,7 @@ The core's layout (me_comp and me_ref as one cell, Magic):
 The model
 ---------
 
-The model against the macro on the short record at tt (bench model, CI run of b4ccd28; env and avg of
+The model against the macro on the short record at tt (bench model, CI run of 503003c; env and avg of
 the transistors are means over a carrier cycle):
 
 .. image:: ds_model_short.png
@@ -130,22 +130,77 @@ above gives both; each run of the bench also prints the CPU time of the transist
 model for each symbol (README, The model).
 
 Symbol error against the carrier's amplitude, from the model (``make model_streams`` on commit
-b4ccd28: model/stream.py on the parameters of bench model_full at each corner; noise on, an
+503003c: model/stream.py on the parameters of bench model_full at each corner; noise on, an
 estimate from .noise). Each point is 100 frames of delimiter, data-0, RTcal, TRcal and 16 random
 data symbols (fixed seeds), 2000 symbols; a point with no error bounds the symbol error rate below
 3/2000 = 1.5e-3 at 95% confidence, and is drawn there. Errors count symbols decoded wrong, missing
 or extra, so a point can count more errors than symbols sent. The model decodes every symbol from
-300 mV peak up at 80% depth and from 250 mV at 100% depth, at every corner; at 250 mV, 80% depth
-it fails at tt and ff_hot and decodes all 2000 symbols at ss_cold. The transistors' frame at 250
-mV, 80% depth (the stretch row decode_250mv, CI run of b4ccd28) fails at all three corners (7, 6
-and 7 errors at tt, ss_cold and ff_hot): the model's parameters come from a fall and rise at 400
-mV, and at 250 mV ss_cold it is optimistic. What the comparator sees there, edge by edge, and the
-250 mV and 200 mV frames with the comparator redrawn for speed (schematic) are in the README (Below
-400 mV).
+250 mV peak up at every corner and depth, at 200 mV at ss_cold (80% depth) and at tt and ss_cold
+(100%), and at 150 mV only at ss_cold, 100%. At 200 mV, 80% depth it fails at tt and ff_hot, while
+the transistors' frame there decodes with no error at tt (below): the model's parameters come from
+a fall and a rise at 400 mV, and at 200 mV, tt, it is pessimistic.
 
 .. image:: ds_symbol_error.png
 
 .. include:: datasheet_streams.rst
+
+Below 400 mV on transistors
+---------------------------
+
+The standard frame (delimiter, data-0, RTcal, data 0110; 80% depth, Tari 6.25 us, PW 2 us, 0.5 us
+edges) at 250 mV peak at the three corners (``make frame_250``: the stretch row decode_250mv, also
+judged in CI) and at 200 mV at tt (``make frame_200``), on commit 8f4a3c7, the core extracted and
+the other blocks schematic. The env - avg figures are on one-cycle means of env and avg
+(``python3 -m muster_edge.swing``); the weakest edge is the rise after a 2 us low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, peak
+     - symbol errors
+     - pulse width error, us
+     - valid, us
+     - delimiter's fall, env - avg, mV
+     - weakest rise, env - avg, mV
+     - weakest rise past 16 mV, us
+     - env step, mV
+   * - tt, 250 mV
+     - 0
+     - 0.1306
+     - 18.566
+     - -29.55
+     - +31.18
+     - 0.674
+     - 48.83
+   * - ss_cold, 250 mV
+     - 0
+     - 0.1199
+     - 19.366
+     - -34.00
+     - +35.35
+     - 0.799
+     - 51.61
+   * - ff_hot, 250 mV
+     - 0
+     - 0.1342
+     - 18.565
+     - -24.99
+     - +26.75
+     - 0.507
+     - 45.56
+   * - tt, 200 mV
+     - 0
+     - 0.1398
+     - 18.566
+     - -22.33
+     - +23.22
+     - 0.378
+     - 36.19
+
+At 200 mV, tt, the rise after a 2 us low stays past 16 mV for 0.38 us, about the comparator's
+decision delay at 10 mV of overdrive (0.38 to 0.44 us over the corners, comp bench): that frame has
+the least to spare. Other corners at 200 mV, and other edges, depths and Tari, are not run.
+
 
 The sequencer
 -------------

@@ -525,7 +525,10 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
      - The comparator redrawn for speed on its own branch (about 0.3 us at 10 mV, schematic)
        decodes 250 mV at every corner (pulse width 0.092 to 0.116 us) and 200 mV at tt (0.115 us)
        with every block from its schematic (``--schematic``, ``--out build/f250_final_pre`` and
-       ``build/f200_final_pre``). Open until its layout is drawn and the frame run on it.
+       ``build/f200_final_pre``). Drawn (me_comp second pass, below) and run on the extracted
+       core (``make frame_250``, ``make frame_200``, commit 8f4a3c7): 0 errors at 250 mV at tt,
+       ss_cold and ff_hot (pulse width error 0.1306 / 0.1199 / 0.1342 us) and at 200 mV at tt
+       (0.1398 us).
    * - me_envdet, more env at small carriers for the 250 mV frame: R1 250 kohm with C1 5 x 5 um
        (183 kohm and 8.8 x 8.8 um) and Rb 150 kohm (200 kohm). The model's agreement with the
        transistors at ss_cold went from 0.085 to 0.105 us against 0.1 us (``signoff sim

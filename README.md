@@ -42,73 +42,99 @@ from the schematic or the extracted core.
 
 ## Results
 
-Every figure comes from one CI run of this design, `.ci/run` on a fresh clone with an empty HOME
-(commit b4ccd28, with ../shared beside it for the lock check; `make check`: the 61 tests, then
-`signoff run` of both configurations; exit 0; 7284 s on this machine, with another clone's `make
-frame` running beside it for its first 105 minutes). The transistor figures equal those of the
-CI run of 3ee8949 (the circuits and their decks are unchanged since). The frame deck, and the wake
-deck with a carrier, run at a fixed time step (T/6 of the carrier's period at 400 mV and under, T/12
-at 0.8 V; `benches/frame.sp`, doc/failures.rst).
-"Extracted" means the extracted me_core (comparator and reference) with the detector, low-pass
-and glue from their schematics, as every macro bench runs; comp and core run the extracted core
-alone. Worst is the worst over the corners (tt, ss_cold, ff_hot) and amplitudes that a row
-names. `signoff run signoff/muster_edge.toml` ends **SIGNOFF PASS** (every row met; the stretch
-row decode_250mv is printed, not met, and gates nothing; the three planted faults of this
-configuration caught), and `signoff run signoff/me_core.toml` ends **SIGNOFF PASS** (with the
-layout fault caught). `signoff/pending` holds one row, cpu_budgets (CPU time, below).
+Every figure in this section comes from one CI run of this design: `.ci/run` on a fresh clone with
+an empty HOME (commit 503003c, with ../shared beside it for the lock check; `make check`: the 70
+tests, then `signoff run` of both configurations; exit 0; 2140 s, alone on this machine). The
+frame deck, and the wake deck with a carrier, run at a fixed time step (T/6 of the carrier's period
+at 400 mV and under, T/12 at 0.8 V; `benches/frame.sp`, doc/failures.rst). "Extracted" means the
+extracted me_core (comparator and reference) with the detector, low-pass and glue from their
+schematics, as every macro bench runs; comp and core run the extracted core alone. Worst is the
+worst over the corners (tt, ss_cold, ff_hot) and amplitudes that a row names. `signoff run
+signoff/muster_edge.toml` ends **SIGNOFF PASS** (every row met, the stretch rows decode_250mv and
+pd_current_fast_hot with them; the three planted faults of this configuration caught), and
+`signoff run signoff/me_core.toml` ends **SIGNOFF PASS** (with the layout fault caught).
+`signoff/pending` holds one row, cpu_budgets (CPU time, below).
 
 | row | limit | worst figure (corner) | other corners | margin | source |
 |---|---|---|---|---|---|
 | decode_typical | 0 symbol errors at 400 mV, tt | 0 | | met | extracted |
 | decode | 0 errors at 400 mV and 0.8 V, every corner | 0 (all six runs) | | met | extracted |
-| pulse_width | at most 0.4 us | **0.348 us** (tt, 0.8 V) | ff_hot 0.3387, ss_cold 0.3104 at 0.8 V; 0.1442 / 0.0915 / 0.1739 at 400 mV (tt / ss_cold / ff_hot) | **13%**; the plan's 0.3 us budget missed at 0.8 V | extracted |
-| decode_250mv (stretch) | 0 errors at 250 mV | 7 (tt, ff_hot), 6 (ss_cold: its post found a decoded low still running at the run's end, so the row has no value there) | 0 at every corner with the comparator redrawn for speed, from its schematic (Below 400 mV) | unmet, printed | extracted |
-| hysteresis | 20 to 50 mV | 28.92 mV (ss_cold) | up to 37.11 (ff_hot); three common modes 0.1, 0.65, 0.05 V | 45% over the floor | extracted |
-| offset_sigma | at most 2.5 mV, 30 samples at tt | **2.369 mV** | sample 18 alone carries most of it (-9.01 mV at tt, -9.09 at ss_cold, -8.87 at ff_hot); the next largest -4.01 mV | **5%**; the plan's 1.5 mV budget missed | extracted |
-| hysteresis_margin | at least 0 in every sample | 4.96 mV (ss_cold, sample 18) | 270 values, 4.96 to 19.06 | met | extracted |
-| wake_time | at most 20 us, 400 mV | 18.356 us (ss_cold) | tt 17.556, ff_hot 17.155 | 8% | extracted |
-| wake_time_carriers (project, T1) | at most 20 us, carrier off and 0.8 V | 18.357 us (ss_cold, off) | 17.154 to 18.357 | 8% | extracted |
+| pulse_width | at most 0.4 us | 0.2963 us (ff_hot, 0.8 V) | tt 0.2793, ss_cold 0.2433 at 0.8 V; 0.1233 / 0.1077 / 0.1335 at 400 mV (tt / ss_cold / ff_hot) | 26% | extracted |
+| decode_250mv (stretch) | 0 errors at 250 mV | 0 (all three corners) | pulse width error 0.1306 / 0.1199 / 0.1342 us (Below 400 mV) | met | extracted |
+| hysteresis | 20 to 50 mV | 31.96 mV (ff_hot) | up to 34.49 (ss_cold); three common modes 0.1, 0.65, 0.05 V | 60% over the floor | extracted |
+| offset_sigma | at most 2.5 mV, 30 samples at tt | 1.436 mV | | 43% | extracted |
+| offset_sigma_budget (project, U1) | at most 2.0 mV, 30 samples at tt | 1.436 mV | | 28% | extracted |
+| hysteresis_samples (project, U1) | 22 to 45 mV in every sample, every corner and common mode | 28.03 to 40.54 mV (ss_cold, sample 29 the highest) | 270 values | 10% under the ceiling | extracted |
+| hysteresis_margin | at least 0 in every sample | 12.33 mV (ff_hot, sample 13) | 270 values, 12.33 to 19.45 | met | extracted |
+| wake_time | at most 20 us, 400 mV | 18.356 us (ss_cold) | tt 17.556, ff_hot 17.555 | 8% | extracted |
+| wake_time_carriers (project, T1) | at most 20 us, carrier off and 0.8 V | 18.356 us (ss_cold) | 17.554 to 18.356 | 8% | extracted |
 | wake_output_high | at least 0.9 of the supply | 0.9990 (ss_cold) | 0.9994 tt, 0.9997 ff_hot | met | extracted |
-| wake_output_high_carriers (project, T1) | at least 0.9 | 0.998 (ff_hot, off) | 0.9990 to 0.9998 | met | extracted |
-| active_current | at most 4 uA, tt | 2.824 uA (counting; 2.348 after valid; the detector's bias counted) | ff_hot 3.725 (not judged) | 29% | extracted |
-| pd_current | at most 10 nA, tt | 0.672 nA | | met | extracted |
-| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot | 5.69 nA | | met, printed | extracted |
-| ref_startup | at most 20 us after the ramp | 0 us (bg and the current settle before the ramp ends) | final 142 / 110 / 188 nA at tt / ss_cold / ff_hot; supply-good level 1.439 / 1.464 / 1.443 V | met | extracted |
+| wake_output_high_carriers (project, T1) | at least 0.9 | 0.998 (ff_hot, off) | 0.9990 to 0.9997 | met | extracted |
+| active_current | at most 4 uA, tt | 3.008 uA (counting; 2.547 after valid; the detector's bias counted) | ff_hot 3.968 (not judged) | 25% (the plan's 3.2 uA budget met) | extracted |
+| pd_current | at most 10 nA, tt | 0.673 nA | | met | extracted |
+| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot | 5.67 nA | | met | extracted |
+| ref_startup | at most 20 us after the ramp | 0 us (bg and the current settle before the ramp ends) | all three corners | met | extracted |
 | ref_stability | loop gain at most -3 dB | -9.364 dB (ss_cold) | tt -9.541, ff_hot -9.652 | met | extracted |
 | ramp_valid_supply (project, R4) | valid above 1.4 V of supply | 1.469 V (tt) | ss_cold 1.492, ff_hot 1.475 | 5% | extracted |
 | ramp_output_high (project, R4) | data at least 0.9 of the supply before valid | 0.9995 (all three) | | met | extracted |
-| core_hysteresis (me_core) | 20 to 50 mV | 28.97 mV (ss_cold) | up to 37.04 | met | extracted |
-| model_agreement | model's widths within 0.1 us of the transistors', every corner | **0.0941 us** (ff_hot) | tt 0.0552, ss_cold 0.0849 | **6%** | model against extracted |
+| core_hysteresis (me_core) | 20 to 50 mV | 32.00 mV (ff_hot) | up to 34.44 (ss_cold) | met | extracted |
+| model_agreement | model's widths within 0.1 us of the transistors', every corner | 0.0636 us (ss_cold) | tt 0.0459, ff_hot 0.0334 | 36% | model against extracted |
 | model_frame | 0 errors, full frame with TRcal and 16 symbols, 400 mV, noise estimate on | 0 (all three) | | met | model |
-| seq_bench | 0 failures of the sequencer's self-checking bench | 0 (16,726 checks) | | met | RTL (Icarus) |
-| seq_reset | 0 unknown outputs after reset | 0 (422,901 samples) | | met | RTL (Icarus) |
-| seq_slow_setup, seq_slow_hold | slack at least 0, slow library, 5% derate | 9.340 ns, 0.671 ns | register to register setup 396.5 ns | met | routed (OpenROAD, OpenSTA) |
-| seq_fast_setup, seq_fast_hold | slack at least 0, fast library, 5% derate | 9.714 ns, **0.204 ns** | register to register setup 399.0 ns | met | routed (OpenROAD, OpenSTA) |
+| seq_bench | 0 failures of the sequencer's self-checking bench | 0 | | met | RTL (Icarus) |
+| seq_reset | 0 unknown outputs after reset | 0 | | met | RTL (Icarus) |
+| seq_slow_setup, seq_slow_hold | slack at least 0, slow library, 5% derate | 9.340 ns, 0.671 ns | | met | routed (OpenROAD, OpenSTA) |
+| seq_fast_setup, seq_fast_hold | slack at least 0, fast library, 5% derate | 9.714 ns, **0.204 ns** | | met | routed (OpenROAD, OpenSTA) |
 | seq_routed | 0 detailed-route and antenna violations | 0 | | met | routed |
 
-Rows with less than 20% to spare: model_agreement (0.0941 of 0.1 us at ff_hot: the model's lows
-there are 0.06 to 0.09 us shorter than the transistors'; The model, below), pulse_width (0.348 of 0.4 us at 0.8 V: falls are caught
-early and rises late, as avg lags env by 0.92 us and env's response to the carrier's amplitude
-is curved), offset_sigma (one sample of 30 carries most of it: all six of its draws push one way; doc/failures.rst),
-wake_time (18.36 of 20 us at ss_cold: 16.8 us of the sequencer's count is fixed by the plan's
-40 cycles at 2.5 MHz), and the project's ramp row (1.469 V against the comparator's 1.4 V). At the
+The comparator's decision delay (comp bench, same CI run, extracted core; printed, not a row): a
+step from 40 mV past one trip point to 5, 10 or 20 mV past the other, driven directly at the
+comparator's inputs, to out through VDD/2, in us. The budget is 0.5 us at 10 mV at every corner and
+common mode, rising and falling.
+
+| corner | common mode, V | 5 mV rise / fall | **10 mV rise / fall** | 20 mV rise / fall |
+|---|---|---|---|---|
+| tt | 0.1 | 0.506 / 0.492 | **0.420 / 0.398** | 0.334 / 0.310 |
+| tt | 0.65 | 0.516 / 0.500 | **0.429 / 0.405** | 0.341 / 0.317 |
+| tt | 0.05 | 0.505 / 0.492 | **0.420 / 0.397** | 0.334 / 0.310 |
+| ss_cold | 0.1 | 0.510 / 0.515 | **0.429 / 0.425** | 0.347 / 0.342 |
+| ss_cold | 0.65 | 0.526 / 0.529 | **0.442 / 0.437** | 0.357 / 0.352 |
+| ss_cold | 0.05 | 0.509 / 0.515 | **0.428 / 0.425** | 0.347 / 0.342 |
+| ff_hot | 0.1 | 0.505 / 0.476 | **0.414 / 0.377** | 0.326 / 0.288 |
+| ff_hot | 0.65 | 0.512 / 0.481 | **0.421 / 0.382** | 0.331 / 0.293 |
+| ff_hot | 0.05 | 0.506 / 0.475 | **0.415 / 0.376** | 0.326 / 0.288 |
+
+At 10 mV every figure is within the 0.5 us budget: 0.442 us at worst (ss_cold, 0.65 V, 12% to
+spare). A step past it: over the 30 mismatch samples of each corner the 10 mV decision reaches 0.464
+us at tt, **0.536 us** at ss_cold (sample 8, falling, 0.65 V) and 0.442 us at ff_hot, and the 5 mV
+decision 0.622 us (same sample); at the crossings (every corner the specification's ranges allow;
+the same circuits, extracted, `signoff sim crossings/macro.toml comp`, outside CI: doc/failures.rst)
+the nominal 10 mV decision reaches 0.545 us (ff, passives high). Neither is judged; the budget is
+set at the three corners, nominal.
+
+Rows with less than 20% to spare: hysteresis_samples (40.54 of 45 mV in one sample at ss_cold),
+wake_time (18.36 of 20 us at ss_cold: 16.8 us of the sequencer's count is fixed by the plan's 40
+cycles at 2.5 MHz), and the project's ramp row (1.469 V against the comparator's 1.4 V). At the
 crossings the supply-good level falls to 1.343 V (fs, 85 C; startup bench, doc/crossings.rst),
 under that project row's 1.4 V, which was set at the three corners; the ramp bench is not run at
 the crossings. The plan asks that the level lie above the comparator's lowest working supply: at
-the four crossings where it is under 1.4 V the comp bench, run 5 to 8 mV above the level, gives
-24.7 to 38.8 mV of hysteresis at the 0.1, 0.65 and 0.05 V common modes (doc/crossings.rst), so
-the comparator works there.
+1.35 V (fs, 85 C) the redrawn comparator keeps 22.2, 29.6 and 34.3 mV of hysteresis at 0.05, 0.1
+and 0.65 V input (comp bench, `--at vdd=1.35`, extracted, outside CI; doc/failures.rst); 1.343 V
+itself is not run. After preset ends the
+comparator's clamp bias takes 3.7 us (tt) to 5.4 us (ss_cold) to return, inside the 6.4 us from arm
+to the release (doc/failures.rst); this is measured at the three corners only.
 
 Planted faults (patches in tests/faults/ that signoff applies to a copy; all four caught in the
 run named above): the comparator's cross-coupled pair drawn at the diode loads' size (alpha = 1),
-caught by hysteresis (3.82 mV at ff_hot); the input pair's dummy tied to inp in the core's layout,
-caught by LVS (signoff/me_core.toml); the low-pass's R2 drawn with a slipped unit (45.6 um for
-456 um), which moves the model's parameters, caught by model_frame (20 errors at each corner); the
-sequencer's terminal count one short, caught by seq_bench (429 failures).
+caught by hysteresis (1.88 mV at ff_hot, 1.88 to 4.00 mV over the nine runs); the input pair's
+dummy tied to inp in the core's layout, caught by LVS (signoff/me_core.toml); the low-pass's R2
+drawn with a slipped unit (45.6 um for 456 um), which moves the model's parameters, caught by
+model_frame (20 errors at each corner); the sequencer's terminal count one short, caught by
+seq_bench (429 failures).
 
 The frame at typical, 0.8 V peak and 400 mV peak (generated by `muster_edge/plot.py` from a fresh
-clone's `make frame` runs with an empty HOME, commit 3ee8949, the core extracted: 0 errors,
-pw_error_us 0.1442 at 400 mV and 0.3481 at 0.8 V; `make frame` makes the same plots in build/frame):
+clone's `make frame` runs with an empty HOME, commit 21f8533, the circuits of the CI run above, the
+core extracted: 0 errors, pw_error_us 0.1233 at 400 mV and 0.2793 at 0.8 V; `make frame` makes the
+same plots in build/frame):
 
 ![frame at 0.8 V, tt](doc/frame_tt_0.8.png)
 ![frame at 400 mV, tt](doc/frame_tt_0.4.png)
@@ -128,7 +154,7 @@ Pins of `muster_edge` (spice/muster_edge.spice):
 
 Wake: pd falls; the reference starts and bias-good rises within 1.43 us (ss_cold); the sequencer
 counts 40 clocks (16 us at 2.5 MHz) and releases data at the first clock after that at which the
-comparator reads high, so a release never cuts a PIE low short. Enable to valid is 17.2 to 18.4 us
+comparator reads high, so a release never cuts a PIE low short. Enable to valid is 17.55 to 18.36 us
 over the corners (wake_time, at most 20 us), with data high before it (wake_output_high). Power it
 down with pd, not by removing clk: the count restarts at every wake. A supply that sags below the
 supply-good level (about 1.44 V at tt) resets the count, so valid falls and data returns high.
@@ -136,10 +162,11 @@ supply-good level (about 1.44 V at tt) resets the count, so valid falls and data
 What data means: each falling edge of data marks the start of a PIE low; a decoder in the tag's
 logic times the symbols between falling edges by the standard's rules (delimiter, data-0, RTcal
 and TRcal, data-0 and data-1 split at RTcal/2), as muster_edge/measure.py does in the benches.
-The widths of data's lows and highs are within 0.35 us of the sent ones at every corner from 0.4
-to 0.8 V peak (pulse_width), and within 0.18 us at 400 mV. data drives a flip-flop's D pin (the
+The widths of data's lows and highs are within 0.30 us of the sent ones at every corner from 0.4
+to 0.8 V peak (pulse_width), within 0.14 us at 400 mV, and within 0.14 us at 250 mV (every corner)
+and 200 mV (tt). data drives a flip-flop's D pin (the
 benches load it with a sky130_fd_sc_hd__dfxtp_1 clocked by clk); sample it with clk or with the
-tag's own faster clock. The macro draws 2.8 uA while it counts and 2.3 uA after valid at tt
+tag's own faster clock. The macro draws 3.0 uA while it counts and 2.5 uA after valid at tt
 (active_current).
 
 ## Commands
@@ -149,7 +176,8 @@ make frame    # the main job: build, then decode the standard frame at typical (
               # peak) on transistors, print the decoded symbols and widths and what the slicer sees
               # at each edge, plot build/frame/frame_tt_AMP.png
 make check    # everything CI runs: build, the measurement's tests, then signoff run on each
-              # configuration in signoff/ (.ci/run calls it, and prints how long each part took)
+              # configuration in signoff/ (.ci/run prints signoff/pending, calls it, and prints
+              # how long each part took)
 ```
 
 Both build what they need first (`make`): the leaf netlists from xschem, the core's layout from its
@@ -213,56 +241,33 @@ bg 0.37 to 1.77 us after pd (longest at sf, -20 C, 1.6 V) and the ripple on avg 
 
 ## Below 400 mV: the 250 mV and 200 mV frames
 
-The specification's stretch row asks for zero errors at 250 mV peak (decode_250mv); `make frame_250`
-runs that frame at the three corners and `make frame_200` the same frame at 200 mV at tt (outside CI;
-a run takes 18 to 45 minutes on this machine). Besides the post's figures they print what the
-slicer sees at each edge of the record (`python3 -m muster_edge.swing RUN`, on one-cycle means of env
-and avg): env - avg's extreme on the edge's side, how long it stays past +-16 mV (the trip points near
-tt; past the corner's own 16.1 / 14.5 / 17.7 mV at tt / ss_cold / ff_hot in brackets) and env's
-step. The weakest edge is the rise after a 2 us low, where avg has not come down yet.
+The specification's stretch row asks for zero errors at 250 mV peak (decode_250mv, judged in CI at
+the three corners); `make frame_250` runs that frame at the three corners and `make frame_200` the
+same frame at 200 mV at tt (outside CI; about 10 minutes a run on this machine, six runs at once).
+Besides the post's figures they print what the slicer sees at each edge of the record (`python3 -m
+muster_edge.swing RUN`, on one-cycle means of env and avg): env - avg's extreme on the edge's side,
+how long it stays past +-16 mV (the trip points near tt) and env's step. The weakest edge is the
+rise after a 2 us low, where avg has not come down yet.
 
-| circuit (frame bench) | corner, peak | symbol errors | pulse width, us | delimiter's fall, mV | weakest rise, mV | rise past 16 mV, us | env step, mV |
+| corner, peak | symbol errors | pulse width error, us | decoded lows, us | delimiter's fall, mV | weakest rise, mV | rise past 16 mV, us | env step, mV |
 |---|---|---|---|---|---|---|---|
-| as committed: comparator of befc4a0, core extracted | tt, 250 mV | 7 (every symbol) | | -31.0 | +32.1 | 0.73 (0.72) | 48.6 |
-| | ss_cold, 250 mV | 6 (the delimiter decoded, then data-0's low never ends: no pulse width) | | -35.5 | +35.2 | 0.76 (0.86) | 51.3 |
-| | ff_hot, 250 mV | 7 | | -26.0 | +27.7 | 0.56 (0.46) | 45.4 |
-| | tt, 200 mV | 7 | | -23.0 | +23.7 | 0.42 | 36.1 |
-| the comparator redrawn for speed (its own branch, c2f3ce9), every block schematic | tt, 250 mV | **0** | 0.113 | -28.5 | +30.9 | 0.69 | 49.3 |
-| | ss_cold, 250 mV | **0** | 0.116 | -33.2 | +35.5 | 0.84 (0.97) | 52.1 |
-| | ff_hot, 250 mV | **0** | 0.092 | -23.9 | +26.2 | 0.51 (0.41) | 46.0 |
-| | tt, 200 mV | **0** | 0.115 | | | | |
-| detector tried (not committed): R1 250 kohm, C1 5 x 5 um, Rb 150 kohm; comparator of befc4a0, extracted | tt, 250 mV | 1 (RTcal) | 0.857 | -38.4 | +37.8 | 0.96 | 60.5 |
-| | ss_cold, 250 mV | 0 | 0.545 | -43.6 | +41.7 | 1.09 (1.20) | 62.7 |
-| | ff_hot, 250 mV | 6 (the delimiter decoded, then a low never ends) | | -32.4 | +33.0 | 0.78 (0.67) | 57.9 |
-| | tt, 200 mV | 7 | | -28.4 | +28.2 | 0.67 | 44.7 |
-| that detector and the redrawn comparator, every block schematic | tt, 250 mV | **0** | 0.127 | -35.1 | +36.8 | 1.00 | 60.5 |
-| | ss_cold, 250 mV | **0** | 0.126 | -40.3 | +41.6 | 1.21 (1.37) | 63.6 |
-| | ff_hot, 250 mV | **0** | 0.119 | -29.6 | +31.6 | 0.79 (0.67) | 57.1 |
-| | tt, 200 mV | **0** | 0.134 | -26.4 | +27.2 | 0.62 | 45.0 |
+| tt, 250 mV | **0** | 0.1306 | 2.117 to 2.131 | -29.55 | +31.18 | 0.674 | 48.83 |
+| ss_cold, 250 mV | **0** | 0.1199 | 2.100 to 2.120 | -34.00 | +35.35 | 0.799 | 51.61 |
+| ff_hot, 250 mV | **0** | 0.1342 | 2.124 to 2.132 | -24.99 | +26.75 | 0.507 | 45.56 |
+| tt, 200 mV | **0** | 0.1398 | 2.119 to 2.138 | -22.33 | +23.22 | 0.378 | 36.19 |
 
-Runs: `signoff sim signoff/muster_edge.toml frame --corner tt,ss_cold,ff_hot --at amp=0.25 -j 3` and
-`--corner tt --at amp=0.2`, with `--out build/f250_pre` and `build/f200_pre` (commit befc4a0, as
-committed), `f250_final_pre` and `f200_final_pre` (the comparator's schematic from its branch copied
-in for the run, `--schematic`: its layout is not drawn yet), `f250_r1` and `f200_r1` (the detector
-tried) and `f250_final`, `f200_final` (both). The comparator of befc4a0 decides in 1.52 us at 10 mV
-past a trip point (extracted, tt), so it misses edges that stay 0.5 to 1 us past it; the redrawn one
-decides in about 0.3 us at 10 mV on its schematic, keeps the trip points near +-16 mV, and decodes
-250 mV at every corner and 200 mV at tt from its schematic with the committed detector. That is not
-yet the drawn core: a replay of a run's recorded env into the core, low-pass and glue (a development
-deck without the carrier or the detector, so without the comparator's kickback onto env; it puts
-the decoded edges within 20 ns of the frame runs' and the pulse widths 0.03 us wider) decoded the 250
-mV frame at ss_cold from the schematic of the befc4a0 comparator, which the extracted core does not,
-and failed it as the extracted core does once the drawn core's extracted wire capacitances were
-added to the schematic. With those wire capacitances on the redrawn comparator's schematic, the
-replay decodes 250 mV at every corner (pulse widths 0.15 to 0.25 us), and 200 mV at tt only with the
-detector tried (5 errors with the committed one). The detector tried raises env's step on the
-delimiter's fall at 250 mV by 22 to 28% and every edge's swing with it (its 400 mV step: 101 to 103
-mV against 78 to 80), with no row missed in the frame at 400 mV and 0.8 V (0 errors, pulse width at
-most 0.317 us against 0.348), the wake, the supply current or the envelope's ceiling (546 mV at
-ff_hot, 575 at ff, 85 C, passives high), at a cost to two of the plan's budgets (ripple on avg 1.38 /
-0.80 / 2.29 mV against 1.13 / 0.64 / 1.93; R2's load on an edge 11.6 to 12.0% against 10%). It is
-not committed because the model no longer follows the transistors within 0.1 us at ss_cold
-(model_agreement 0.105 us against 0.085; doc/failures.rst).
+Runs: `make frame_250` and `make frame_200` on commit 8f4a3c7 (the circuits of the CI run named
+under Results; the core extracted, the other blocks schematic): `signoff sim
+signoff/muster_edge.toml frame --corner tt,ss_cold,ff_hot --at amp=0.25 -j 3 --out build/frame_250`
+and `--corner tt --at amp=0.2 -j 1 --out build/frame_200`, with a fresh clone's `make frame` beside
+them (six runs at once). Valid rose at 18.566,
+19.366 and 18.565 us at 250 mV (tt, ss_cold, ff_hot) and 18.566 us at 200 mV. Every 2 us low comes
+out 0.10 to 0.14 us long: the comparator decides a fall and a rise alike late, and the rise is the
+weaker edge. The rise after a 2 us low stays past 16 mV for only 0.38 us at 200 mV, tt, and 0.51 us
+at 250 mV, ff_hot, against the comparator's 0.38 to 0.44 us at 10 mV of overdrive (Results): these
+are the frames with the least to spare. With the comparator of befc4a0 (1.52 us at 10 mV) the same
+frames gave 7, 6 and 7 errors at 250 mV and 7 at 200 mV (doc/failures.rst, with a detector of more
+gain tried and not committed).
 
 ## The model
 
@@ -275,27 +280,31 @@ events; an inverter-like output and the glue's data and valid as continuous func
 `model` (`model/bench.py`) takes every parameter from block runs at the same corner (transistors,
 the core extracted), writes them for that run only, then runs the model and the macro on one short
 record and the model alone on a full frame with TRcal and 16 symbols, the comparator's noise
-injected as a seeded trrandom source. Figures from the CI run named under Results (commit b4ccd28):
+injected as a seeded trrandom source. The macro's sequencer is replaced there by a stand-in that
+raises arm at 6 us and the release 6.4 us later, as me_seq does from count 24 to count 40. Figures
+from the CI run named under Results (commit 503003c):
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| model_agreement: pw_diff_us (limit 0.1) | 0.0552 | 0.0849 | **0.0941** | model against transistors |
-| widths of low, high, low: transistors / model, us | 2.120 / 2.082, 4.122 / 4.177, 2.125 / 2.072 | 2.035 / 2.120, 4.180 / 4.146, 2.068 / 2.101 | 2.165 / 2.071, 4.115 / 4.183, 2.129 / 2.066 | |
+| model_agreement: pw_diff_us (limit 0.1) | 0.0459 | **0.0636** | 0.0334 | model against transistors |
+| widths of low, high, low: transistors / model, us | 2.120 / 2.075, 4.135 / 4.181, 2.114 / 2.068 | 2.104 / 2.040, 4.154 / 4.218, 2.095 / 2.031 | 2.131 / 2.100, 4.122 / 4.155, 2.128 / 2.095 | |
 | model_frame: frame_errors (limit 0) | 0 | 0 | 0 | model, noise on |
-| the model frame's largest width error, us | 0.085 | 0.123 | 0.074 | model |
-| noise_uv, input-referred, 1 kHz to the detector's band | 195 | 184 | 251 | estimate from .noise |
-| CPU a symbol: transistors / model, s | 152 / 0.017 | 150 / 0.014 | 142 / 0.010 | one run each |
-| speedup_per_symbol | 8937 | 11090 | 14280 | |
-| s_fast, tau_b (ns), tau_att (ns), tau_dec (ns) | 0.90, 63, 79, 90 | 1.00, 77, 79, 146 | 0.70, 52, 50, 56 | fitted to the detector's run |
-| tau_lpf (ns), k_ft | 944, 0.10 | 1047, 0.06 | 821, 0.15 | fitted to avg against env |
-| V+ / V- (mV), g (1/V), tau_c / tau_1 (ns) | 16.10 / -16.06, 81, 544 / 233 | 14.48 / -14.48, 90, 419 / 420 | 17.68 / -17.68, 74, 544 / 106 | comparator runs |
+| the model frame's largest width error, us | 0.083 | 0.054 | 0.111 | model |
+| noise_uv, input-referred, 1 kHz to the detector's band | 443 | 443 | 493 | estimate from .noise |
+| CPU a symbol: transistors / model, s | 51.4 / 0.0077 | 48.6 / 0.0073 | 50.7 / 0.0083 | one run each |
+| speedup_per_symbol | 6679 | 6677 | 6109 | |
+| s_fast, tau_b (ns), tau_att (ns), tau_dec (ns) | 0.90, 63, 79, 90 | 1.00, 77, 79, 146 | 0.65, 63, 50, 56 | fitted to the detector's run |
+| tau_lpf (ns), k_ft | 944, 0.11 | 1084, 0.07 | 850, 0.18 | fitted to avg against env |
+| V+ / V- (mV), g (1/V), tau_c / tau_1 (ns) | 16.18 / -16.21, 129, 323 / 27 | 16.66 / -16.66, 126, 323 / 33 | 16.04 / -16.04, 103, 323 / 10 | comparator runs |
 
-model_agreement has 6% to spare at ff_hot: the model's lows there are 0.06 to 0.09 us shorter than
-the transistors'. The comparator's step delays alone set g, tau_c and tau_1 only loosely (doc/
-failures.rst). The speedup is the ratio of the CPU time for each microsecond of record, the
-transistors' short record against the model's frame, in the same run; it holds the same for each
-symbol. Symbol error against amplitude on long streams of the model is in doc/datasheet.rst (`make
-model_streams`).
+The model's lows are 0.03 to 0.06 us shorter than the transistors' at every corner. The
+comparator's step delays alone set g, tau_c and tau_1 only loosely (doc/failures.rst); with the
+redrawn comparator the fit lands on the same tau_c grid point at the three corners. The noise
+estimate is more than twice that of the comparator before (184 to 251 uV), with the same noise
+deck; it is not traced to a device. The speedup is the ratio of the CPU time for each microsecond
+of record, the transistors' short record against the model's frame, in the same run; it holds the
+same for each symbol. Symbol error against amplitude on long streams of the model is in
+doc/datasheet.rst (`make model_streams`).
 
 ## The sequencer
 
@@ -333,7 +342,7 @@ between x1's and x2's, in the loads' row vm's two lines (run on over the whole r
 the island's VDD line, so that x1 and x2 meet the same wires.
 
 `signoff run signoff/me_core.toml` on this script with the comparator's schematic of commit
-511a5f9 (extracted core): SIGNOFF PASS: DRC no violation (KLayout's deck and Magic's full rules),
+511a5f9 (extracted core; the CI run named under Results gave the same figures): SIGNOFF PASS: DRC no violation (KLayout's deck and Magic's full rules),
 LVS 78 devices and 9 ports matched, `core_hysteresis` 32.00 to 34.44 mV over the three corners and
 three common modes (tt 32.30 to 33.75, ss_cold 33.29 to 34.44, ff_hot 32.00 to 33.44; limit 20 to
 50 mV), 7732.6 um2 (8756.7 before), 927.9 fF of wiring extracted (1016.1 before), the planted
@@ -350,37 +359,36 @@ signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot --samples 0`).
 
 ## CPU time
 
-Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`), from three
-CI runs: the CI run on record for an earlier commit (b102368: the same transistor benches, with
-the reference before its supply-good mend and the glue before its release latch; 8 runs at once
-on 8 cores; whole CI 1807 s, with the ss_cold frames and one wake voided by the time reversal
-since mended); the fresh clone's run of 3ee8949 on this machine (the fixed step; 8 runs at once,
-with another clone's `make frame`, two more frame runs, beside it for its first 100 minutes; whole
-CI 6688 s); and the run named under Results (commit b4ccd28, with the model, the sequencer's bench
-and flow and their faults; the same load beside it for its first 105 minutes; whole CI 7284 s).
-This machine ran the same decks about four times slower than the CI machine of the run on record
-(the carrier-off wake at tt: 8.7 s there, 25 s here). The landing CI of the commit before this
-work's first (stop 9, on the CI machine) passed in 4087 s.
+Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`; signoff runs
+8 at once on this machine's 8 cores), from two CI runs on this machine: the fresh clone's run of
+b4ccd28 (the comparator of befc4a0; another clone's `make frame`, two more frame runs, beside it
+for its first 105 minutes; whole CI 7284 s), and the run named under Results (commit 503003c, the
+redrawn comparator, alone on the machine; whole CI 2140 s, of which `signoff run
+signoff/muster_edge.toml` 2107 s: its rows 1704 s, its planted faults 402 s). The comparator's
+change did not lengthen the frames: the landing CI of 8f4a3c7 (the same circuits, on the CI
+machine; it failed on two rows since mended, doc/failures.rst) took 573 s for the 400 mV frame at
+tt and 1161 s for the 0.8 V one, 1941 s in all, against 4794 s for the last landing CI with the
+comparator of befc4a0.
 
-| bench | budget a run | CI on record (b102368) | 3ee8949, this machine | b4ccd28, this machine |
-|---|---|---|---|---|
-| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 14.3 / 17.1 / 14.0 min | 62.7 / 96.0 / 59.7 min | 53.2 / 96.0 / 46.2 min |
-| frame at ss_cold | 15 min | 13.8 / 16.5 / 13.2 min (voided) | 60.1 / 96.3 / 60.5 min | 38.9 / 93.6 / 42.4 min |
-| frame at ff_hot | 15 min | not in the part of the log on record / 17.4 / not on record | 63.7 / 97.3 / 35.2 min | 46.4 / 86.4 / 42.4 min |
-| wake 400 mV / 0.8 V / carrier off | 5 min | 4.4 to 4.7 / 6.0 to 6.3 / 0.14 to 0.17 min | 8.8 to 9.4 / 12.8 to 13.6 / 0.4 to 0.5 min | 10.2 to 11.0 / 18.6 to 20.3 / 0.6 to 0.7 min |
-| power | 8 min | 11.5 / 12.7 min (tt / ff_hot) | 20.5 / 18.7 min | 23.9 / 24.6 min |
-| ramp | 5 min | 5.4 / 6.4 / 6.3 min | 15.0 / 18.2 / 12.7 min | 18.9 / 22.4 / 17.0 min |
-| comp (31 runs each with mismatch) | 20 s | not in the part of the log on record | 18.7 to 31.3 s | 10.4 to 30.5 s |
-| startup, refloop, core | 1 min, 10 s, - | under 3 s | under 6 s | under 9 s |
-| model (block runs, the macro's short record, the model) | 8 min | - | - | 9.5 to 9.9 min wall; ngspice CPU 7.3 min at tt (blocks 91 s, transistors 346 s, model 0.5 s) |
-| seq_tb | 30 s | - | - | 5.4 s |
-| seq_flow | 4 min | - | - | 3.5 min wall, 153 s CPU |
+| bench | budget a run | b4ccd28, loaded | 503003c, alone |
+|---|---|---|---|
+| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 53.2 / 96.0 / 46.2 min | 10.4 / 21.3 / 9.7 min |
+| frame at ss_cold | 15 min | 38.9 / 93.6 / 42.4 min | 9.9 / 21.2 / 9.8 min |
+| frame at ff_hot | 15 min | 46.4 / 86.4 / 42.4 min | 10.3 / 21.1 / 10.5 min |
+| wake 400 mV / 0.8 V / carrier off | 5 min | 10.2 to 11.0 / 18.6 to 20.3 / 0.6 to 0.7 min | 2.8 to 3.0 / 5.9 to 6.0 / 0.2 min |
+| power | 8 min | 23.9 / 24.6 min (tt / ff_hot) | 6.0 / 6.1 min |
+| ramp | 5 min | 18.9 / 22.4 / 17.0 min | 4.5 / 5.8 / 4.6 min (tt / ss_cold / ff_hot) |
+| comp (31 runs each with mismatch; the decision steps since 8f4a3c7) | 20 s | 10.4 to 30.5 s | 12.2 to 18.7 s |
+| startup, refloop, core | 1 min, 10 s, - | under 9 s | under 3.2 s |
+| model (block runs, the macro's short record, the model) | 8 min | 9.5 to 9.9 min | 3.3 to 3.5 min |
+| seq_tb | 30 s | 5.4 s | 1.4 s |
+| seq_flow | 4 min | 3.5 min | 1.1 min |
 
-Every bench with a carrier is over its budget on this machine, so are the ramp and the comp runs,
-and CI (7284 s) is over its 45 minutes: signoff/pending, row cpu_budgets, with three recorded
-attempts in doc/failures.rst. The model bench's CPU time is within its 8 minutes (its wall time,
-with 8 runs at once, is not); the flow's and the logic bench's are within theirs. The planted
-faults took 770 s of the run (the circuit fault reruns the model bench at each corner).
+Alone on the machine the whole CI takes 36 minutes, under the plan's 45. Three kinds of run are
+still over their budgets: the frame at 0.8 V (21.1 to 21.3 minutes against 15), the wake at 0.8 V
+(5.9 to 6.0 against 5) and the ramp at ss_cold (5.8 against 5): signoff/pending, row cpu_budgets,
+with three recorded attempts in doc/failures.rst. The 0.8 V runs carry twice the steps of a 400 mV
+run (T/12 against T/6).
 
 ## Where things are
 
