@@ -19,9 +19,9 @@ vbias carries, besides the comparator's tail inside the core, the detector's one
 PMOS, drain held at 0.6 V) and the macro's wire estimate (8 fF); the comparator's inputs sit at
 0.1 V, its preset and pd are low. M3 is found by its connections, not its name: the PMOS whose gate
 is the port vbias and whose drain is an NMOS diode's drain (M1), where that diode's node also gates
-an NMOS whose drain (or, as extracted, source) is vbias (M2, which closes the loop). The comparator's tail, also gated by
-vbias, drives no diode; its clamp bias (a PMOS chain gated by vbias into the NMOS diode MV1) drives
-a diode whose node gates no NMOS on vbias. Standard library only; exits non-zero on any failure.
+an NMOS whose drain (or, as extracted, source) is vbias (M2, which closes the loop). The
+comparator's tail, also gated by vbias, drives no diode; its clamp bias (a PMOS chain gated by
+vbias into the NMOS diode MV1) drives a diode whose node gates no NMOS on vbias. Standard library only; exits non-zero on any failure.
 """
 
 import math

@@ -65,7 +65,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the project's root, for muster_edge
-from muster_edge import MeasureError, measure, pie
+from muster_edge import MeasureError, measure, pie, post
 from muster_edge.raw import Run
 
 ROOT = Path.cwd()
@@ -75,7 +75,9 @@ T_CAR = 1 / CARRIER
 AMP = 0.4  # the records' peak
 FRAME_BITS = "1011000111010010"  # 16 data symbols, eight of each
 TRCAL = 2.0  # TRcal in RTcal
-ARM_US, REL_US = 6.0, 12.4  # the stand-in sequencer: rel 16 periods of the 2.5 MHz clock after arm
+# the stand-in sequencer: rel from count 24 to count 40 of the 2.5 MHz clock after arm, as me_seq
+ARM_US = 6.0
+REL_US = round(ARM_US + (post.COUNT - post.ARM) * post.CLOCK_PERIOD * 1e6, 6)
 GB_MIN = 3.0  # the model latch's least loop gain g vh/2
 PD_US, ON_US = 0.1, 0.5
 
@@ -558,14 +560,15 @@ def run_noise(cm, vp, fhi):
 # ---------------------------------------------------------------- the records
 
 def short_record():
-    """(time s, envelope share) corners of the short record: on at 0.5 us, lows 13.4-15.4 and 19.65-21.65 us
-    (at ss_cold the detector's bias settles about 4.5 us after pd falls, avg about 4 us later)."""
+    """(time s, envelope share) corners of the short record: on at 0.5 us, lows 1 to 3 and 7.25 to
+    9.25 us after rel (13.4-15.4 and 19.65-21.65 us; at ss_cold the detector's bias settles about
+    4.5 us after pd falls, avg about 4 us later)."""
     half = 0.625 / 2
-    lows = [(13.4, 15.4), (19.65, 21.65)]
+    lows = [(REL_US + 1.0, REL_US + 3.0), (REL_US + 7.25, REL_US + 9.25)]
     pts = [(0, 0), (ON_US, 0), (ON_US + 0.625, 1.0)]
     for a, b in lows:
         pts += [(a - half, 1.0), (a + half, 0.2), (b - half, 0.2), (b + half, 1.0)]
-    end = 23.9
+    end = REL_US + 11.5
     pts.append((end, 1.0))
     return [(t * 1e-6, v) for t, v in pts], lows, end
 
