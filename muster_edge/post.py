@@ -225,7 +225,7 @@ def ramp(run):
     print(f"data_min_frac = {float(np.min(run['v(data)'][inside] / vdd[inside])):.4f}")
 
 
-POSTS = {"frame": frame, "wake": wake, "power": power, "startup": startup, "ramp": ramp, "release": release}
+POSTS = {"frame": frame, "wake": wake, "power": power, "power_rf": power, "startup": startup, "ramp": ramp, "release": release}
 
 
 def main(argv):
