@@ -25,10 +25,12 @@ envdet: me_envdet on me_ref's bias (the drawn core), and me_lpf; env against car
 * At 0.8 V (the 3 us level): env_max_mv, the largest one-cycle mean of env over the level; x_min_mv, x's lowest
 *   sample over the last 1 us of the level (x_jump_min_mv over the whole level: just after the bench's abrupt
 *   0.6 -> 0.8 V jump x's trough first falls lower, until the clamp has recharged Cc; a reader's edges are
-*   0.5 us long); path_ua, the DC path's current from VDD (Mcd, in series with the clamp Mc); jx_na, the current that
+*   0.5 us long); path_ua, the DC path's current, from VSS into x through the clamp Mc; jx_na, the current that
 *   the n+ junctions at x (M1's drain, Mc's x side) pass from the substrate, as a check that the path, not the
 *   junctions, carries it; idd800_ua, the detector's whole supply current (means over the last 200 ns of the level);
-*   mc_vds_max_v, the clamp's largest drain-source voltage over the level (Mcd keeps it inside the 1.8 V range).
+*   mc_vds_max_v, the clamp's largest drain-source voltage over the level (|x|: its other side is VSS).
+* With the carrier off at idle (6.8-7 us): mc_idle_na, the clamp's off-state current out of x (gate and far side at
+*   VSS, x at vb), which Rb's current from vb supplies.
 *
 * Time step: largest step T/20.13 (the samples slide along the carrier's phase, so rf's sampled maximum finds its
 * peak). Tolerance: reltol = 1e-5. Halving check, run at tt, ss_cold and ff_hot on this deck with nper = 40: every
@@ -59,8 +61,8 @@ xlpf env avg 0 me_lpf
 
 .control
 set num_threads=1
-save v(env) v(avg) v(rf) v(bg) v(VDD) v(xenv.x) v(xenv.cd) i(vddd)
-save @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xenv.xmcd.msky130_fd_pr__nfet_01v8[id]
+save v(env) v(avg) v(rf) v(bg) v(VDD) v(xenv.x) i(vddd)
+save @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xenv.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let tper = 1/860e6
 let nper = 20
@@ -87,6 +89,7 @@ meas tran ewake max v(env) from=2000n to=7000n
 meas tran eidle avg v(env) from=6800n to=7000n
 meas tran ib avg @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id] from=6800n to=7000n
 meas tran iddi avg i(vddd) from=6800n to=7000n
+meas tran imci avg @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[id] from=6800n to=7000n
 * the bias's settling: bg rising to Ib within 10% of its value at 7 us
 let ib90 = 0.9*ib
 meas tran tib when @m.xenv.xmpb.msky130_fd_pr__pfet_01v8[id]=$&ib90 rise=1
@@ -107,11 +110,11 @@ meas tran rfpk8 max v(rf) from=21050n to=21250n
 * ---- the DC path at 0.8 V: x's trough over the level, the path's and the junctions' currents, the supply
 meas tran xmin min v(xenv.x) from=20250n to=21250n
 meas tran xjmin min v(xenv.x) from=18250n to=21250n
-meas tran ipath avg @m.xenv.xmcd.msky130_fd_pr__nfet_01v8[id] from=21050n to=21250n
+meas tran ipath avg @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[id] from=21050n to=21250n
 meas tran jm1 avg @m.xenv.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] from=21050n to=21250n
 meas tran jmc avg @m.xenv.xmc.msky130_fd_pr__nfet_01v8_lvt[ibd] from=21050n to=21250n
 meas tran idd8 avg i(vddd) from=21050n to=21250n
-let vdsv = v(xenv.cd) - v(xenv.x)
+let vdsv = abs(v(xenv.x))
 meas tran vdsmx max vdsv from=18250n to=21250n
 
 * ---- ripple on avg at 0.8 V: peak to peak over the last two carrier cycles of the 3 us level
@@ -158,6 +161,7 @@ let env_wake_mv = 1000*ewake
 let env_idle_mv = 1000*eidle
 let ibias_ua = 1e6*abs(ib)
 let idd_ua = -1e6*iddi
+let mc_idle_na = 1e9*imci
 let env100_mv = 1000*e100
 let env200_mv = 1000*e200
 let env300_mv = 1000*e300
@@ -170,6 +174,9 @@ let step_mv = 1000*(e400 - e080)
 let step800_mv = 1000*(e800 - e160)
 let x_min_mv = 1000*xmin
 let x_jump_min_mv = 1000*xjmin
+* ngspice's BSIM4 gives [id] as the channel current in the direction it conducts (with x below VSS, from
+* VSS into x; a one-device check at x = -0.5 V matched the source's current): over the window the
+* reverse current dominates; the off-state current at the crests adds to it (at idle it is mc_idle_na)
 let path_ua = 1e6*ipath
 let jx_na = 1e9*(jm1 + jmc)
 let idd800_ua = -1e6*idd8
@@ -194,6 +201,7 @@ echo "env_wake_mv = $&env_wake_mv"
 echo "env_idle_mv = $&env_idle_mv"
 echo "ibias_ua = $&ibias_ua"
 echo "idd_ua = $&idd_ua"
+echo "mc_idle_na = $&mc_idle_na"
 echo "rf_peak_mv = $&rf_peak_mv"
 echo "rf800_peak_mv = $&rf800_peak_mv"
 echo "env100_mv = $&env100_mv"

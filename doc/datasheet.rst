@@ -35,7 +35,7 @@ Pins
    * - pd
      - input
      - power-down, active high: every analog branch off, data high, valid low, the sequencer in
-       reset
+       reset; at tt 0.67 nA with the carrier off, 0.66 and 0.91 nA with it flat at 0.4 and 0.8 V peak
    * - clk
      - input
      - the 2.5 MHz logic clock on the macro's supply; gated inside by pd and bias-good
@@ -69,6 +69,14 @@ runs is the extracted one. The model rows (model_agreement, model_frame) come fr
 against the transistors; the sequencer rows from its RTL bench and its routed netlist.
 
 .. include:: datasheet_table.rst
+
+The supply currents and their carrier: the power-down row (pd_current) and the active row
+(active_current) come from bench power, whose power-down and counting windows have the carrier off
+and whose window after valid holds 5.5 us of carrier at 400 mV; the rows that name a carrier flat
+at 0.4 or 0.8 V peak (pd_current_carrier, active_counting_carrier, active_after_valid_carrier) come
+from bench power_rf, with the carrier on from 0.1 us to the end of the run, as on a batteryless
+tag, whose supply exists only while the reader's carrier is there. The detector's clamp takes x's
+DC current from VSS, so the carrier, not the supply, pays for it.
 
 The drawn core alone (``signoff run signoff/me_core.toml``): DRC no violation, LVS matched, and
 core_hysteresis, the comparator's hysteresis on the extracted core at three common modes, 20 to

@@ -5,7 +5,7 @@ The plan's review (faults R1 to R12, found by reading the specification, the pla
 before any circuit), the later cases (S1 to S3, from a second reading of the plan, nothing
 simulated), the review of the detector change (T1 to T4, by hand from the kit's model cards, after
 the first circuit), the review of the comparator's decision delay and the working range (U1 to U5,
-from the extracted core's runs on commit befc4a0) and the design changes made since (D1 to D12). Each row gives the failing case, its
+from the extracted core's runs on commit befc4a0) and the design changes made since (D1 to D13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Covered" stands only
 where that test or run exists and passes in CI; otherwise the row says what is open.
 
@@ -31,9 +31,9 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
      - blocks pulse width
      - Env step target 150 mV at every corner, shown first. The bare diode gave 15.3 mV at tt,
        0.83 mV at ss_cold, 67 mV at ff_hot (doc/failures.rst). The plan changed the detector to a
-       threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: 80.0 / 77.6 / 79.6 mV at tt / ss_cold /
-       ff_hot (envdet bench, extracted core); 74.5 to 82.1 mV at the 14 crossings
-       (doc/crossings.rst).
+       threshold-tracking diode (T1 to T4, D6), with a 60 mV floor on the step: 79.3 / 77.2 / 79.3 mV at tt / ss_cold /
+       ff_hot (envdet bench, extracted core); 73.6 to 81.1 mV at the 14 crossings
+       (``signoff sim crossings/macro.toml envdet``, the circuits of D13).
      - envdet bench at the three corners and the crossings (doc/crossings.rst); frame
        ``decode`` and ``pulse_width`` at 400 mV and 0.8 V, every corner, in CI: 0 errors in all six runs;
        pulse_width 0.348 us worst (tt, 0.8 V), 0.0915 to 0.1739 us at 400 mV (CI run of 3ee8949,
@@ -201,31 +201,32 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        The drawn core first gave bg 3.39 us after pd at ss_cold (supply-good node's wire, see
        doc/failures.rst); mended in me_ref and its layout (D11).
      - startup bench with the core, the detector and a unit on vbias (CI ``ref_startup``); bg
-       1.43 us after pd at ss_cold (envdet bench, extracted core); wake at ss_cold in CI: 18.356 us at 400 mV, 18.357 us with the carrier
+       1.67 us after pd at ss_cold (envdet bench, extracted core; 2.12 us at worst over the crossings); wake at ss_cold in CI: 18.356 us at 400 mV, 18.357 us with the carrier
        off. Covered.
    * - T3
      - The exploration's 1 uA bias was ideal; the reference's copy gives less at ss_cold, and
        env's ceiling and step fall toward the 60 mV floor.
      - risks decode and pulse_width at ss_cold, 400 mV
-     - Bias a x6 copy of the reference's unit, sized at ss_cold on the real reference: ibias_ua 0.86 / 0.66 / 1.13 at tt / ss_cold / ff_hot;
-       env_max_mv at 0.8 V 436 / 355 / 522; the 400 mV step 80.0 / 77.6 / 79.6 mV (envdet bench,
+     - Bias a x6 copy of the reference's unit, sized at ss_cold on the real reference: ibias_ua 0.86 / 0.67 / 1.13 at tt / ss_cold / ff_hot;
+       env_max_mv at 0.8 V 428 / 349 / 514; the 400 mV step 79.3 / 77.2 / 79.3 mV (envdet bench,
        extracted core)
      - envdet bench on me_ref's bias (the drawn core) at the three corners and the crossings,
        printing ibias_ua and env_max_mv (doc/crossings.rst); frame at ss_cold, 400 mV, in CI:
        0 errors, pulse_width 0.0972 us (extracted core). envdet at the 14 crossings:
-       ibias_ua 0.68 to 1.04, env_max_mv at most 551. Covered.
+       ibias_ua 0.68 to 1.05, env_max_mv at most 542. Covered.
    * - T4
      - At 0.8 V the detector wants more DC than its bias: the rest would enter x through M1's
        drain junction from the substrate, next to the reference's nodes.
      - risks decode at 0.8 V on silicon
-     - A designed DC path at x: the channel clamp Mc (nfet_01v8_lvt, gate at VSS) through Mcd (a
-       diode from VDD), its current counted in the supply; env at most 0.65 V.
+     - A designed DC path at x: the channel clamp Mc (nfet_01v8_lvt, gate and far side at VSS), fed
+       by the carrier and not by the supply (D13); env at most 0.65 V.
      - envdet bench at 0.8 V printing x_min_mv, path_ua, jx_na (M1's and Mc's junction current)
        and env800_mv at the three corners and the crossings (ff, 85 C, 1.6 V is ff_hot_1v6):
-       x_min_mv -481 / -503 / -462, path_ua 1.82 / 1.16 / 2.87, jx_na 1.3 / 0.04 / 37,
-       env800_mv 436 / 355 / 522 at tt / ss_cold / ff_hot (envdet bench, extracted core). At ff_hot_1v6 (ff, 85 C, 1.6 V): x_min_mv
-       -456, path_ua 2.57, jx_na 33.6, env800_mv 536; at the 14 crossings x_min_mv -451 to
-       -512, path_ua 1.17 to 2.73, env800_mv at most 551 (doc/crossings.rst). Covered.
+       x_min_mv -490 / -510 / -472, path_ua 1.76 / 1.13 / 2.77, jx_na 1.6 / 0.05 / 47,
+       env800_mv 428 / 349 / 514 at tt / ss_cold / ff_hot (envdet bench, extracted core). At ff_hot_1v6 (ff, 85 C, 1.6 V): x_min_mv
+       -466, path_ua 2.50, jx_na 40.8, env800_mv 529; at the 14 crossings x_min_mv -461 to
+       -520, path_ua 1.13 to 2.65, jx_na at most 74 (fs, 85 C), env800_mv at most 542
+       (``signoff sim crossings/macro.toml envdet``). power_rf rows in CI (D13). Covered.
    * - U1
      - 150 ns at 10 mV overdrive was out of reach: the comparator decided 1.52 us after a 10 mV
        step (befc4a0, tt, extracted), so the 250 mV frame's delimiter (env - avg -26 mV for about
@@ -366,3 +367,9 @@ run named in the README's results; "crossings" is ``make crossings`` (doc/crossi
        drawing; model/bench.py; benches/refloop.py finds M3 by the loop it closes.
      - comp bench (decision delays printed, offset_sigma_budget and hysteresis_samples rows), wake,
        power, model, refloop and frame benches in CI; me_core SIGNOFF PASS in CI.
+   * - D13
+     - Design change: Mc's far side moves from Mcd (a diode from VDD) to VSS; Mcd is removed. The
+       clamp had fed x from the supply: 2391 nA in power-down at 0.8 V peak.
+     - change
+     - xschem/me_envdet.sch
+     - power_rf rows in CI.

@@ -653,3 +653,36 @@ yet). Figures are from the schematic unless a line says otherwise, each with the
        signoff/muster_edge.toml model --corner tt,ss_cold,ff_hot``: pw_diff_us 0.0459 / 0.0636 /
        0.0334 us, the model frame 0 errors at each. The clamp's return is not run at the
        crossings, and no row judges it (the frame bench's delimiter comes about 19 us after arm).
+   * - me_envdet with the carrier on in power-down and while active (bench power_rf, tt, the
+       circuits of f2dfbee, core extracted: ``signoff sim signoff/muster_edge.toml power_rf
+       --corner tt --at amp=0.4,0.8``): power-down 50.43 nA at 0.4 V and 2391 nA at 0.8 V peak
+       (limit 10); at 0.8 V 4.897 uA while counting and 4.399 uA after valid (limit 4). The power
+       bench takes power-down and counting with the carrier off, and its window after valid holds
+       5.5 us of carrier at 400 mV, where the path carries nA.
+     - The clamp Mc returned to VDD through the diode Mcd. Whenever x's trough went an lvt
+       threshold below VSS, Mc fed x's DC current (out through M1 and R1 to VSS) from the supply:
+       in power-down nothing else holds x, so from 400 mV peak up; with the bias on, 1.82 uA at
+       0.8 V, tt (envdet bench: the detector's supply 2.96 uA at 0.8 V against 1.15 uA with the
+       carrier off). The README printed that current; no row counted it.
+     - Mc's far side on VSS, Mcd removed: the carrier, through Cc, feeds M1's DC current, and the
+       supply none of it. Same structure otherwise. power_rf at tt (``signoff sim
+       signoff/muster_edge.toml power_rf --corner tt --at amp=0.4,0.8``, the bench as committed):
+       power-down 0.661 nA at 0.4 V and 0.910 nA at 0.8 V peak; at 0.8 V 2.997 uA counting and
+       2.500 uA after valid. envdet (tt / ss_cold / ff_hot): the detector's supply at 0.8 V
+       1.14 / 0.88 / 1.50 uA, x's trough -490 / -510 / -472 mV, env at 0.8 V 428 / 349 / 514 mV
+       (tt 436 before), the 400 mV step 79.3 / 77.2 / 79.3 mV (79.3 at tt before, the same
+       bench). At the crests Mc now has 0 V gate-source: its current out of x at idle is 0.005 /
+       0.0001 / 0.19 nA. At the 14 crossings the junctions carry at most 74 nA (4.7% of the
+       path, fs, 85 C), against 61 nA (3.8%) before.
+   * - power_rf's first cut (power-down window from 2 us, time step T/12 at 0.8 V and T/6 at
+       0.4 V, as the frame deck): with the mended detector the post refused the 0.8 V run, the
+       supply absorbing 4.97 nA on average over 2 to 5.6 us; the same deck at T/6 gave +0.24 nA.
+     - Two causes. In power-down the carrier lifts env and, through R2, avg; the supply takes
+       charge back as avg settles (whole-period means -266, -72, -45 ... nA from 0.4 us, falling
+       1.58-fold a period: 0.87 us, avg's time constant), and the window opened at 2 us, inside
+       that transient. And the mean is a small difference of currents that swing by tens of
+       microamps: extrapolated to the end of the transient the draw was 0.9 nA at T/12 and
+       5.3 nA at T/6.
+     - The power-down window opens at 8 us (pd falls at 11 us), and the step is T/12 of the
+       carrier at every amplitude. At 0.8 V peak, tt, that window gives 0.91 nA at T/12 (the
+       bench) and 0.65 nA at T/24 (a copy of the bench's deck run to 11 us).

@@ -23,6 +23,11 @@ REF_WINDOW = (100e-9, 250e-9)  # the reference's design window for a branch curr
 WAKE_MIN_RUN = 25e-6  # the wake run lasts at least this long after pd falls
 AFTER_VALID = 2e-6  # data is watched this long after valid rises
 LOGIC_VDD = 0.9  # the ramp bench watches data from this supply up
+# power_rf: the carrier is on from 0.1 us; in power-down the detector lifts env and, through R2, avg.
+# The supply first takes charge back (whole-period means at 0.8 V peak, tt: -266 nA over 0.4 to 0.8 us),
+# falling 1.58-fold a period, an 0.87 us time constant, avg's (tau_lpf_ns 850 at tt): from 8 us that
+# transient is under 0.1 nA.
+RF_PD_FROM = 20 * CLOCK_PERIOD
 
 
 def _supply(run):
@@ -165,19 +170,26 @@ def release(run, record=pie.RELEASE):
     print(f"pw_error_us = {measure.width_error(sent, got):.4f}")
 
 
-def power(run):
-    """pd_na over the power-down window, active_ua as the larger of counting and after-valid windows."""
+def power(run, pd_from=5 * CLOCK_PERIOD):
+    """pd_na over the power-down window (from pd_from after the run's start to one clock period
+    before pd falls), active_ua as the larger of counting and after-valid windows."""
     i_vdd = run["i(vdd)"]
     t_pd = _fall_of(run, "pd")
     t_valid = _rise_of(run, "valid", after=t_pd)
     p = CLOCK_PERIOD
-    pd = measure.supply_draw(run.time, i_vdd, run.time[0] + 5 * p, t_pd - p, p, "power-down window")
+    pd = measure.supply_draw(run.time, i_vdd, run.time[0] + pd_from, t_pd - p, p, "power-down window")
     counting = measure.supply_draw(run.time, i_vdd, t_pd + 10 * p, t_valid - p, p, "counting window")
     after = measure.supply_draw(run.time, i_vdd, t_valid + p, run.end, p, "window after valid")
     print(f"counting_ua = {counting * 1e6:.4f}")
     print(f"after_valid_ua = {after * 1e6:.4f}")
     print(f"pd_na = {pd * 1e9:.4f}")
     print(f"active_ua = {max(counting, after) * 1e6:.4f}")
+
+
+def power_rf(run):
+    """power's figures with the carrier on from the start: the power-down window opens once avg has
+    settled (RF_PD_FROM)."""
+    power(run, pd_from=RF_PD_FROM)
 
 
 def startup(run):
@@ -225,7 +237,7 @@ def ramp(run):
     print(f"data_min_frac = {float(np.min(run['v(data)'][inside] / vdd[inside])):.4f}")
 
 
-POSTS = {"frame": frame, "wake": wake, "power": power, "power_rf": power, "startup": startup, "ramp": ramp, "release": release}
+POSTS = {"frame": frame, "wake": wake, "power": power, "power_rf": power_rf, "startup": startup, "ramp": ramp, "release": release}
 
 
 def main(argv):

@@ -140,6 +140,15 @@ def test_active_current_is_the_larger_window(capsys, case, count, after):
     assert got["pd_na"] == pytest.approx(5.0, rel=1e-3)
 
 
+def test_power_rf_opens_the_power_down_window_after_avg_settles(capsys):
+    got, _ = figures(capsys, "power_rf", "power_rf_settling.raw")
+    assert got["pd_na"] == pytest.approx(2.0, rel=1e-3)
+    assert got["counting_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert got["after_valid_ua"] == pytest.approx(2.5, rel=1e-3)
+    with pytest.raises(MeasureError, match="negative"):
+        post.power(Run(os.path.join(CASES, "power_rf_settling.raw")))
+
+
 def test_negative_current_fails():
     with pytest.raises(MeasureError, match="negative"):
         post.power(Run(os.path.join(CASES, "power_negative.raw")))

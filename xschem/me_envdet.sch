@@ -9,11 +9,13 @@ rf reaches x through Cc. Rb holds x's mean at vb, the gate-source voltage of Mr,
 so M1 (gate = drain = x, source = env) idles just below conduction at every corner and temperature, and the carrier's crests drive it.
 R1 || C1 from env to VSS: R1 C_env about 76 ns, C_env = C1 + M1's source side + R1's and R2's near ends + wire + the comparator's
 0.25 pF (that load is in the bench, not here). Ib is a copy of the reference's unit current (one unit tap on vbias) scaled x6 here,
-enabled by bg. Mc is the designed DC path for large carriers: from VDD into x at the carrier's troughs.
-Power-down (vbias at VDD, bg low): no branch conducts; vb and x sink to VSS, env to VSS.
+enabled by bg. Mc is the designed DC path for large carriers: from VSS into x at the carrier's troughs.
+Power-down (vbias at VDD, bg low): no branch conducts; vb sinks to VSS; with no carrier x and env sink to VSS too; with one,
+Mc holds x's trough and M1 still lifts env, the carrier feeding both: no current comes from VDD.
 Figures: benches/envdet.sp at tt / ss_cold / ff_hot (signoff sim signoff/muster_edge.toml envdet) unless a line names another run:
-step at 400 mV, 80%: 80.2 / 79.0 / 80.1 mV; env at 0.8 V peak 435 / 354 / 520 mV; Ib 0.89 / 0.69 / 1.17 uA; the detector's whole
-supply current with the carrier off 1.18 / 0.91 / 1.56 uA; in power-down 0.03 / 0.02 / 0.25 nA.} 40 -1240 0 0 0.3 0.3 {}
+step at 400 mV, 80%: 79.3 / 77.2 / 79.3 mV; env at 0.8 V peak 428 / 349 / 514 mV; Ib 0.86 / 0.67 / 1.13 uA; the detector's whole
+supply current 1.15 / 0.89 / 1.51 uA with the carrier off and 1.14 / 0.88 / 1.50 uA at 0.8 V peak; in power-down, carrier off,
+0.27 / 0.26 / 0.28 nA.} 40 -1240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 60 -1000 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 -960 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 60 -920 0 0 {name=p3 lab=rf}
@@ -294,28 +296,7 @@ C {devices/lab_pin.sym} 2000 -130 0 0 {name=lC1b lab=VSS}
 T {C1: 8.8 x 8.8 um, about 160 fF, bottom plate (c1) on VSS: the rest of C_env after the comparator's 0.25 pF,
 M1's source side, R1's and R2's poly and the wire. Set on the bench's rc_env_ns (R1 C_env measured in power-down,
 M1 off): 71 ns with 8 x 8, 75.6 ns with 8.8 x 8.8 at tt (86 ss_cold, 65 ff_hot with the passives' corners).} 1940 -100 0 0 0.15 0.15 {}
-T {---- designed DC path for large carriers: channel clamp Mc from VDD through Mcd ----} 0 100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 260 0 0 {name=MCD
-W=8
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 230 0 1 {name=lMCDd lab=VDD}
-C {devices/lab_pin.sym} 80 260 0 0 {name=lMCDg lab=VDD}
-C {devices/lab_pin.sym} 120 290 0 1 {name=lMCDs lab=cd}
-C {devices/lab_pin.sym} 120 260 0 1 {name=lMCDb lab=VSS}
-T {MCD: diode-connected nfet_01v8 from VDD, the same size as Mc: drops one threshold, so Mc's drain-source stays inside
-the 1.8 V devices' range while x's trough is below VSS (mc_vds_max_v 1.66 / 1.50 / 1.82 V at tt / ss_cold / ff_hot;
-about 2.4 V at ff_hot with Mc's drain on VDD); in power-down it stacks with Mc and cuts Mc's off-state leakage} 40 320 0 0 0.15 0.15 {}
+T {---- designed DC path for large carriers: channel clamp Mc from VSS ----} 0 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MC
 W=8
 L=0.5
@@ -332,21 +313,23 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 230 0 1 {name=lMCd lab=x}
 C {devices/lab_pin.sym} 380 260 0 0 {name=lMCg lab=VSS}
-C {devices/lab_pin.sym} 420 290 0 1 {name=lMCs lab=cd}
+C {devices/lab_pin.sym} 420 290 0 1 {name=lMCs lab=VSS}
 C {devices/lab_pin.sym} 420 260 0 1 {name=lMCb lab=VSS}
-T {MC: the clamp, nfet_01v8_lvt W=8 (two fingers) L=0.5, gate at VSS. At 0.8 V peak M1 needs env/R1, 2 to 3 uA, against
-Ib's 0.7 to 1.2 uA: x's trough sinks until Mc conducts (x is then its source) and Mc feeds the rest from VDD. Without it
-the rest enters through the n+ junctions at x: x's trough -0.70 V and 0.56 uA of junction current at tt, -0.62 V and
-1.5 uA at ff_hot (development runs of this bench without Mc and Mcd). With it: x_min_mv -480 / -502 / -462 (tt / ss_cold /
-ff_hot), path_ua 1.8 / 1.1 / 2.9 uA, junctions (jx_na) 1.3 / 0.04 / 37 nA, at most 61 nA (3.8% of the path) at the crossings.
+T {MC: the clamp, nfet_01v8_lvt W=8 (two fingers) L=0.5, gate and far side at VSS: a diode from VSS into x. At 0.8 V peak
+M1 needs env/R1, 1 to 3 uA, against Ib's 0.7 to 1.2 uA: x's trough sinks until Mc conducts (x is then its source) and Mc
+feeds the rest from VSS, so the carrier, through Cc, supplies M1's DC current and the supply gives none of it, with the bias
+on or off. Without a clamp the rest enters through the n+ junctions at x (x's trough -0.70 V at tt, development runs).
+envdet bench at 0.8 V: x_min_mv -490 / -510 / -472 (tt / ss_cold / ff_hot), path_ua 1.76 / 1.13 / 2.77 uA, junctions (jx_na)
+1.6 / 0.05 / 47 nA (1.7% of the path at ff_hot); mc_vds_max_v 1.05 / 1.03 / 1.06 V, inside the 1.8 V devices' range. At the 14
+crossings (crossings/macro.toml): x_min_mv -461 to -520, path_ua 1.13 to 2.65, jx_na at most 74 nA (4.7% of the path at fs,
+85 C), mc_vds_max_v at most 1.08 V.
 Gate at VSS, not near vb: Mc holds the trough at an lvt threshold below its gate, and env's ceiling is that trough plus
-twice the carrier at x minus M1's drop, so every 0.1 V of gate lifts env at 0.8 V by about 0.06 V: at ff, 85 C, passives
-high, env at 0.8 V was 550, 612 and 677 mV with the gate at 0, 0.1 and 0.2 V (development runs), against the 0.65 V ceiling.
-Its threshold is an lvt threshold like M1's, so the ceiling tracks process and temperature.
-L=0.5: less DIBL than 0.15. W=8: W=1 L=0.5 let x's trough reach -0.56 V at ff_hot with a quarter of the current through
-the junctions; W=4 L=0.15 held it at -0.39 V but put env at 0.63 V at ff, 85 C, passives high (development decks).
-x is on the symbol's D pin, the shared inner diffusion (1.16 um2): the smaller n+ junction at x; the channel is symmetric.
-At 400 mV peak it carries nA only and leaves the step alone.} 340 320 0 0 0.15 0.15 {}
+twice the carrier at x minus M1's drop, so a higher gate lifts env at 0.8 V against the 0.65 V ceiling. Its threshold is
+an lvt threshold like M1's, so the ceiling tracks process and temperature. At the crests Mc's gate-source voltage is 0
+(its VSS side is then the source): L=0.5 rather than 0.15 keeps that off-state current and DIBL small (mc_idle_na, out of x
+at idle: 0.005 / 0.0001 / 0.19 nA, at most 0.23 nA at the crossings, against Ib of 0.7 to 1.1 uA through Rb). W=8: a trough
+near -0.5 V with the junctions carrying under 5% of the path at every corner and crossing. x is on the symbol's D pin, the shared inner diffusion (1.16 um2): the
+smaller n+ junction at x; the channel is symmetric. At 400 mV peak it carries nA only and leaves the step alone.} 340 320 0 0 0.15 0.15 {}
 T {---- wire estimates: nets between blocks only ----} 1300 100 0 0 0.4 0.4 {}
 C {devices/capa.sym} 1400 260 0 0 {name=Cw1
 m=1

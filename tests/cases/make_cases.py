@@ -189,6 +189,20 @@ def main():
         write(name, {"time": grid, "v(pd)": list(np.interp(grid, pd_t, pd_v)), "v(valid)": list(np.interp(grid, va_t, va_v)),
                      "v(vdd)": [VDD] * len(grid), "i(vdd)": list(np.interp(grid, t, i))})
 
+    # Power with the carrier on from the start (power_rf): pd high to 11 us, valid at 29 us, run to 32 us;
+    # the supply absorbs 100 nA to 7.9 us (avg settling), then delivers 2 nA to pd falling, 3.0 uA while
+    # counting and 2.5 uA after valid. power_rf's window from 8 us reads 2 nA; power's, from 2 us, a
+    # negative draw.
+    import numpy as np
+    t = [0, 7.9 * US, 7.9 * US + 1e-9, 11 * US - 1e-9, 11 * US + 1e-9, 29 * US - 1e-9, 29 * US + 1e-9, 32 * US]
+    i = [100e-9, 100e-9, -2e-9, -2e-9, -3.0e-6, -3.0e-6, -2.5e-6, -2.5e-6]
+    pd_t, pd_v = steps([(11 * US, 0.0)], VDD, 32 * US)
+    va_t, va_v = steps([(29 * US, VDD)], 0.0, 32 * US)
+    grid = sorted(set(t) | set(pd_t) | set(va_t))
+    write("power_rf_settling.raw", {"time": grid, "v(pd)": list(np.interp(grid, pd_t, pd_v)),
+                                    "v(valid)": list(np.interp(grid, va_t, va_v)), "v(vdd)": [VDD] * len(grid),
+                                    "i(vdd)": list(np.interp(grid, t, i))})
+
     # Wake: pd falls at 1 us, valid at 19.3 us; data dips to 1.2 V at 5 us (1.2/1.8 = 0.6667).
     # arm rises at 11 us, where env - avg is +4 mV (env 104 mV against avg 100 mV; env - avg is -6 mV
     # 1 us before, so a wrong sample time shows); count 40 is 6.4 us later, at 17.4 us, where cmp is

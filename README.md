@@ -26,7 +26,7 @@ from the schematic or the extracted core.
         |   | Cc -> x, x held near    |   |       | R2, C2  |            | me_core:| ----->| me_clamp |--> data
       C_rf  | Vth by replica Mr + Rb; |   |       | 0.92 us |            | me_comp |       | always-on|--> valid
         |   | M1 lvt diode at x,      |   +--------------------------> inp| PMOS in,|<------| glue     |
-       VSS  | clamp Mc; R1||C1, 76 ns |                                  | x-coupled| preset +----------+
+       VSS  | Mc to VSS; R1||C1 76 ns |                                  | x-coupled| preset +----------+
             +-------------------------+                                  | load,inv|  ^  ^  ^  ^   | gclk =
                                                                          +---------+  |  |  |  |   | clk.!pd.bg
  pd ------+--------------------------------------------------------------------------+  |  |  |   v
@@ -147,12 +147,12 @@ Pins of `muster_edge` (spice/muster_edge.spice):
 |---|---|
 | VDD, VSS | the supply, 1.6 to 1.95 V; VSS is the substrate |
 | rf | the rectifier node, after the tag's limiter: the reader's carrier at 0.4 to 0.8 V peak (the benches drive it from 50 ohm into 0.5 pF); the detector couples to it through its Cc (MIM, 22 um by 22 um) |
-| pd | power-down, active high: every analog branch off, data held high, valid low, the sequencer in reset; 0.67 nA at tt (pd_current) |
+| pd | power-down, active high: every analog branch off, data held high, valid low, the sequencer in reset; at tt 0.67 nA with the carrier off (pd_current), 0.66 and 0.91 nA with it flat at 0.4 and 0.8 V peak (pd_current_carrier) |
 | clk | the tag's 2.5 MHz logic clock, on the macro's supply; gated at its first gate by pd and bias-good, so it may keep running in power-down |
 | data | the demodulated envelope: high while the carrier is on, low during a PIE low; held high in power-down and until valid |
 | valid | high once data follows the carrier |
 
-Wake: pd falls; the reference starts and bias-good rises within 1.43 us (ss_cold); the sequencer
+Wake: pd falls; the reference starts and bias-good rises within 1.67 us (ss_cold); the sequencer
 counts 40 clocks (16 us at 2.5 MHz) and releases data at the first clock after that at which the
 comparator reads high, so a release never cuts a PIE low short. Enable to valid is 17.55 to 18.36 us
 over the corners (wake_time, at most 20 us), with data high before it (wake_output_high). Power it
@@ -166,8 +166,11 @@ The widths of data's lows and highs are within 0.30 us of the sent ones at every
 to 0.8 V peak (pulse_width), within 0.14 us at 400 mV, and within 0.14 us at 250 mV (every corner)
 and 200 mV (tt). data drives a flip-flop's D pin (the
 benches load it with a sky130_fd_sc_hd__dfxtp_1 clocked by clk); sample it with clk or with the
-tag's own faster clock. The macro draws 3.0 uA while it counts and 2.5 uA after valid at tt
-(active_current).
+tag's own faster clock. At tt the macro draws 3.0 uA while it counts with the carrier off and
+2.5 uA after valid with 5.5 us of 400 mV carrier in the window (active_current); with the carrier
+flat at 0.8 V peak throughout, 3.0 uA while it counts and 2.5 uA after valid
+(active_counting_carrier, active_after_valid_carrier). The detector's clamp takes x's DC current
+from VSS, so the carrier, not the supply, pays for it.
 
 ## Commands
 
@@ -207,37 +210,41 @@ tables from the last `make check`, the model_full runs and the streams), `make l
 env (the mean over whole carrier cycles) against the carrier's peak at rf, the 80% steps, x's
 trough and the clamp's current at 0.8 V, with me_ref's real bias (the drawn core, extracted) and the
 comparator's inputs as env's and avg's load. `make envdet` (`signoff sim signoff/muster_edge.toml
-envdet --corner C`, benches/envdet.sp at reltol 1e-5; printed, not judged): ss_cold and ff_hot from
-one run of it with the committed circuit (`--out build/sim_bg`), tt from another (`--out
-build/sim_envtt`). The bare diode of the first circuit (a 15.3 mV step at tt, 0.83 mV at ss_cold)
-stays in `doc/failures.rst`.
+envdet --corner tt,ss_cold,ff_hot`, benches/envdet.sp at reltol 1e-5; printed, not judged), one run
+of the committed circuit (`--out build/sim_envdet`). The bare diode of the first circuit (a 15.3 mV
+step at tt, 0.83 mV at ss_cold) stays in `doc/failures.rst`.
 
 | figure | tt | ss_cold | ff_hot | plan's target |
 |---|---|---|---|---|
-| detector bias ibias_ua, uA | 0.857 | 0.663 | 1.125 | at most 1.3 at tt |
-| env idle (carrier off), mV | 33.8 | 28.2 | 40.4 | |
-| env at 0.1 / 0.2 / 0.3 V peak, mV | 46.3 / 70.1 / 96.4 | 42.2 / 67.1 / 93.6 | 51.5 / 74.0 / 100.0 | |
-| env at 0.4 V peak, mV | 122.9 | 116.4 | 127.9 | |
-| **env step, 400 mV, 80%**, mV | **80.0** | **77.6** | **79.6** | at least 60 |
-| env at 0.8 V peak (env_max_mv), mV | 435.8 | 354.8 | 521.7 | at most 650 |
-| env step, 0.8 V, 80%, mV | 373.9 | 295.9 | 455.9 | |
-| x's trough at 0.8 V, mV | -481 | -503 | -462 | printed |
-| the clamp's path at 0.8 V, uA | 1.82 | 1.16 | 2.87 | printed, counted in the supply |
-| junction current into x at 0.8 V, nA | 1.28 | 0.04 | 37.1 | |
-| env time constant (decay), ns | 73.6 | 95.9 | 46.7 | near 76 |
-| avg time constant, ns | 886 | 1056 | 747 | 920 +-25% |
-| ripple on avg at 0.8 V, mV | 1.13 | 0.64 | 1.93 | at most 1 |
-| bg after pd falls, us | 0.69 | 1.43 | 0.53 | at most 2 at ss_cold |
-| supply in power-down (detector and core), nA | 0.35 | 0.35 | 0.57 | |
+| detector bias ibias_ua, uA | 0.862 | 0.670 | 1.129 | at most 1.3 at tt |
+| env idle (carrier off), mV | 34.0 | 28.2 | 40.5 | |
+| env at 0.1 / 0.2 / 0.3 V peak, mV | 46.4 / 70.1 / 96.5 | 42.3 / 67.1 / 93.3 | 51.5 / 74.1 / 100.1 | |
+| env at 0.4 V peak, mV | 122.4 | 116.2 | 127.6 | |
+| **env step, 400 mV, 80%**, mV | **79.3** | **77.2** | **79.3** | at least 60 |
+| env at 0.8 V peak (env_max_mv), mV | 428.4 | 348.6 | 513.6 | at most 650 |
+| env step, 0.8 V, 80%, mV | 366.6 | 289.8 | 447.8 | |
+| x's trough at 0.8 V, mV | -490 | -510 | -472 | printed |
+| the clamp's current at 0.8 V, from VSS into x, uA | 1.76 | 1.13 | 2.77 | printed; none of it from the supply |
+| junction current into x at 0.8 V, nA | 1.64 | 0.05 | 47.3 | |
+| the detector's supply current at 0.8 V peak, uA | 1.14 | 0.88 | 1.50 | its bias alone (1.15 / 0.89 / 1.51 with the carrier off) |
+| env time constant (decay), ns | 73.2 | 98.4 | 45.3 | near 76 |
+| avg time constant, ns | 850 | 1012 | 722 | 920 +-25% |
+| ripple on avg at 0.8 V, mV | 0.98 | 0.51 | 1.73 | at most 1 |
+| bg after pd falls, us | 0.79 | 1.67 | 0.59 | at most 2 at ss_cold |
+| the detector's supply in power-down, carrier off, nA | 0.27 | 0.26 | 0.28 | |
 
-Less than 20% to spare, or missed: the ripple on avg at tt and ff_hot (1.13 and 1.93 mV against the plan's 1 mV
-budget, not a limit of the specification): env's carrier ripple reaches avg through the
-comparator's input-pair capacitance and common tail. The env time constant spreads 47 to 96 ns
-over the corners (R1 res_high_po and the diode's own resistance at the crest). At the 14
-crossings (doc/crossings.rst, envdet bench, extracted core) the step is 74.5 to 82.1 mV (smallest
-at fs, -20 C, 1.6 V), env at 0.8 V at most 551 mV (ff, passives high), the bias 0.68 to 1.04 uA,
-bg 0.37 to 1.77 us after pd (longest at sf, -20 C, 1.6 V) and the ripple on avg 0.74 to 1.64 mV
-(over the plan's 1 mV budget at 9 of them).
+Less than 20% to spare, or missed: the ripple on avg at ff_hot (1.73 mV against the plan's 1 mV
+budget, not a limit of the specification; 0.98 at tt): env's carrier ripple reaches avg through the
+comparator's input-pair capacitance and common tail. The env time constant spreads 45 to 98 ns
+over the corners (R1 res_high_po and the diode's own resistance at the crest). At the 14 crossings
+(`signoff sim crossings/macro.toml envdet --corner` each of them, `--out build/crossings/envdet_vss`,
+the committed circuit, extracted core; doc/crossings.rst holds an earlier run, made before the
+clamp's far side moved from VDD to VSS) the step is 73.6 to 81.1 mV (smallest at fs, -20 C, 1.6 V),
+env at 0.8 V at most 542 mV (ff, passives high), x's trough -461 to -520 mV, the clamp's current
+1.13 to 2.65 uA with at most 74 nA through the junctions (fs, 85 C), the bias 0.68 to 1.05 uA, the
+ripple on avg 0.59 to 1.49 mV (over the plan's 1 mV budget at 8 of them) and bg 0.38 to 2.12 us
+after pd: over the plan's 2 us (set at ss_cold) at sf, 1.6 V (2.08 at -20 C, 2.12 at 85 C) and ss
+with passives low (2.05).
 
 ## Below 400 mV: the 250 mV and 200 mV frames
 
