@@ -35,7 +35,7 @@ Pins
    * - pd
      - input
      - power-down, active high: every analog branch off, data high, valid low, the sequencer in
-       reset; at tt 0.67 nA with the carrier off, 0.66 and 0.91 nA with it flat at 0.4 and 0.8 V peak
+       reset; at tt 0.665 nA with the carrier off, 0.661 and 0.910 nA with it flat at 0.4 and 0.8 V peak (CI run of 4ca2db6)
    * - clk
      - input
      - the 2.5 MHz logic clock on the macro's supply; gated inside by pd and bias-good
@@ -45,7 +45,7 @@ Pins
        a flip-flop's D pin
    * - valid
      - output
-     - high once data follows the carrier (17.55 to 18.36 us after pd falls, bench wake, CI run of 503003c)
+     - high once data follows the carrier (17.55 to 18.36 us after pd falls, bench wake, CI run of 4ca2db6)
 
 Operating conditions
 --------------------
@@ -61,7 +61,7 @@ Results
 
 Every row of the specification and of the project, with its limit, worst figure, where it falls,
 its range over the corners and its status, as ``signoff run signoff/muster_edge.toml`` printed it
-(spec/table.md) in the CI run of commit 503003c: ``.ci/run`` on a fresh clone with an empty HOME,
+(spec/table.md) in the CI run of commit 4ca2db6: ``.ci/run`` on a fresh clone with an empty HOME,
 which ended SIGNOFF PASS for both configurations, with the four planted faults caught. The margin
 of each row is its worst figure against its limit; README, Results, gives it row by row. "met on the schematic" is signoff's
 wording for a configuration whose detector, low-pass and glue are schematics; the core in those
@@ -92,7 +92,7 @@ the core extracted):
 .. image:: ds_env_curve.png
 
 The standard frame at 400 mV peak, tt, on transistors (core extracted; ``make frame`` on a fresh
-clone of commit 21f8533, 0 symbol errors, pw_error_us 0.1233):
+clone of commit 4ca2db6, 0 symbol errors, pw_error_us 0.1234):
 
 .. image:: frame_tt_0.4.png
 
@@ -119,7 +119,7 @@ The core's layout (me_comp and me_ref as one cell, Magic):
 The model
 ---------
 
-The model against the macro on the short record at tt (bench model, CI run of 503003c; env and avg of
+The model against the macro on the short record at tt (bench model, CI run of 4ca2db6; env and avg of
 the transistors are means over a carrier cycle):
 
 .. image:: ds_model_short.png
@@ -138,7 +138,7 @@ above gives both; each run of the bench also prints the CPU time of the transist
 model for each symbol (README, The model).
 
 Symbol error against the carrier's amplitude, from the model (``make model_streams`` on commit
-503003c: model/stream.py on the parameters of bench model_full at each corner; noise on, an
+4ca2db6: model/stream.py on the parameters of bench model_full at each corner; noise on, an
 estimate from .noise). Each point is 100 frames of delimiter, data-0, RTcal, TRcal and 16 random
 data symbols (fixed seeds), 2000 symbols; a point with no error bounds the symbol error rate below
 3/2000 = 1.5e-3 at 95% confidence, and is drawn there. Errors count symbols decoded wrong, missing
@@ -157,8 +157,10 @@ Below 400 mV on transistors
 
 The standard frame (delimiter, data-0, RTcal, data 0110; 80% depth, Tari 6.25 us, PW 2 us, 0.5 us
 edges) at 250 mV peak at the three corners (``make frame_250``: the stretch row decode_250mv, also
-judged in CI) and at 200 mV at tt (``make frame_200``), on commit 8f4a3c7, the core extracted and
-the other blocks schematic. The env - avg figures are on one-cycle means of env and avg
+judged in CI; these rows from the CI run of commit 4ca2db6, its frames read by the post and
+``muster_edge.swing`` as ``make frame_250`` reads them) and at 200 mV at tt (``make frame_200`` on
+commit 8f4a3c7, before the detector's clamp moved its far side from VDD to VSS; not run since), the
+core extracted and the other blocks schematic. The env - avg figures are on one-cycle means of env and avg
 (``python3 -m muster_edge.swing``); the weakest edge is the rise after a 2 us low.
 
 .. list-table::
@@ -176,7 +178,7 @@ the other blocks schematic. The env - avg figures are on one-cycle means of env 
      - 0
      - 0.1306
      - 18.566
-     - -29.55
+     - -29.56
      - +31.18
      - 0.674
      - 48.83
@@ -190,12 +192,12 @@ the other blocks schematic. The env - avg figures are on one-cycle means of env 
      - 51.61
    * - ff_hot, 250 mV
      - 0
-     - 0.1342
+     - 0.1340
      - 18.565
-     - -24.99
+     - -25.00
      - +26.75
      - 0.507
-     - 45.56
+     - 45.57
    * - tt, 200 mV
      - 0
      - 0.1398

@@ -43,8 +43,10 @@ from the schematic or the extracted core.
 ## Results
 
 Every figure in this section comes from one CI run of this design: `.ci/run` on a fresh clone with
-an empty HOME (commit 503003c, with ../shared beside it for the lock check; `make check`: the 70
-tests, then `signoff run` of both configurations; exit 0; 2140 s, alone on this machine). The
+an empty HOME (commit 4ca2db6, with ../shared beside it for the lock check; `make check`: the 71
+tests, then `signoff run` of both configurations; exit 0; 6619 s on this machine, of which the first
+42 minutes had another copy of the same CI, on another clone of the same commit, running beside it
+and were stopped then; CPU time, below). The
 frame deck, and the wake deck with a carrier, run at a fixed time step (T/6 of the carrier's period
 at 400 mV and under, T/12 at 0.8 V; `benches/frame.sp`, doc/failures.rst). "Extracted" means the
 extracted me_core (comparator and reference) with the detector, low-pass and glue from their
@@ -53,14 +55,17 @@ worst over the corners (tt, ss_cold, ff_hot) and amplitudes that a row names. `s
 signoff/muster_edge.toml` ends **SIGNOFF PASS** (every row met, the stretch rows decode_250mv and
 pd_current_fast_hot with them; the three planted faults of this configuration caught), and
 `signoff run signoff/me_core.toml` ends **SIGNOFF PASS** (with the layout fault caught).
-`signoff/pending` holds one row, cpu_budgets (CPU time, below).
+`signoff/pending` holds one row, cpu_budgets (CPU time, below). The three rows that name a flat
+carrier (bench power_rf) judge the supply currents with the carrier on throughout the window; the
+locked active_current and pd_current rows are measured by bench power, with the carrier off in
+power-down and while counting.
 
 | row | limit | worst figure (corner) | other corners | margin | source |
 |---|---|---|---|---|---|
 | decode_typical | 0 symbol errors at 400 mV, tt | 0 | | met | extracted |
 | decode | 0 errors at 400 mV and 0.8 V, every corner | 0 (all six runs) | | met | extracted |
-| pulse_width | at most 0.4 us | 0.2963 us (ff_hot, 0.8 V) | tt 0.2793, ss_cold 0.2433 at 0.8 V; 0.1233 / 0.1077 / 0.1335 at 400 mV (tt / ss_cold / ff_hot) | 26% | extracted |
-| decode_250mv (stretch) | 0 errors at 250 mV | 0 (all three corners) | pulse width error 0.1306 / 0.1199 / 0.1342 us (Below 400 mV) | met | extracted |
+| pulse_width | at most 0.4 us | 0.2952 us (ff_hot, 0.8 V) | tt 0.2757, ss_cold 0.2395 at 0.8 V; 0.1234 / 0.1077 / 0.1315 at 400 mV (tt / ss_cold / ff_hot) | 26% | extracted |
+| decode_250mv (stretch) | 0 errors at 250 mV | 0 (all three corners) | pulse width error 0.1306 / 0.1199 / 0.1340 us (Below 400 mV) | met | extracted |
 | hysteresis | 20 to 50 mV | 31.96 mV (ff_hot) | up to 34.49 (ss_cold); three common modes 0.1, 0.65, 0.05 V | 60% over the floor | extracted |
 | offset_sigma | at most 2.5 mV, 30 samples at tt | 1.436 mV | | 43% | extracted |
 | offset_sigma_budget (project, U1) | at most 2.0 mV, 30 samples at tt | 1.436 mV | | 28% | extracted |
@@ -70,15 +75,18 @@ pd_current_fast_hot with them; the three planted faults of this configuration ca
 | wake_time_carriers (project, T1) | at most 20 us, carrier off and 0.8 V | 18.356 us (ss_cold) | 17.554 to 18.356 | 8% | extracted |
 | wake_output_high | at least 0.9 of the supply | 0.9990 (ss_cold) | 0.9994 tt, 0.9997 ff_hot | met | extracted |
 | wake_output_high_carriers (project, T1) | at least 0.9 | 0.998 (ff_hot, off) | 0.9990 to 0.9997 | met | extracted |
-| active_current | at most 4 uA, tt | 3.008 uA (counting; 2.547 after valid; the detector's bias counted) | ff_hot 3.968 (not judged) | 25% (the plan's 3.2 uA budget met) | extracted |
-| pd_current | at most 10 nA, tt | 0.673 nA | | met | extracted |
-| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot | 5.67 nA | | met | extracted |
+| active_current | at most 4 uA, tt; counting with the carrier off, after valid with 5.5 us of 400 mV carrier (bench power) | 3.008 uA (counting; 2.547 after valid; the detector's bias counted) | ff_hot 3.968 (not judged) | 25% (the plan's 3.2 uA budget met) | extracted |
+| pd_current | at most 10 nA, tt; carrier off (bench power) | 0.665 nA | | met | extracted |
+| pd_current_fast_hot (stretch) | at most 50 nA at ff_hot; carrier off | 5.45 nA | | met | extracted |
+| pd_current_carrier (project) | at most 10 nA, tt, carrier flat at 0.4 and 0.8 V peak throughout (bench power_rf) | 0.910 nA (0.8 V) | 0.661 at 0.4 V | 91% | extracted |
+| active_counting_carrier (project) | at most 4 uA, tt, counting, carrier flat at 0.8 V peak | 2.997 uA | | 25% | extracted |
+| active_after_valid_carrier (project) | at most 4 uA, tt, after valid, carrier flat at 0.8 V peak | 2.500 uA | | 37% | extracted |
 | ref_startup | at most 20 us after the ramp | 0 us (bg and the current settle before the ramp ends) | all three corners | met | extracted |
 | ref_stability | loop gain at most -3 dB | -9.364 dB (ss_cold) | tt -9.541, ff_hot -9.652 | met | extracted |
 | ramp_valid_supply (project, R4) | valid above 1.4 V of supply | 1.469 V (tt) | ss_cold 1.492, ff_hot 1.475 | 5% | extracted |
 | ramp_output_high (project, R4) | data at least 0.9 of the supply before valid | 0.9995 (all three) | | met | extracted |
 | core_hysteresis (me_core) | 20 to 50 mV | 32.00 mV (ff_hot) | up to 34.44 (ss_cold) | met | extracted |
-| model_agreement | model's widths within 0.1 us of the transistors', every corner | 0.0636 us (ss_cold) | tt 0.0459, ff_hot 0.0334 | 36% | model against extracted |
+| model_agreement | model's widths within 0.1 us of the transistors', every corner | 0.0633 us (ss_cold) | tt 0.0461, ff_hot 0.0324 | 37% | model against extracted |
 | model_frame | 0 errors, full frame with TRcal and 16 symbols, 400 mV, noise estimate on | 0 (all three) | | met | model |
 | seq_bench | 0 failures of the sequencer's self-checking bench | 0 | | met | RTL (Icarus) |
 | seq_reset | 0 unknown outputs after reset | 0 | | met | RTL (Icarus) |
@@ -132,8 +140,8 @@ model_frame (20 errors at each corner); the sequencer's terminal count one short
 seq_bench (429 failures).
 
 The frame at typical, 0.8 V peak and 400 mV peak (generated by `muster_edge/plot.py` from a fresh
-clone's `make frame` runs with an empty HOME, commit 21f8533, the circuits of the CI run above, the
-core extracted: 0 errors, pw_error_us 0.1233 at 400 mV and 0.2793 at 0.8 V; `make frame` makes the
+clone's `make frame` runs with an empty HOME, commit 4ca2db6, the circuits of the CI run above, the
+core extracted: 0 errors, pw_error_us 0.1234 at 400 mV and 0.2757 at 0.8 V; `make frame` makes the
 same plots in build/frame):
 
 ![frame at 0.8 V, tt](doc/frame_tt_0.8.png)
@@ -147,7 +155,7 @@ Pins of `muster_edge` (spice/muster_edge.spice):
 |---|---|
 | VDD, VSS | the supply, 1.6 to 1.95 V; VSS is the substrate |
 | rf | the rectifier node, after the tag's limiter: the reader's carrier at 0.4 to 0.8 V peak (the benches drive it from 50 ohm into 0.5 pF); the detector couples to it through its Cc (MIM, 22 um by 22 um) |
-| pd | power-down, active high: every analog branch off, data held high, valid low, the sequencer in reset; at tt 0.67 nA with the carrier off (pd_current), 0.66 and 0.91 nA with it flat at 0.4 and 0.8 V peak (pd_current_carrier) |
+| pd | power-down, active high: every analog branch off, data held high, valid low, the sequencer in reset; at tt 0.665 nA with the carrier off (pd_current), 0.661 and 0.910 nA with it flat at 0.4 and 0.8 V peak (pd_current_carrier) |
 | clk | the tag's 2.5 MHz logic clock, on the macro's supply; gated at its first gate by pd and bias-good, so it may keep running in power-down |
 | data | the demodulated envelope: high while the carrier is on, low during a PIE low; held high in power-down and until valid |
 | valid | high once data follows the carrier |
@@ -258,16 +266,17 @@ rise after a 2 us low, where avg has not come down yet.
 
 | corner, peak | symbol errors | pulse width error, us | decoded lows, us | delimiter's fall, mV | weakest rise, mV | rise past 16 mV, us | env step, mV |
 |---|---|---|---|---|---|---|---|
-| tt, 250 mV | **0** | 0.1306 | 2.117 to 2.131 | -29.55 | +31.18 | 0.674 | 48.83 |
+| tt, 250 mV | **0** | 0.1306 | 2.117 to 2.131 | -29.56 | +31.18 | 0.674 | 48.83 |
 | ss_cold, 250 mV | **0** | 0.1199 | 2.100 to 2.120 | -34.00 | +35.35 | 0.799 | 51.61 |
-| ff_hot, 250 mV | **0** | 0.1342 | 2.124 to 2.132 | -24.99 | +26.75 | 0.507 | 45.56 |
+| ff_hot, 250 mV | **0** | 0.1340 | 2.124 to 2.132 | -25.00 | +26.75 | 0.507 | 45.57 |
 | tt, 200 mV | **0** | 0.1398 | 2.119 to 2.138 | -22.33 | +23.22 | 0.378 | 36.19 |
 
-Runs: `make frame_250` and `make frame_200` on commit 8f4a3c7 (the circuits of the CI run named
-under Results; the core extracted, the other blocks schematic): `signoff sim
-signoff/muster_edge.toml frame --corner tt,ss_cold,ff_hot --at amp=0.25 -j 3 --out build/frame_250`
-and `--corner tt --at amp=0.2 -j 1 --out build/frame_200`, with a fresh clone's `make frame` beside
-them (six runs at once). Valid rose at 18.566,
+Runs: the 250 mV rows are the CI run named under Results (commit 4ca2db6, its decode_250mv frames;
+`python3 -m muster_edge.post frame RUN` and `python3 -m muster_edge.swing RUN` on its run folders,
+as `make frame_250` prints them); the 200 mV row is `make frame_200` on commit 8f4a3c7 (`signoff sim
+signoff/muster_edge.toml frame --corner tt --at amp=0.2 -j 1 --out build/frame_200`, the core
+extracted, the other blocks schematic), before the detector's clamp moved its far side from VDD to
+VSS, and not run since; at 250 mV that change moved no figure by more than 0.2 ns or 0.01 mV. Valid rose at 18.566,
 19.366 and 18.565 us at 250 mV (tt, ss_cold, ff_hot) and 18.566 us at 200 mV. Every 2 us low comes
 out 0.10 to 0.14 us long: the comparator decides a fall and a rise alike late, and the rise is the
 weaker edge. The rise after a 2 us low stays past 16 mV for only 0.38 us at 200 mV, tt, and 0.51 us
@@ -289,20 +298,20 @@ the core extracted), writes them for that run only, then runs the model and the 
 record and the model alone on a full frame with TRcal and 16 symbols, the comparator's noise
 injected as a seeded trrandom source. The macro's sequencer is replaced there by a stand-in that
 raises arm at 6 us and the release 6.4 us later, as me_seq does from count 24 to count 40. Figures
-from the CI run named under Results (commit 503003c):
+from the CI run named under Results (commit 4ca2db6):
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| model_agreement: pw_diff_us (limit 0.1) | 0.0459 | **0.0636** | 0.0334 | model against transistors |
-| widths of low, high, low: transistors / model, us | 2.120 / 2.075, 4.135 / 4.181, 2.114 / 2.068 | 2.104 / 2.040, 4.154 / 4.218, 2.095 / 2.031 | 2.131 / 2.100, 4.122 / 4.155, 2.128 / 2.095 | |
+| model_agreement: pw_diff_us (limit 0.1) | 0.0461 | **0.0633** | 0.0324 | model against transistors |
+| widths of low, high, low: transistors / model, us | 2.120 / 2.075, 4.135 / 4.181, 2.114 / 2.068 | 2.104 / 2.040, 4.154 / 4.217, 2.095 / 2.031 | 2.129 / 2.099, 4.124 / 4.156, 2.126 / 2.093 | |
 | model_frame: frame_errors (limit 0) | 0 | 0 | 0 | model, noise on |
-| the model frame's largest width error, us | 0.083 | 0.054 | 0.111 | model |
-| noise_uv, input-referred, 1 kHz to the detector's band | 443 | 443 | 493 | estimate from .noise |
-| CPU a symbol: transistors / model, s | 51.4 / 0.0077 | 48.6 / 0.0073 | 50.7 / 0.0083 | one run each |
-| speedup_per_symbol | 6679 | 6677 | 6109 | |
+| the model frame's largest width error, us | 0.083 | 0.054 | 0.110 | model |
+| noise_uv, input-referred, 1 kHz to the detector's band | 443 | 444 | 493 | estimate from .noise |
+| CPU a symbol: transistors / model, s | 61.0 / 0.0114 | 63.5 / 0.0125 | 58.0 / 0.0080 | one run each |
+| speedup_per_symbol | 5343 | 5095 | 7222 | |
 | s_fast, tau_b (ns), tau_att (ns), tau_dec (ns) | 0.90, 63, 79, 90 | 1.00, 77, 79, 146 | 0.65, 63, 50, 56 | fitted to the detector's run |
 | tau_lpf (ns), k_ft | 944, 0.11 | 1084, 0.07 | 850, 0.18 | fitted to avg against env |
-| V+ / V- (mV), g (1/V), tau_c / tau_1 (ns) | 16.18 / -16.21, 129, 323 / 27 | 16.66 / -16.66, 126, 323 / 33 | 16.04 / -16.04, 103, 323 / 10 | comparator runs |
+| V+ / V- (mV), g (1/V), tau_c / tau_1 (ns) | 16.18 / -16.23, 129, 323 / 27 | 16.69 / -16.66, 125, 323 / 33 | 16.05 / -16.05, 103, 323 / 10 | comparator runs |
 
 The model's lows are 0.03 to 0.06 us shorter than the transistors' at every corner. The
 comparator's step delays alone set g, tau_c and tau_1 only loosely (doc/failures.rst); with the
@@ -369,9 +378,12 @@ signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot --samples 0`).
 Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`; signoff runs
 8 at once on this machine's 8 cores), from two CI runs on this machine: the fresh clone's run of
 b4ccd28 (the comparator of befc4a0; another clone's `make frame`, two more frame runs, beside it
-for its first 105 minutes; whole CI 7284 s), and the run named under Results (commit 503003c, the
-redrawn comparator, alone on the machine; whole CI 2140 s, of which `signoff run
-signoff/muster_edge.toml` 2107 s: its rows 1704 s, its planted faults 402 s). The comparator's
+for its first 105 minutes; whole CI 7284 s), and the fresh clone's run of 503003c (the redrawn
+comparator, alone on the machine; whole CI 2140 s, of which `signoff run
+signoff/muster_edge.toml` 2107 s: its rows 1704 s, its planted faults 402 s). The run named under
+Results (4ca2db6, whole CI 6619 s) had another copy of itself beside it for its first 42 minutes,
+so only its power_rf times are in the table: signoff starts power_rf's two runs after every other
+bench's (its rows come last), at 54 and 57 minutes into that run, and they end it. The comparator's
 change did not lengthen the frames: the landing CI of 8f4a3c7 (the same circuits, on the CI
 machine; it failed on two rows since mended, doc/failures.rst) took 573 s for the 400 mV frame at
 tt and 1161 s for the 0.8 V one, 1941 s in all, against 4794 s for the last landing CI with the
@@ -384,6 +396,7 @@ comparator of befc4a0.
 | frame at ff_hot | 15 min | 46.4 / 86.4 / 42.4 min | 10.3 / 21.1 / 10.5 min |
 | wake 400 mV / 0.8 V / carrier off | 5 min | 10.2 to 11.0 / 18.6 to 20.3 / 0.6 to 0.7 min | 2.8 to 3.0 / 5.9 to 6.0 / 0.2 min |
 | power | 8 min | 23.9 / 24.6 min (tt / ff_hot) | 6.0 / 6.1 min |
+| power_rf (since 4ca2db6; its CI run, beside the other benches) | 8 min (power's) | - | 43.4 / 44.2 min (0.4 / 0.8 V peak, tt) |
 | ramp | 5 min | 18.9 / 22.4 / 17.0 min | 4.5 / 5.8 / 4.6 min (tt / ss_cold / ff_hot) |
 | comp (31 runs each with mismatch; the decision steps since 8f4a3c7) | 20 s | 10.4 to 30.5 s | 12.2 to 18.7 s |
 | startup, refloop, core | 1 min, 10 s, - | under 9 s | under 3.2 s |
