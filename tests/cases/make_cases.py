@@ -11,6 +11,8 @@ from __future__ import annotations
 import os
 import sys
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
@@ -56,7 +58,6 @@ def frame_case(name, lows, valid_at=20 * US, cut=0):
     times = sorted({round(t * US, 15) for t, _ in env} | {end})
     data_t, data_v = steps(sorted([(a * US, 0.0) for a, _ in lows] + [(b * US, VDD) for _, b in lows]), VDD, end)
     grid = sorted(set(times) | set(data_t) | {valid_at - 2.5e-9, valid_at + 2.5e-9})
-    import numpy as np
     mod = np.interp(grid, [t * US for t, _ in env] + [end], [v for _, v in env] + [1.0])
     data = np.interp(grid, data_t, data_v)
     valid = np.interp(grid, [0, valid_at - 2.5e-9, valid_at + 2.5e-9, end], [0, 0, VDD, VDD])
@@ -73,7 +74,6 @@ def release_case(name, lows, valid_at, arm_at, pd_at=26 * US):
     pd_t, pd_v = steps([(pd_at, 0.0)], VDD, end)
     arm_t, arm_v = steps([(arm_at, VDD)], 0.0, end)
     va_t, va_v = steps([(valid_at, VDD)], 0.0, end)
-    import numpy as np
     grid = sorted({round(t * US, 15) for t, _ in env} | {end} | set(data_t) | set(pd_t) | set(arm_t) | set(va_t))
     mod = np.interp(grid, [t * US for t, _ in env] + [end], [v for _, v in env] + [1.0])
     write(name, {"time": grid, "v(mod)": list(mod), "v(data)": list(np.interp(grid, data_t, data_v)),
@@ -88,7 +88,6 @@ def swing_case(name, tau=0.92 * US, env_idle=0.05, env_gain=0.05, step=5e-9):
     settled): a 0-100% ramp of 0.625 us at slope s = 40 mV / 0.625 us leaves env - avg at
     -s tau (1 - exp(-0.625 us / tau)) = -29.03 mV at the ramp's end (0.625 us after the fall's start);
     every fall's extreme is negative and every rise's positive."""
-    import numpy as np
     record = pie.FRAME
     end = (record.end + 1) * US
     env_pts = record.envelope()
@@ -184,7 +183,6 @@ def main():
         i = [-5e-9, -5e-9, -count, -count, -after, -after]
         pd_t, pd_v = steps([(10 * US, 0.0)], VDD, 40 * US)
         va_t, va_v = steps([(30 * US, VDD)], 0.0, 40 * US)
-        import numpy as np
         grid = sorted(set(t) | set(pd_t) | set(va_t))
         write(name, {"time": grid, "v(pd)": list(np.interp(grid, pd_t, pd_v)), "v(valid)": list(np.interp(grid, va_t, va_v)),
                      "v(vdd)": [VDD] * len(grid), "i(vdd)": list(np.interp(grid, t, i))})
@@ -193,7 +191,6 @@ def main():
     # the supply absorbs 100 nA to 7.9 us (avg settling), then delivers 2 nA to pd falling, 3.0 uA while
     # counting and 2.5 uA after valid. power_rf's window from 8 us reads 2 nA; power's, from 2 us, a
     # negative draw.
-    import numpy as np
     t = [0, 7.9 * US, 7.9 * US + 1e-9, 11 * US - 1e-9, 11 * US + 1e-9, 29 * US - 1e-9, 29 * US + 1e-9, 32 * US]
     i = [100e-9, 100e-9, -2e-9, -2e-9, -3.0e-6, -3.0e-6, -2.5e-6, -2.5e-6]
     pd_t, pd_v = steps([(11 * US, 0.0)], VDD, 32 * US)
@@ -207,7 +204,6 @@ def main():
     # arm rises at 11 us, where env - avg is +4 mV (env 104 mV against avg 100 mV; env - avg is -6 mV
     # 1 us before, so a wrong sample time shows); count 40 is 6.4 us later, at 17.4 us, where cmp is
     # high in wake_dip (1.0) and low from 17 to 18 us in wake_cmp_low (0.0). wake_no_arm: arm never rises.
-    import numpy as np
     cases = (("wake_dip.raw", 30 * US, True, False), ("wake_short.raw", 20 * US, True, False),
              ("wake_cmp_low.raw", 30 * US, True, True), ("wake_no_arm.raw", 30 * US, False, False))
     for name, end, armed, cmp_low in cases:
