@@ -52,9 +52,10 @@ Operating conditions
 
 Supply 1.6 to 1.95 V; -20 to 85 C; carrier 0.4 to 0.8 V peak at rf (the stretch row asks for
 250 mV), 80 to 100% depth, Tari 6.25 us (the benches' records; the decoder's rules hold to 25 us),
-PW 2 us, 0.5 us edges; clock 2.5 MHz. The corners that every row is judged at: tt (1.8 V, 27 C),
-ss_cold (ss, 1.6 V, -20 C, passives high), ff_hot (ff, 1.95 V, 85 C, passives low); signoff/
-muster_edge.limits.toml holds them.
+PW 2 us, 0.5 us edges (slower edges are outside these conditions: with the air interface's
+slowest, 0.33 Tari, the decoded lows fail the pulse-width limit); clock 2.5 MHz. The corners
+that every row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, passives high), ff_hot
+(ff, 1.95 V, 85 C, passives low); signoff/muster_edge.limits.toml holds them.
 
 Results
 -------

@@ -170,9 +170,11 @@ supply-good level (about 1.44 V at tt) resets the count, so valid falls and data
 What data means: each falling edge of data marks the start of a PIE low; a decoder in the tag's
 logic times the symbols between falling edges by the standard's rules (delimiter, data-0, RTcal
 and TRcal, data-0 and data-1 split at RTcal/2), as muster_edge/measure.py does in the benches.
-The widths of data's lows and highs are within 0.30 us of the sent ones at every corner from 0.4
-to 0.8 V peak (pulse_width), within 0.14 us at 400 mV, and within 0.14 us at 250 mV (every corner)
-and 200 mV (tt). data drives a flip-flop's D pin (the
+With the reader's edges at 0.5 us 10-90%, the widths of data's lows and highs are within 0.30 us
+of the sent ones at every corner from 0.4 to 0.8 V peak (pulse_width), within 0.14 us at 400 mV,
+and within 0.14 us at 250 mV (every corner) and 200 mV (tt). With the air interface's slowest
+edges (0.33 Tari) the decoded lows come out too long and fail the 0.4 us pulse-width limit at tt,
+400 mV peak. data drives a flip-flop's D pin (the
 benches load it with a sky130_fd_sc_hd__dfxtp_1 clocked by clk); sample it with clk or with the
 tag's own faster clock. At tt the macro draws 3.0 uA while it counts with the carrier off and
 2.5 uA after valid with 5.5 us of 400 mV carrier in the window (active_current); with the carrier
