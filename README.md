@@ -46,7 +46,9 @@ Every figure in this section comes from one CI run of this design: `.ci/run` on 
 an empty HOME (commit 4ca2db6, with ../shared beside it for the lock check; `make check`: the 71
 tests, then `signoff run` of both configurations; exit 0; 6619 s on this machine, of which the first
 42 minutes had another copy of the same CI, on another clone of the same commit, running beside it
-and were stopped then; CPU time, below). The
+and were stopped then; CPU time, below). The CI run of 236a698 (the same circuits and benches; a
+fresh clone, an empty HOME, alone on the machine; exit 0, 5861 s) gave the same figure in every
+row and both SIGNOFF PASS. The
 frame deck, and the wake deck with a carrier, run at a fixed time step (T/6 of the carrier's period
 at 400 mV and under, T/12 at 0.8 V; `benches/frame.sp`, doc/failures.rst). "Extracted" means the
 extracted me_core (comparator and reference) with the detector, low-pass and glue from their
@@ -378,39 +380,45 @@ signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot --samples 0`).
 ## CPU time
 
 Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`; signoff runs
-8 at once on this machine's 8 cores), from two CI runs on this machine: the fresh clone's run of
-b4ccd28 (the comparator of befc4a0; another clone's `make frame`, two more frame runs, beside it
-for its first 105 minutes; whole CI 7284 s), and the fresh clone's run of 503003c (the redrawn
+8 at once on this machine's 8 cores), from three CI runs on this machine, each on a fresh clone
+with an empty HOME: b4ccd28 (the comparator of befc4a0; another clone's `make frame`, two more
+frame runs, beside it for its first 105 minutes; whole CI 7284 s), 503003c (the redrawn
 comparator, alone on the machine; whole CI 2140 s, of which `signoff run
-signoff/muster_edge.toml` 2107 s: its rows 1704 s, its planted faults 402 s). The run named under
+signoff/muster_edge.toml` 2107 s: its rows 1704 s, its planted faults 402 s) and 236a698 (the
+circuits of 4ca2db6 with power_rf, alone on the machine; whole CI 5861 s, of which `signoff run
+signoff/muster_edge.toml` 5818 s: its rows 5288 s, its planted faults 530 s). The run named under
 Results (4ca2db6, whole CI 6619 s) had another copy of itself beside it for its first 42 minutes,
-so only its power_rf times are in the table: signoff starts power_rf's two runs after every other
-bench's (its rows come last), at 54 and 57 minutes into that run, and they end it. The comparator's
+so its times are not in the table. signoff starts power_rf's two runs after every other bench's
+(its rows come last), and they end the run; in 236a698's run most other kinds of run also took
+longer than in 503003c's (the frames 9 to 26% longer), which the table shows and which was not
+traced further. The comparator's
 change did not lengthen the frames: the landing CI of 8f4a3c7 (the same circuits, on the CI
 machine; it failed on two rows since mended, doc/failures.rst) took 573 s for the 400 mV frame at
 tt and 1161 s for the 0.8 V one, 1941 s in all, against 4794 s for the last landing CI with the
 comparator of befc4a0.
 
-| bench | budget a run | b4ccd28, loaded | 503003c, alone |
-|---|---|---|---|
-| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 53.2 / 96.0 / 46.2 min | 10.4 / 21.3 / 9.7 min |
-| frame at ss_cold | 15 min | 38.9 / 93.6 / 42.4 min | 9.9 / 21.2 / 9.8 min |
-| frame at ff_hot | 15 min | 46.4 / 86.4 / 42.4 min | 10.3 / 21.1 / 10.5 min |
-| wake 400 mV / 0.8 V / carrier off | 5 min | 10.2 to 11.0 / 18.6 to 20.3 / 0.6 to 0.7 min | 2.8 to 3.0 / 5.9 to 6.0 / 0.2 min |
-| power | 8 min | 23.9 / 24.6 min (tt / ff_hot) | 6.0 / 6.1 min |
-| power_rf (since 4ca2db6; its CI run, beside the other benches) | 8 min (power's) | - | 43.4 / 44.2 min (0.4 / 0.8 V peak, tt) |
-| ramp | 5 min | 18.9 / 22.4 / 17.0 min | 4.5 / 5.8 / 4.6 min (tt / ss_cold / ff_hot) |
-| comp (31 runs each with mismatch; the decision steps since 8f4a3c7) | 20 s | 10.4 to 30.5 s | 12.2 to 18.7 s |
-| startup, refloop, core | 1 min, 10 s, - | under 9 s | under 3.2 s |
-| model (block runs, the macro's short record, the model) | 8 min | 9.5 to 9.9 min | 3.3 to 3.5 min |
-| seq_tb | 30 s | 5.4 s | 1.4 s |
-| seq_flow | 4 min | 3.5 min | 1.1 min |
+| bench | budget a run | b4ccd28, loaded | 503003c, alone | 236a698, alone |
+|---|---|---|---|---|
+| frame 400 mV / 0.8 V / 250 mV at tt | 15 min | 53.2 / 96.0 / 46.2 min | 10.4 / 21.3 / 9.7 min | 12.3 / 23.9 / 12.2 min |
+| frame at ss_cold | 15 min | 38.9 / 93.6 / 42.4 min | 9.9 / 21.2 / 9.8 min | 12.3 / 24.3 / 12.0 min |
+| frame at ff_hot | 15 min | 46.4 / 86.4 / 42.4 min | 10.3 / 21.1 / 10.5 min | 12.1 / 23.0 / 11.7 min |
+| wake 400 mV / 0.8 V / carrier off | 5 min | 10.2 to 11.0 / 18.6 to 20.3 / 0.6 to 0.7 min | 2.8 to 3.0 / 5.9 to 6.0 / 0.2 min | 3.3 to 3.6 / 6.0 to 6.4 / 0.2 min |
+| power | 8 min | 23.9 / 24.6 min (tt / ff_hot) | 6.0 / 6.1 min | 10.8 / 9.9 min |
+| power_rf (since 4ca2db6) | 8 min (power's) | - | - | 57.2 / 57.1 min (0.4 / 0.8 V peak, tt) |
+| ramp (tt / ss_cold / ff_hot) | 5 min | 18.9 / 22.4 / 17.0 min | 4.5 / 5.8 / 4.6 min | 7.2 / 9.9 / 6.8 min |
+| comp (31 runs each with mismatch; the decision steps since 8f4a3c7) | 20 s | 10.4 to 30.5 s | 12.2 to 18.7 s | 12.2 to 18.9 s |
+| startup, refloop, core | 1 min, 10 s, - | under 9 s | under 3.2 s | under 4.3 s |
+| model (block runs, the macro's short record, the model) | 8 min | 9.5 to 9.9 min | 3.3 to 3.5 min | 4.1 to 4.5 min |
+| seq_tb | 30 s | 5.4 s | 1.4 s | 2.7 s |
+| seq_flow | 4 min | 3.5 min | 1.1 min | 1.3 min |
 
-Alone on the machine the whole CI takes 36 minutes, under the plan's 45. Three kinds of run are
-still over their budgets: the frame at 0.8 V (21.1 to 21.3 minutes against 15), the wake at 0.8 V
-(5.9 to 6.0 against 5) and the ramp at ss_cold (5.8 against 5): signoff/pending, row cpu_budgets,
-with three recorded attempts in doc/failures.rst. The 0.8 V runs carry twice the steps of a 400 mV
-run (T/12 against T/6).
+Alone on the machine the whole CI took 36 minutes for 503003c, under the plan's 45, and 98 minutes
+(5861 s) for 236a698, over them: power_rf's two runs, started last, take 57 minutes each. In
+236a698's run these kinds of run are over their budgets: the frame at 0.8 V (23.0 to 24.3
+minutes against 15), the wake at 0.8 V (6.0 to 6.4 against 5), power (9.9 and 10.8 against 8),
+power_rf (57.1 and 57.2 against power's 8) and the ramp (6.8 to 9.9 against 5): signoff/pending,
+row cpu_budgets, with three recorded attempts in doc/failures.rst. The 0.8 V runs carry twice the
+steps of a 400 mV run (T/12 against T/6).
 
 ## Where things are
 
