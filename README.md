@@ -380,12 +380,12 @@ signoff/muster_edge.toml comp --corner tt,ss_cold,ff_hot --samples 0`).
 ## CPU time
 
 Wall time of each bench run (`.ci/signoff.sh` prints them with `muster_edge/times.py`; signoff runs
-8 at once on this machine's 8 cores), from three CI runs on this machine, each on a fresh clone
-with an empty HOME: b4ccd28 (the comparator of befc4a0; another clone's `make frame`, two more
+8 at once on this machine's 8 cores), from three CI runs on this machine, each on a fresh clone:
+b4ccd28 (the comparator of befc4a0; another clone's `make frame`, two more
 frame runs, beside it for its first 105 minutes; whole CI 7284 s), 503003c (the redrawn
 comparator, alone on the machine; whole CI 2140 s, of which `signoff run
 signoff/muster_edge.toml` 2107 s: its rows 1704 s, its planted faults 402 s) and 236a698 (the
-circuits of 4ca2db6 with power_rf, alone on the machine; whole CI 5861 s, of which `signoff run
+circuits of 4ca2db6 with power_rf, an empty HOME, alone on the machine; whole CI 5861 s, of which `signoff run
 signoff/muster_edge.toml` 5818 s: its rows 5288 s, its planted faults 530 s). The run named under
 Results (4ca2db6, whole CI 6619 s) had another copy of itself beside it for its first 42 minutes,
 so its times are not in the table. signoff starts power_rf's two runs after every other bench's
